@@ -1,0 +1,90 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+BUILD := build
+PYTHON ?= python3
+
+LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists cosim cosim-test benches test logic-test reset-test typical check clean
+
+all: netlists cosim benches
+
+# xschem leaves
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# control logic
+CTRL_RTL := rtl/tripsense_ctrl.sv
+LOGIC_DIR := $(BUILD)/logic
+N_FAST := $(shell sed -n 's/.*parameter int N_FAST *= *\([0-9][0-9]*\).*/\1/p' $(CTRL_RTL))
+
+cosim: $(BUILD)/verilator/tripsense_ctrl.so
+
+# vlnggen names its library after the first .v argument and there is none,
+# so it works in its own emptied folder and the one library left there is moved
+$(BUILD)/verilator/tripsense_ctrl.so: rtl/tripsense_ctrl_cosim.sv $(CTRL_RTL)
+	rm -rf $(BUILD)/verilator/tripsense_ctrl && mkdir -p $(BUILD)/verilator/tripsense_ctrl
+	cd $(BUILD)/verilator/tripsense_ctrl && ngspice -- vlnggen -j 1 --top-module tripsense_ctrl_cosim \
+		$(abspath rtl/tripsense_ctrl_cosim.sv) $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1
+	library=$$(find $(BUILD)/verilator/tripsense_ctrl -maxdepth 1 -name '*.so'); \
+	[ $$(echo "$$library" | grep -c .) -eq 1 ] || { tail -20 $(BUILD)/verilator/tripsense_ctrl/vlnggen.log; exit 1; }; \
+	mv "$$library" $@
+
+logic-test:
+	rm -rf $(LOGIC_DIR)/verilator && mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing --no-sched-zero-delay -j 1 --timescale 1ps/1ps \
+		-MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+		--top-module tripsense_ctrl_tb -GN_FAST=$(N_FAST) -Mdir $(LOGIC_DIR)/verilator -o tripsense_ctrl_tb \
+		$(CTRL_RTL) tests/logic/tripsense_ctrl_tb.sv > $(LOGIC_DIR)/verilator.log 2>&1 \
+		|| { tail -40 $(LOGIC_DIR)/verilator.log; exit 1; }
+	$(LOGIC_DIR)/verilator/tripsense_ctrl_tb +verilator+seed+1 +verilator+quiet
+
+# the wrapper through d_cosim, with digital stand-in rings
+cosim-test: cosim
+	@mkdir -p $(LOGIC_DIR)
+	ngspice -b tests/logic/tripsense_ctrl_cosim.cir > $(LOGIC_DIR)/cosim.log 2>&1 || { tail -20 $(LOGIC_DIR)/cosim.log; exit 1; }
+	@grep 'expected' $(LOGIC_DIR)/cosim.log
+
+reset-test:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/tripsense_ctrl_reset.vvp \
+		tests/logic/tripsense_ctrl_reset_tb.sv $(CTRL_RTL)
+	vvp -n $(LOGIC_DIR)/tripsense_ctrl_reset.vvp
+
+# bench support
+$(BUILD)/spice/control_parameters.spice: rtl/tripsense_ctrl.sv
+	@mkdir -p $(@D)
+	@echo "* made by make from $<" > $@
+	sed -n 's/.*parameter int N_FAST *= *\([0-9][0-9]*\).*/.param n_fast=\1/p' $< >> $@
+	@test $$(grep -c '^.param n_fast=' $@) = 1 || { echo "N_FAST not found once in $<"; rm -f $@; exit 1; }
+
+# vlnggen names a library built from .sv sources only '.so', so each is built in its own folder
+$(BUILD)/verilator/trip_logic.so: benches/trip_logic.sv rtl/tripsense_ctrl.sv
+	@rm -rf $(BUILD)/verilator/trip_logic && mkdir -p $(BUILD)/verilator/trip_logic
+	cd $(BUILD)/verilator/trip_logic && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 && test -s .so || { cat vlnggen.log; exit 1; }
+	mv $(BUILD)/verilator/trip_logic/.so $@
+
+benches: $(BUILD)/spice/control_parameters.spice $(BUILD)/verilator/trip_logic.so
+
+# project tests
+test: netlists cosim-test
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# one fast conversion at the typical corner
+typical: all
+	signoff sim signoff/tripsense.toml trip --corner tt
+
+# what CI runs: build, unit tests, every sign-off configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

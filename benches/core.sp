@@ -1,0 +1,70 @@
+tripsense core: start-up, ring frequencies, bias and idle current
+.include $ROOT/spice/tripsense_core.spice
+
+* supplies: core alone on vdd, drivers and loads on vdig
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+
+* conversion timing of the control at 125 MHz
+* bias_en at 48 ns, both rings 12 clk cycles later, ref_en off at 1000 ns, bias_en 2 cycles after it
+vbias_source bias_source 0 pwl(0 0 48n 0 48.2n {vdd} 1016n {vdd} 1016.2n 0)
+vsense_source sense_source 0 pwl(0 0 144n 0 144.2n {vdd} 992n {vdd} 992.2n 0)
+vref_source ref_source 0 pwl(0 0 144n 0 144.2n {vdd} 1000n {vdd} 1000.2n 0)
+rbias_source bias_source bias_drive 200
+rsense_source sense_source sense_drive 200
+rref_source ref_source ref_drive 200
+xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
+xsense_driver sense_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
+xref_driver ref_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
+
+xcore sense_en ref_en bias_en sense_clk ref_clk vdd 0 tripsense_core
+
+* counter clock loads
+xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
+xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
+
+.control
+set num_threads=1
+save v(vdd) v(sense_clk) v(ref_clk) i(vdd) v(xcore.vbp) v(xcore.vbn) v(xcore.xbias.p1_drain)
+tran 20p 1300n
+
+* first and steady periods after the ring enables
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+meas tran sense_edge1 when v(sense_clk)=half rise=1 from=144n
+meas tran sense_edge2 when v(sense_clk)=half rise=2 from=144n
+meas tran sense_edge4 when v(sense_clk)=half rise=4 from=144n
+meas tran sense_edge16 when v(sense_clk)=half rise=16 from=144n
+meas tran ref_edge1 when v(ref_clk)=half rise=1 from=144n
+meas tran ref_edge2 when v(ref_clk)=half rise=2 from=144n
+meas tran ref_edge4 when v(ref_clk)=half rise=4 from=144n
+meas tran ref_edge10 when v(ref_clk)=half rise=10 from=144n
+let sense_period = (sense_edge16 - sense_edge4)/12
+let ref_period = (ref_edge10 - ref_edge4)/6
+let sense_mhz = 1e-6/sense_period
+let ref_mhz = 1e-6/ref_period
+let sense_first_err_pct = 100*((sense_edge2 - sense_edge1) - sense_period)/sense_period
+let ref_first_err_pct = 100*((ref_edge2 - ref_edge1) - ref_period)/ref_period
+let sense_start_ns = 1e9*(sense_edge1 - 144n)
+let ref_start_ns = 1e9*(ref_edge1 - 144n)
+print sense_mhz ref_mhz sense_first_err_pct ref_first_err_pct sense_start_ns ref_start_ns
+
+* bias settled, rings at rest
+meas tran bias_current avg i(vdd) from=110n to=142n
+meas tran vbn_on avg v(xcore.vbn) from=110n to=142n
+meas tran vbp_on avg v(xcore.vbp) from=110n to=142n
+meas tran p1_drain_on avg v(xcore.xbias.p1_drain) from=110n to=142n
+let bias_ua = -1e6*bias_current
+let p1_vsg = supply - p1_drain_on
+let n1_vgs = vbn_on
+let p3_vsg = supply - vbp_on
+print bias_ua p1_vsg n1_vgs p3_vsg
+
+* idle before and after the conversion
+meas tran idle_before avg i(vdd) from=10n to=45n
+meas tran idle_after avg i(vdd) from=1150n to=1300n
+let idle_before_na = -1e9*idle_before
+let idle_na = -1e9*idle_after
+print idle_before_na idle_na
+.endc
+.end

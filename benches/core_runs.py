@@ -1,0 +1,77 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+ENABLE_NS = 144.0
+
+DRIVE = """
+vdd vdd 0 {supply}
+vdig vdig 0 {supply}
+vbias_source bias_source 0 pwl(0 0 48n 0 48.2n {supply})
+vring_source ring_source 0 pwl(0 0 144n 0 144.2n {supply})
+rbias_source bias_source bias_drive 200
+rring_source ring_source ring_drive 200
+xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
+xsense_driver ring_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
+xref_driver ring_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
+xcore sense_en ref_en bias_en sense_clk ref_clk vdd 0 tripsense_core
+xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
+xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
+"""
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def core_deck(title, supply, runs, stop_ns, header, netlist):
+    # runs: list of (tag, temperature) at one supply, in one ngspice session
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/spice/tripsense_core.spice"]
+    lines.append(DRIVE.format(supply=supply))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(sense_clk) v(ref_clk)"]
+    for tag, temperature in runs:
+        lines += [f"option temp={temperature}", f"tran 50p {stop_ns}n",
+                  f"wrdata {tag}.txt v(sense_clk) v(ref_clk)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_core(title, runs, stop_ns, env):
+    # runs: list of (tag, supply, temperature)
+    folder = Path(env["SIGNOFF_DIR"])
+    supplies = sorted({supply for _, supply, _ in runs})
+    for index, supply in enumerate(supplies):
+        group = [(tag, temperature) for tag, volts, temperature in runs if volts == supply]
+        deck = folder / f"{title.split()[0]}_{index}.sp"
+        deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+        (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SystemExit(f"ngspice failed ({result.returncode}), see {deck.stem}.log")
+    periods = {}
+    for tag, volts, _ in runs:
+        time, columns = measure.read_wrdata(folder / f"{tag}.txt", ["v(sense_clk)", "v(ref_clk)"])
+        start = ENABLE_NS * 1e-9
+        sense = measure.steady_period(measure.edges_after(time, columns["v(sense_clk)"], volts / 2, start))
+        reference = measure.steady_period(measure.edges_after(time, columns["v(ref_clk)"], volts / 2, start))
+        periods[tag] = (sense, reference)
+    return periods
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")

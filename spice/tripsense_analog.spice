@@ -1,0 +1,12 @@
+* tripsense_analog: the drawn core and the time comparator
+.subckt tripsense_analog sense_en ref_en bias_en t_d t_a_lo t_a_hi sense_clk ref_clk q_lo q_hi vdd vss
+xcore sense_en ref_en bias_en sense_clk ref_clk vdd vss tripsense_core
+xcomparator t_d t_a_lo t_a_hi q_lo q_hi vdd vss time_comparator
+
+* estimated wire loads between the core, the comparator and the control
+cwire_t_d t_d vss 8f
+cwire_t_a_lo t_a_lo vss 8f
+cwire_t_a_hi t_a_hi vss 8f
+cwire_q_lo q_lo vss 5f
+cwire_q_hi q_hi vss 5f
+.ends
