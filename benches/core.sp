@@ -25,7 +25,9 @@ xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
 
 .control
 set num_threads=1
-save v(vdd) v(sense_clk) v(ref_clk) i(vdd) v(xcore.vbp) v(xcore.vbn) v(xcore.xbias.p1_drain)
+save v(vdd) v(sense_clk) v(ref_clk) i(vdd) v(xcore.vbp) v(xcore.vbn) v(xcore.xbias.p1_drain) v(xcore.xbias.n1_source)
+save @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
 tran 20p 1300n
 
 * first and steady periods after the ring enables
@@ -54,11 +56,22 @@ meas tran bias_current avg i(vdd) from=110n to=142n
 meas tran vbn_on avg v(xcore.vbn) from=110n to=142n
 meas tran vbp_on avg v(xcore.vbp) from=110n to=142n
 meas tran p1_drain_on avg v(xcore.xbias.p1_drain) from=110n to=142n
+meas tran n1_source_on avg v(xcore.xbias.n1_source) from=110n to=142n
+meas tran p1_vth avg @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
+meas tran n1_vth avg @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] from=110n to=142n
+meas tran p3_vth avg @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
 let bias_ua = -1e6*bias_current
 let p1_vsg = supply - p1_drain_on
-let n1_vgs = vbn_on
+let n1_vgs = vbn_on - n1_source_on
 let p3_vsg = supply - vbp_on
 print bias_ua p1_vsg n1_vgs p3_vsg
+
+* diode overdrives against the devices' own thresholds
+* The thresholds are probed by schematic device name, so an extracted core needs new probes here.
+let p1_overdrive_mv = 1e3*(p1_vsg - abs(p1_vth))
+let n1_overdrive_mv = 1e3*(n1_vgs - abs(n1_vth))
+let p3_overdrive_mv = 1e3*(p3_vsg - abs(p3_vth))
+print p1_overdrive_mv n1_overdrive_mv p3_overdrive_mv
 
 * idle before and after the conversion
 meas tran idle_before avg i(vdd) from=10n to=45n

@@ -1,4 +1,4 @@
-* tripsense_analog: the drawn core and the time comparator
+* core and time comparator
 .subckt tripsense_analog sense_en ref_en bias_en t_d t_a_lo t_a_hi sense_clk ref_clk q_lo q_hi vdd vss
 xcore sense_en ref_en bias_en sense_clk ref_clk vdd vss tripsense_core
 xcomparator t_d t_a_lo t_a_hi q_lo q_hi vdd vss time_comparator

@@ -1,4 +1,4 @@
-* tripsense_core: both rings, their bias and the ring clock buffers
+* rings, bias and ring clock buffers
 .subckt tripsense_core sense_en ref_en bias_en sense_clk ref_clk vdd vss
 
 xbias bias_en vbp vbn vdd vss tc_bias

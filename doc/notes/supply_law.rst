@@ -5,14 +5,14 @@ Failure
 -------
 
 The supply bench moves the trip by 53.5 C at 0 C and by 35.2 C at 100 C between 1.62 V and
-1.98 V (schematic, tt, ``signoff run`` of the supply bench). The specification allows 3 C.
+1.98 V (schematic, tt, supply bench in the sign-off run of 2026-12-23). The specification allows 3 C.
 
 Cause
 -----
 
 The trip is set by the period ratio, so it moves with the difference of the two rings' supply
 laws. The characterisation bench gives these logarithmic sensitivities of the period to the
-supply at tt.
+supply at tt (schematic, sign-off run of 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +21,16 @@ supply at tt.
      - dlnT/dVDD at 0 C
      - dlnT/dVDD at 100 C
    * - sense_osc
-     - -0.88 /V
-     - -0.78 /V
+     - -0.86 /V
+     - -0.76 /V
    * - ref_osc with tc_bias
-     - -1.35 /V
-     - -1.06 /V
+     - -1.50 /V
+     - -1.05 /V
 
 The starved share of the reference period follows the overdrive of the P1, N1 and P3 stack, which
-grows with the supply faster than an inverter's drive. The difference of about 0.3 to 0.5 /V over
-0.36 V is 11 to 17 % of the ratio, against a ratio slope near 0.3 %/C, which is the shift seen.
+grows with the supply faster than an inverter's drive. Over 0.36 V the difference of 0.64 /V at
+0 C and 0.29 /V at 100 C moves ln R by 23 % and 10 %. The ratio's own slope is 0.42 %/C at 0 C and
+0.30 %/C at 100 C, which accounts for the 53.5 C and 35.2 C seen.
 This is finding DR2 of the design review, and the degeneration resistor in the stack reduces the
 stack's law but does not match it to the inverters'.
 

@@ -1,0 +1,115 @@
+"""The datasheet's curves in doc/plots, made from a sign-off run's logs by python3 doc/plots.py [RUN_FOLDER]."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+# ss_cold sweeps exactly as ss_hot does, because the sweep sets its own temperatures
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+TEMPERATURES = [0, 20, 40, 60, 80, 100]
+SUPPLIES = [1.62, 1.71, 1.8, 1.89, 1.98]
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
+STAMP = {"Software": "doc/plots.py"}
+
+
+def figures(log):
+    if not log.is_file():
+        raise SystemExit(f"{log}: no such log")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def column(found, pattern, keys, log):
+    missing = [key for key in keys if pattern.format(key) not in found]
+    if missing:
+        raise SystemExit(f"{log}: no {pattern.format(missing[0])}")
+    return np.array([found[pattern.format(key)] for key in keys])
+
+
+def ratio_plot(run, output):
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6.4), sharex=True)
+    for corner in CORNERS:
+        log = run / "spec" / "sweep" / corner / "command.log"
+        found = figures(log)
+        ratio = column(found, "ratio_{}c", TEMPERATURES, log)
+        sense = column(found, "sense_ns_{}c", TEMPERATURES, log)
+        upper.plot(TEMPERATURES, ratio, marker="o", label=corner)
+        if corner == "tt":
+            for values, name in ((ratio, "period ratio R"), (sense, "sensing period alone")):
+                slope, offset = np.polyfit(TEMPERATURES, values, 1)
+                residue = (values - (slope * np.array(TEMPERATURES) + offset)) / slope
+                lower.plot(TEMPERATURES, residue, marker="o", label=name)
+    upper.set_ylabel("R = Td / Tc")
+    upper.legend()
+    upper.grid(True)
+    lower.set_xlabel("temperature (C)")
+    lower.set_ylabel("residue after linear fit (C), tt")
+    lower.legend()
+    lower.grid(True)
+    fig.suptitle("period ratio over temperature, schematic")
+    fig.tight_layout()
+    fig.savefig(output, dpi=90, metadata=STAMP)
+    plt.close(fig)
+
+
+def frequency_plot(run, output):
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for index, corner in enumerate(CORNERS):
+        log = run / "spec" / "sweep" / corner / "command.log"
+        found = figures(log)
+        colour = f"C{index}"
+        sense = 1e3 / column(found, "sense_ns_{}c", TEMPERATURES, log)
+        reference = 1e3 / column(found, "ref_ns_{}c", TEMPERATURES, log)
+        axis.plot(TEMPERATURES, sense, marker="o", color=colour, label=f"sense_osc {corner}")
+        axis.plot(TEMPERATURES, reference, marker="s", linestyle="--", color=colour, label=f"ref_osc {corner}")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("ring frequencies, schematic")
+    axis.grid(True)
+    axis.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(output, dpi=90, metadata=STAMP)
+    plt.close(fig)
+
+
+def supply_plot(run, output):
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for temperature in (0, 100):
+        log = run / "spec" / "supply" / f"tt_temp_{temperature}" / "command.log"
+        found = figures(log)
+        keys = [str(supply).replace(".", "v") for supply in SUPPLIES]
+        offset = column(found, "trip_offset_{}_c", keys, log)
+        axis.plot(SUPPLIES, offset, marker="o", label=f"{temperature} C")
+    axis.axhspan(-1.5, 1.5, color="0.85", label="3 C window")
+    axis.set_xlabel("supply (V)")
+    axis.set_ylabel("trip offset against 1.8 V (C)")
+    axis.set_title("trip shift with supply, schematic, tt")
+    axis.grid(True)
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(output, dpi=90, metadata=STAMP)
+    plt.close(fig)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build" / "signoff" / "tripsense"
+    output = HERE / "plots"
+    output.mkdir(exist_ok=True)
+    ratio_plot(run, output / "ratio.png")
+    frequency_plot(run, output / "frequency.png")
+    supply_plot(run, output / "supply.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,78 @@
+# tripsense
+
+tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 3.7 us at typical in its fast mode (schematic), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+
+```
+       bias_en             sense_en          ref_en
+          |                    |                |
+   +------v------+      +------v------+         |
+   |   tc_bias   |      |  sense_osc  |-------------------------> sense_clk
+   +--+-------+--+      +-------------+         |
+  vbp |       | vbn                             |
+   +--v-------v---------------------------------v--+
+   |                   ref_osc                     |------------> ref_clk
+   +-----------------------------------------------+
+                      tripsense_core
+
+   start mode setpoint hyst    +-------------------------+
+   ----------------------------> tripsense_ctrl          <------ sense_clk ref_clk
+   <---------------------------- SystemVerilog           <------ q_lo q_hi
+   flag busy done              |                         ------> bias_en sense_en ref_en
+                               +---+--------+--------+---+
+                                   | t_d    | t_a_lo | t_a_hi
+                               +---v--------v--------v---+
+                               |     time_comparator     |-----> q_lo q_hi
+                               |  two TSPC flip-flops    |
+                               +-------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) of 2026-12-23, simulated on the schematic with junction areas and estimated wire loads. No figure comes from an extracted layout or from the model yet, because neither is built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+
+| row | limit | result | where | bench | level |
+|---|---|---|---|---|---|
+| trip_typical, wrong flags | 0 | 0 of 3 judged conversions | tt | trip | schematic |
+| trip_corners, wrong flags | 0 | 0 at every corner | all four | trip | schematic |
+| flag_latency | 8 us | 3.66 us, worst 5.99 us | tt, ss_hot | trip | schematic |
+| flag_latency_stretch | 4 us | 3.66 us met at tt, missed at ss_hot (5.99 us) and ss_cold (5.20 us) | | trip | schematic |
+| conversion_energy | 2 nJ | 0.76 nJ | tt | trip | schematic |
+| setpoint_step | 1 to 3 C | 2.04 to 2.35 C | all four | sweep | schematic |
+| ratio_nonlinearity | 0.5 C | 0.04 C, worst 0.32 C | tt, ff_cold | sweep | schematic |
+| supply_trip_shift | 3 C | 53.5 C (unmet) | tt, 0 C | supply | schematic |
+| sense_fmax | 125 MHz | 89.1 MHz | ff_cold, 0 C | core | schematic |
+| ref_fmax | 125 MHz | 55.4 MHz | ff_cold, 100 C | core | schematic |
+| sense_startup | 10 % | 0.003 % | ss_hot | core | schematic |
+| ref_startup | 10 % | -0.32 % | ff_cold | core | schematic |
+| idle_current | 100 nA | 9.7 nA | ss_hot | core | schematic |
+| ratio_below_lock | 0.9 | 0.78 | ff_cold, 100 C | sweep | schematic |
+| comparator_aperture | 100 ps | 29.5 ps | ss_cold | comparator | schematic |
+| logic_bench, failures | 0 | 0 | | logic | RTL |
+| logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
+| fine_resolution, fine_trip_error, model_agreement | | not built | | model, agree | model |
+| logic slack and routing | | not built | | flow | routed netlist |
+
+The open rows, each with its figure or reason, are listed in `signoff/pending`. The datasheet (doc/datasheet.rst) gives the characterisation at all four corners and the curves.
+
+## Use
+
+```
+make typical    # one fast conversion of the whole circuit at tt
+make check      # the tests as CI runs them
+```
+
+`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/ and prints `signoff/pending`. 
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this first cut.
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| xschem | leaf cells sense_osc, ref_osc, tc_bias, tspc_dff and time_comparator |
+| spice | tripsense_core and tripsense_analog, hand-written |
+| rtl | tripsense_ctrl and its cosimulation wrapper |
+| benches | ngspice decks and the command benches with their measurement code |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | unit tests, logic benches and planted faults |
+| doc | datasheet, control logic, design review and design notes |
