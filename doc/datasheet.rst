@@ -16,7 +16,7 @@ two TSPC flip-flops clocked by t_d, takes t_a_hi and t_a_lo, so the flag is set 
 cleared when (M - H)·Tc > N·Td, and held between the two. The code at which the flag trips is
 M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermostat with Digital
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
-control logic manual (doc/logic.md).
+document Control logic.
 
 Figures below come from the sign-off run of 2026-12-23 (``signoff run signoff/tripsense.toml``,
 signoff 1.6c) on the schematic, with junction areas and estimated wire loads, unless another run
@@ -234,7 +234,7 @@ nonlinearity at ss_hot and 0.32 C at ff_cold.
 
 The supply laws do not match. The reference ring's dlnT/dVDD is 0.64 /V steeper than the sensing
 ring's at 0 C and 0.29 /V steeper at 100 C (tt), and that difference, not the curvature, is what
-moves the trip by 53.5 C over the supply range. The design note on the supply law records the three
+moves the trip by 53.5 C over the supply range. The design note "Trip shift with supply" records the three
 attempts made against it.
 
 Diode overdrives

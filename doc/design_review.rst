@@ -31,7 +31,7 @@ the sign-off run of 2026-12-23 on the schematic.
      - Degeneration resistor in the stack and the supply law recorded for each ring. At tt the
        reference ring's dlnT/dVDD is -1.50 /V at 0 C and -1.05 /V at 100 C against the sensing
        ring's -0.86 and -0.76 /V, so the trip moves 53.5 C and 35.2 C. Unmet after three attempts,
-       see the design note on the supply law.
+       see the design note "Trip shift with supply".
      - supply bench, ``supply_trip_shift`` at 0 C and 100 C (pending)
    * - DR3
      - The stack's overdrive changes from ss 1.62 V to ff 1.98 V, so curvature cancelled at
