@@ -11,10 +11,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+from supply import SUPPLIES  # noqa: E402
+from sweep import TEMPERATURES  # noqa: E402
+
 # ss_cold sweeps exactly as ss_hot does, because the sweep sets its own temperatures
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-TEMPERATURES = [0, 20, 40, 60, 80, 100]
-SUPPLIES = [1.62, 1.71, 1.8, 1.89, 1.98]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 STAMP = {"Software": "doc/plots.py"}
 
@@ -37,13 +39,21 @@ def column(found, pattern, keys, log):
     return np.array([found[pattern.format(key)] for key in keys])
 
 
-def ratio_plot(run, output):
-    fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6.4), sharex=True)
+def sweeps(run):
+    found = {}
     for corner in CORNERS:
         log = run / "spec" / "sweep" / corner / "command.log"
-        found = figures(log)
-        ratio = column(found, "ratio_{}c", TEMPERATURES, log)
-        sense = column(found, "sense_ns_{}c", TEMPERATURES, log)
+        figures_of_log = figures(log)
+        found[corner] = {name: column(figures_of_log, pattern, TEMPERATURES, log)
+                         for name, pattern in (("ratio", "ratio_{}c"), ("sense", "sense_ns_{}c"), ("ref", "ref_ns_{}c"))}
+    return found
+
+
+def ratio_plot(swept, output):
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6.4), sharex=True)
+    for corner in CORNERS:
+        ratio = swept[corner]["ratio"]
+        sense = swept[corner]["sense"]
         upper.plot(TEMPERATURES, ratio, marker="o", label=corner)
         if corner == "tt":
             for values, name in ((ratio, "period ratio R"), (sense, "sensing period alone")):
@@ -63,14 +73,12 @@ def ratio_plot(run, output):
     plt.close(fig)
 
 
-def frequency_plot(run, output):
+def frequency_plot(swept, output):
     fig, axis = plt.subplots(figsize=(6, 4))
     for index, corner in enumerate(CORNERS):
-        log = run / "spec" / "sweep" / corner / "command.log"
-        found = figures(log)
         colour = f"C{index}"
-        sense = 1e3 / column(found, "sense_ns_{}c", TEMPERATURES, log)
-        reference = 1e3 / column(found, "ref_ns_{}c", TEMPERATURES, log)
+        sense = 1e3 / swept[corner]["sense"]
+        reference = 1e3 / swept[corner]["ref"]
         axis.plot(TEMPERATURES, sense, marker="o", color=colour, label=f"sense_osc {corner}")
         axis.plot(TEMPERATURES, reference, marker="s", linestyle="--", color=colour, label=f"ref_osc {corner}")
     axis.set_xlabel("temperature (C)")
@@ -91,7 +99,7 @@ def supply_plot(run, output):
         keys = [str(supply).replace(".", "v") for supply in SUPPLIES]
         offset = column(found, "trip_offset_{}_c", keys, log)
         axis.plot(SUPPLIES, offset, marker="o", label=f"{temperature} C")
-    axis.axhspan(-1.5, 1.5, color="0.85", label="3 C window")
+    axis.axhspan(-1.5, 1.5, color="0.85", label="a 3 C span, centred")
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("trip offset against 1.8 V (C)")
     axis.set_title("trip shift with supply, schematic, tt")
@@ -106,8 +114,9 @@ def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build" / "signoff" / "tripsense"
     output = HERE / "plots"
     output.mkdir(exist_ok=True)
-    ratio_plot(run, output / "ratio.png")
-    frequency_plot(run, output / "frequency.png")
+    swept = sweeps(run)
+    ratio_plot(swept, output / "ratio.png")
+    frequency_plot(swept, output / "frequency.png")
     supply_plot(run, output / "supply.png")
 
 
