@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim cosim-test benches test logic-test reset-test typical check clean
+.PHONY: all netlists cosim cosim-test benches test logic-test reset-test typical crossings mismatch check clean
 
 all: netlists cosim benches
 
@@ -79,11 +79,25 @@ test: netlists cosim-test
 typical: all
 	signoff sim signoff/tripsense.toml trip --corner tt
 
-# what CI runs: build, unit tests, every sign-off configuration, then the open items
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: all
+	signoff sim benches/crossings.toml core comparator --corner ff_hot_1v62 --at temp=100 --samples 0 --out $(BUILD)/crossings/ff_hot_1v62
+	signoff sim benches/crossings.toml core comparator --corner ss_cold_low_passives --at temp=0 --samples 0 --out $(BUILD)/crossings/ss_cold_low_passives
+
+# the mismatch samples alone, with each sample's ratios
+mismatch: all
+	signoff sim signoff/tripsense.toml sweep comparator --corner tt --samples 8 --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch_table.py $(BUILD)/mismatch/spec/sweep
+
+# what CI runs: build, unit tests, every sign-off configuration, the mismatch spread, bench minutes, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: all test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "period ratio of each mismatch sample at tt:"; \
+	$(PYTHON) benches/mismatch_table.py $(BUILD)/signoff/tripsense/spec/sweep || status=1; \
+	echo "minutes of each bench, from its run folders:"; \
+	$(PYTHON) benches/bench_minutes.py $(BUILD)/signoff/tripsense/spec || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

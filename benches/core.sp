@@ -26,8 +26,6 @@ xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
 .control
 set num_threads=1
 save v(vdd) v(sense_clk) v(ref_clk) i(vdd) v(xcore.vbp) v(xcore.vbn) v(xcore.xbias.p1_drain) v(xcore.xbias.n1_source)
-save @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
-save @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
 tran 20p 1300n
 
 * first and steady periods after the ring enables
@@ -57,27 +55,28 @@ meas tran vbn_on avg v(xcore.vbn) from=110n to=142n
 meas tran vbp_on avg v(xcore.vbp) from=110n to=142n
 meas tran p1_drain_on avg v(xcore.xbias.p1_drain) from=110n to=142n
 meas tran n1_source_on avg v(xcore.xbias.n1_source) from=110n to=142n
-meas tran p1_vth avg @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
-meas tran n1_vth avg @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] from=110n to=142n
-meas tran p3_vth avg @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
 let bias_ua = -1e6*bias_current
 let p1_vsg = supply - p1_drain_on
 let n1_vgs = vbn_on - n1_source_on
 let p3_vsg = supply - vbp_on
 print bias_ua p1_vsg n1_vgs p3_vsg
 
-* diode overdrives against the devices' own thresholds
-* The thresholds are probed by schematic device name, so an extracted core needs new probes here.
-let p1_overdrive_mv = 1e3*(p1_vsg - abs(p1_vth))
-let n1_overdrive_mv = 1e3*(n1_vgs - abs(n1_vth))
-let p3_overdrive_mv = 1e3*(p3_vsg - abs(p3_vth))
-print p1_overdrive_mv n1_overdrive_mv p3_overdrive_mv
+* bias settled within the last 5 mV before RUN
+meas tran vbp_at_run find v(xcore.vbp) at=142n
+meas tran vbn_at_run find v(xcore.vbn) at=142n
+let vbp_near = vbp_at_run - 0.005
+let vbn_near = vbn_at_run + 0.005
+meas tran vbp_settled when v(xcore.vbp)=vbp_near cross=last from=48n to=142n
+meas tran vbn_settled when v(xcore.vbn)=vbn_near cross=last from=48n to=142n
+compose settled values vbp_settled vbn_settled
+let bias_settle_ns = 1e9*(vecmax(settled) - 48n)
+print bias_settle_ns
 
-* idle before and after the conversion
-meas tran idle_before avg i(vdd) from=10n to=45n
-meas tran idle_after avg i(vdd) from=1150n to=1300n
-let idle_before_na = -1e9*idle_before
-let idle_na = -1e9*idle_after
-print idle_before_na idle_na
+* settled idle, over 5 us after power-down, from a second run with coarse steps
+* The idle stretch would cost minutes at the 20 ps step that the periods need.
+tran 1n 6500n 0 1n
+meas tran idle_settled avg i(vdd) from=6100n to=6500n
+let idle_na = -1e9*idle_settled
+print idle_na
 .endc
 .end

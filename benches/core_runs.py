@@ -35,27 +35,53 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def core_deck(title, supply, runs, stop_ns, header, netlist):
+# diode overdrives against the devices' own thresholds, with the bias settled and the rings at rest
+# The thresholds are probed by schematic device name, so this stays on a bench that runs the schematic.
+BIAS_SAVES = """save v(xcore.vbp) v(xcore.vbn) v(xcore.xbias.p1_drain) v(xcore.xbias.n1_source)
+save @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]"""
+
+BIAS_MEASURES = """meas tran vbn_on avg v(xcore.vbn) from=110n to=142n
+meas tran vbp_on avg v(xcore.vbp) from=110n to=142n
+meas tran p1_drain_on avg v(xcore.xbias.p1_drain) from=110n to=142n
+meas tran n1_source_on avg v(xcore.xbias.n1_source) from=110n to=142n
+meas tran p1_vth avg @m.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
+meas tran n1_vth avg @m.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] from=110n to=142n
+meas tran p3_vth avg @m.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] from=110n to=142n
+let p1_overdrive_mv = 1e3*({supply} - p1_drain_on - abs(p1_vth))
+let n1_overdrive_mv = 1e3*(vbn_on - n1_source_on - abs(n1_vth))
+let p3_overdrive_mv = 1e3*({supply} - vbp_on - abs(p3_vth))
+print p1_overdrive_mv n1_overdrive_mv p3_overdrive_mv > {tag}_bias.txt"""
+
+OVERDRIVES = ["p1_overdrive_mv", "n1_overdrive_mv", "p3_overdrive_mv"]
+
+
+def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False):
     # runs: list of (tag, temperature) at one supply, in one ngspice session
     lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/spice/tripsense_core.spice"]
     lines.append(DRIVE.format(supply=supply))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(sense_clk) v(ref_clk)"]
+    if bias:
+        lines.append(BIAS_SAVES)
     for tag, temperature in runs:
         lines += [f"option temp={temperature}", f"tran 50p {stop_ns}n",
-                  f"wrdata {tag}.txt v(sense_clk) v(ref_clk)", "destroy all"]
+                  f"wrdata {tag}.txt v(sense_clk) v(ref_clk)"]
+        if bias:
+            lines.append(BIAS_MEASURES.format(supply=supply, tag=tag))
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_core(title, runs, stop_ns, env):
-    # runs: list of (tag, supply, temperature)
+def run_core(title, runs, stop_ns, env, bias=False):
+    # runs: list of (tag, supply, temperature); with bias, also each run's diode overdrives
     folder = Path(env["SIGNOFF_DIR"])
     supplies = sorted({supply for _, supply, _ in runs})
     for index, supply in enumerate(supplies):
         group = [(tag, temperature) for tag, volts, temperature in runs if volts == supply]
         deck = folder / f"{title.split()[0]}_{index}.sp"
-        deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bias))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
@@ -67,7 +93,10 @@ def run_core(title, runs, stop_ns, env):
         sense = measure.steady_period(measure.edges_after(time, columns["v(sense_clk)"], volts / 2, start))
         reference = measure.steady_period(measure.edges_after(time, columns["v(ref_clk)"], volts / 2, start))
         periods[tag] = (sense, reference)
-    return periods
+    if not bias:
+        return periods
+    overdrives = {tag: measure.read_printed(folder / f"{tag}_bias.txt", OVERDRIVES) for tag, _, _ in runs}
+    return periods, overdrives
 
 
 def print_figures(figures):

@@ -36,6 +36,30 @@ def read_wrdata(path, names):
     return time, {name: data[:, columns[name]] for name in names}
 
 
+def read_printed(path, names):
+    # "name = value" lines of an ngspice print, each name exactly once
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in values:
+            raise MeasureError(f"{path}: {match.group(1)} printed twice")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable {match.group(1)}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {' '.join(missing)}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path}: non-finite value")
+    return values
+
+
 def crossings(time, signal, level, rising=True):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from core_runs import ROOT, environment, print_figures, run_core  # noqa: E402
+from core_runs import OVERDRIVES, ROOT, environment, print_figures, run_core  # noqa: E402
 
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
 
@@ -15,7 +15,7 @@ def main():
     supply = float(env["SIGNOFF_VDD"])
     count = measure.read_parameter(ROOT / "rtl" / "tripsense_ctrl.sv", "N_FAST")
     runs = [(f"t{temperature}", supply, temperature) for temperature in TEMPERATURES]
-    periods = run_core("sweep of the period ratio over temperature", runs, 1100, env)
+    periods, overdrives = run_core("sweep of the period ratio over temperature", runs, 1100, env, bias=True)
     sense = np.array([periods[f"t{t}"][0] for t in TEMPERATURES])
     reference = np.array([periods[f"t{t}"][1] for t in TEMPERATURES])
     ratio = sense / reference
@@ -25,16 +25,20 @@ def main():
         print(f"ratio_{temperature}c = {ratio_value:.6g}")
         print(f"sense_ns_{temperature}c = {1e9 * sense_value:.6g}")
         print(f"ref_ns_{temperature}c = {1e9 * reference_value:.6g}")
-    print_figures({
+    figures = {
         "inl_c": inl,
         "sense_inl_c": sense_inl,
         "fast_step_c": measure.fast_step(count, slope),
+        "ratio_slope_per_c": slope,
         "ratio_slope_pct": 100 * slope / ratio.mean(),
         "ratio_min": ratio.min(),
         "ratio_max": ratio.max(),
         "sense_mhz_min": 1e-6 / sense.max(),
         "ref_mhz_max": 1e-6 / reference.min(),
-    })
+    }
+    for name in OVERDRIVES:
+        figures[f"{name}_min"] = min(overdrives[tag][name] for tag, _, _ in runs)
+    print_figures(figures)
 
 
 if __name__ == "__main__":

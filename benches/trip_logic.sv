@@ -2,7 +2,7 @@
 // It shares one d_cosim library with the control, because two Verilator libraries in one ngspice crash it.
 module trip_logic (
   input  logic [21:0] inputs,
-  output logic [10:0] outputs
+  output logic [11:0] outputs
 );
 
   logic        clk, rst_n;
@@ -15,16 +15,22 @@ module trip_logic (
   logic [1:0]  conversion;
   logic        waiting;
   logic [3:0]  warmup;
+  logic        abort_n;
+  logic [3:0]  recovery;
+  logic        control_rst_n;
 
   assign {clk, rst_n, sense_clk, ref_clk, q_lo, q_hi, mstar} = inputs;
-  assign outputs = {flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi, start, finished};
+  assign outputs = {flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi, start, finished, control_rst_n};
+
+  // abort_n is a flop output, so the control's asynchronous reset carries no glitch
+  assign control_rst_n = rst_n & abort_n;
 
   tripsense_ctrl control (
-    .clk, .rst_n, .start, .mode(1'b0), .setpoint, .hyst, .flag, .busy, .done,
+    .clk, .rst_n(control_rst_n), .start, .mode(1'b0), .setpoint, .hyst, .flag, .busy, .done,
     .sense_clk, .ref_clk, .q_lo, .q_hi, .bias_en, .sense_en, .ref_en, .t_d, .t_a_lo, .t_a_hi
   );
 
-  // measured, set, held inside the window, cleared
+  // measuring, set, held inside the window, cleared
   always_comb begin
     case (conversion)
       2'd0:    begin setpoint = 16'hffff;       hyst = 5'd0;  end
@@ -41,6 +47,8 @@ module trip_logic (
       conversion <= 2'd0;
       waiting <= 1'b0;
       warmup <= 4'd0;
+      abort_n <= 1'b1;
+      recovery <= 4'd0;
     end else begin
       start <= 1'b0;
       if (warmup != 4'hf) begin
@@ -49,8 +57,21 @@ module trip_logic (
           start <= 1'b1;
           waiting <= 1'b1;
         end
-      // the deck writes mstar while the first conversion runs, so the host waits for it
-      end else if (waiting && done && mstar != 16'd0) begin
+      // The deck writes mstar while the measuring conversion is busy, and the host then resets the
+      // control for four cycles. Conversion 1 starts eight cycles after the release, well past the
+      // two cycles in which the control ignores start.
+      end else if (conversion == 2'd0) begin
+        if (recovery != 4'd0) recovery <= recovery + 4'd1;
+        if (recovery == 4'd0 && busy && mstar != 16'd0) begin
+          abort_n <= 1'b0;
+          recovery <= 4'd1;
+        end
+        if (recovery == 4'd4) abort_n <= 1'b1;
+        if (recovery == 4'd12) begin
+          conversion <= 2'd1;
+          start <= 1'b1;
+        end
+      end else if (waiting && done) begin
         if (conversion == 2'd3) begin
           finished <= 1'b1;
           waiting <= 1'b0;

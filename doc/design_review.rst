@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 requirements, the plan and the kit's model files and Liberty, worked concrete cases through them
 without simulation and found DR1 to DR10. A second reading of the plan, also without simulation,
-added cases R1 to R5. Each row gives the failing case, its severity, the fix taken into the design
-and the bench or row of ``signoff/tripsense.toml`` that covers it now. The figures quoted are from
-the sign-off run of 2026-12-23 on the schematic.
+added cases R1 to R5. After the first cut the netlists, decks and waveforms were read again and
+the revised plan went to one more reviewer, working by reading and arithmetic, which gave DR11 to
+DR17. The supply correction that DR11 calls for was reviewed the same way as an architecture
+change and gave DR18 to DR22. Each row gives the failing case, its severity, the fix taken into
+the design or decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it
+now or will. The figures quoted are from the sign-off run named in the tripsense datasheet, on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +26,15 @@ the sign-off run of 2026-12-23 on the schematic.
        the 1.62 V supply, so the stack drops into weak inversion and the reference ring stalls.
      - high
      - P1, N1, N2, P3 and every starving device are low-threshold devices.
-     - core bench at every corner (bias current, diode voltages, ``ref_startup``) and sweep at
-       ss_hot reaches 0 C
+     - core bench at every corner (bias current, ``ref_startup``), sweep bench at each process
+       corner (each diode's overdrive over 0 to 100 C, ss at 1.62 V reaching 0 C)
    * - DR2
      - The starved share of the reference period follows the stack's supply law, about twice as
        steep as the sensing ring's, so the trip moves by tens of degrees over 1.62 to 1.98 V.
      - high
      - Degeneration resistor in the stack and the supply law recorded for each ring. At tt the
        reference ring's dlnT/dVDD is -1.50 /V at 0 C and -1.05 /V at 100 C against the sensing
-       ring's -0.86 and -0.76 /V, so the trip moves 53.5 C and 35.2 C. Unmet after three attempts,
+       ring's -0.86 and -0.76 /V, so the trip moves 53.5 C and 35.1 C. Unmet after three attempts,
        see the design note "Trip shift with supply".
      - supply bench, ``supply_trip_shift`` at 0 C and 100 C (pending)
    * - DR3
@@ -39,9 +43,10 @@ the sign-off run of 2026-12-23 on the schematic.
      - high
      - Curvature set at tt, ss 1.62 V and ff 1.98 V together through the starving devices'
        lengths against P3 and N1 and the starved share. The reference ring's quadratic term of
-       ln T is 6.3, 3.2 and 1.4 ppm/C2 at 1.62, 1.8 and 1.98 V (tt), so the ratio's nonlinearity
-       is 0.04 C at tt, 0.21 C at ss_hot and 0.32 C at ff_cold.
-     - sweep bench, ``ratio_nonlinearity`` at tt, ss_hot and ff_cold
+       ln T is 6.3, 3.2 and 1.5 ppm/C2 at 1.62, 1.8 and 1.98 V (tt), so the ratio's nonlinearity
+       is 0.02 C at tt, 0.23 C at ss_hot and 0.27 C at ff_cold, and at most 0.065 C over eight
+       mismatch samples at tt.
+     - sweep bench, ``ratio_nonlinearity`` at tt, ss_hot and ff_cold, ``mismatch_nonlinearity``
    * - DR4
      - Ring frequencies move by a factor of two to three between corners, so a ring at 80 MHz at
        typical passes 125 MHz at ff and 0 C.
@@ -70,8 +75,9 @@ the sign-off run of 2026-12-23 on the schematic.
        give wrong expected flags elsewhere.
      - medium
      - Each conversion starts on the clock after the last done. The deck measures both periods
-       in a first conversion, computes the codes and expected flags, and resumes the same
-       transient for the set, hold and clear conversions (ss_hot, the slowest, reaches its last done at 24.1 us of 26 us).
+       in a first conversion, computes the codes and expected flags, ends that conversion with a
+       reset of the control and resumes the same transient for the set, hold and clear
+       conversions (ss_hot, the slowest, reaches its last done at 19.7 us of 26 us).
      - trip bench at every corner, ``trip_corners`` and ``flag_latency``
    * - DR8
      - Bridges from the cosimulated logic would drive the comparator with ideal edges and leave
@@ -88,7 +94,8 @@ the sign-off run of 2026-12-23 on the schematic.
    * - DR10
      - The first estimate of CI time left out the agreement search and the planted faults.
      - low
-     - Circuit faults aim at the short core bench, and the sweeps loop their temperatures in one ngspice session. The whole sign-off takes about 6 minutes of wall time on 8 cores without the faults.
+     - Circuit faults aim at the short core bench, and the sweeps loop their temperatures in one
+       ngspice session. The README lists each bench's minutes from the last CI run.
      - CI log
    * - R1
      - In idle the plan holds vbp at vss while P3 stays diode-connected, so P3 conducts from vdd
@@ -96,7 +103,8 @@ the sign-off run of 2026-12-23 on the schematic.
      - high
      - A transmission gate opens P3's diode link in power-down, and N2's switch Ns2 is off, so
        idle current is leakage alone.
-     - core bench, ``idle_current`` at every corner, and planted fault ``p3_diode_link``
+     - core bench, ``idle_current`` at 0 C and 100 C of every process corner, and planted fault
+       ``p3_diode_link``
    * - R2
      - Both rings near 60 MHz cross equal frequency inside the range, where 1 fF of coupling can
        lock them over about 0.6 C.
@@ -109,7 +117,8 @@ the sign-off run of 2026-12-23 on the schematic.
      - The trip deck's third conversion (held) expects 0 after a clear, so a dead q_lo path passes.
      - medium
      - The conversions run set (code M* - 10), hold (M* + 5 with H = 31, the flag must stay 1)
-       and clear (M* + 10 with H = 0), after a first conversion that measures M*.
+       and clear (M* + 10 with H = 0), after a measuring conversion that a reset of the control
+       ends.
      - trip bench, ``trip_typical`` and ``trip_corners``
    * - R4
      - A start given on the clock after done falls in STOP, which the step table would ignore,
@@ -127,3 +136,97 @@ the sign-off run of 2026-12-23 on the schematic.
      - The model computes each sample's trip error from its simulated ratios at all six
        temperatures with an interpolation through every point.
      - ``fine_trip_error``, pending until the model bench is built, with the rule in its pending row
+   * - DR11
+     - The trip moves 53.5 C at 0 C and 35.2 C at 100 C over 1.62 to 1.98 V (tt). The difference of
+       the supply laws changes with temperature, so the resistor, the current density and the
+       flavour of P1 trade one end for the other, and a knob that cuts the ratio slope costs
+       latency that N cannot repay.
+     - high
+     - Closed in the control by the supply correction: the reference period is counted against
+       clk in RUN, compared with the die's trimmed count at nominal supply, and the sense count is
+       scaled before it is reached. It comes with the drawn core and the model.
+     - supply bench, ``supply_trip_shift`` at 0 C and 100 C on the schematic (pending with its
+       figure, the correction listed as not built)
+   * - DR12
+     - Settled idle is 117 nA at ff, 1.62 V, 100 C and 168 nA at 1.98 V, against the 100 nA
+       budget, and the row was held at four corners, none fast and hot.
+     - medium
+     - The leak was found in M8, the minimum-length pfet of P3's diode link, not in Ns1 and Ns2
+       (design note "Idle current at fast and hot"). M8, M9 and M11 are 0.35 um long and M7 is
+       3 um wide. Idle is taken 5.1 us after power-down, 78.3 nA at ff, 1.98 V, 100 C.
+     - core bench, ``idle_current`` at 0 C and 100 C of tt, ss and ff, and the crossing at ff,
+       1.62 V, 100 C
+   * - DR13
+     - R passes 1/2, 3/5, 2/3 and 3/4 inside the range, and a harmonic of one ring can pull the
+       other through shared rails and hold the code over a band of temperature.
+     - medium
+     - A run of the extracted core with estimated rail resistance over several beat periods at
+       each fraction.
+     - lock run, a make target outside CI, with the drawn core (pending)
+   * - DR14
+     - Once the core is drawn, the p3_diode_link patch edits a schematic that the core bench no
+       longer simulates, and the core bench's threshold probes fail on renumbered devices.
+     - high
+     - The threshold probes and the overdrives built on them are in the sweep bench, which stays
+       on the schematic, and the core bench measures nets and supply currents only. The fault is
+       retargeted and vbp, vbn, p1_drain and n1_source are labelled in the top cell when the core
+       is drawn.
+     - sweep bench, overdrive rows at every process corner; faults group of the sign-off run
+   * - DR15
+     - The trip deck at ss_hot takes most of CI's time, extraction may double it, and the model
+       and agreement benches add over 100 CPU minutes.
+     - medium
+     - The trip deck ends its measuring conversion with a reset of the control and checks that
+       the logic survives it. Every bench's minutes are printed in the README, the agreement
+       bench runs two conversions and the model's fault aims at fine_resolution.
+     - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
+   * - DR16
+     - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they
+       would reject the first cut and still admit a 3.0 C step.
+     - low
+     - dR/dT is budgeted between 1/(2.6·N) and 1/(1.5·N) and R below 0.9, both at each corner's
+       own supply. The sweep prints dR/dT and the lowest and highest R.
+     - sweep bench, ``setpoint_step``, ``ratio_below_lock``, ``ratio_slope_corners`` and
+       ``ratio_lowest``
+   * - DR17
+     - Benches share no results, so the model cannot take its mismatch samples from the sweep.
+     - low
+     - The model simulates its own fixed-seed samples on the view that the agreement row uses.
+     - model bench (not built yet)
+   * - DR18
+     - A first-order correction term moves the code 15.8 counts where the law needs 12.7 at tt,
+       0 C, 1.62 V, which drops the trip 6.5 C.
+     - high
+     - The power law is computed with one divide, N' = N·((1 - g)·C + (1 + g)·C0)/((1 + g)·C +
+       (1 - g)·C0), within 0.08 % of it.
+     - logic bench against the model's arithmetic and supply bench, with the correction (not
+       built yet)
+   * - DR19
+     - A correction in whole codes jumps a fast step of 2.1 to 2.4 C at a time, and five supply
+       points under-report it.
+     - high
+     - The correction resolves finer than a count of N', and the row is judged with the integer
+       arithmetic on a 1 mV grid from fitted periods.
+     - supply bench, ``supply_trip_shift``, with the correction (not built yet)
+   * - DR20
+     - Reference marks moved while the counter runs are raced or missed, which clears the flag
+       70 C late at small codes and large windows.
+     - high
+     - The sense count is scaled instead, loaded by a synchronised one-bit request and compared
+       with greater-or-equal.
+     - logic bench at the smallest codes and largest windows and the trip deck, with the
+       correction (not built yet)
+   * - DR21
+     - Trim conversions would be corrected themselves, C0 of 0 divides by zero, and a straight
+       line between the trim counts is 2.6 counts off at 50 C.
+     - medium
+     - C0 of 0 turns the correction off for the trim, C0 has fraction bits, the host interpolates
+       ln C0 with the design's quadratic term, and fine mode counts over 32·K periods.
+     - logic bench (C0 of 0 and out of range) and the model's trim procedure (not built yet)
+   * - DR22
+     - The release mark corrected with the set point's count releases 13 C low at nominal supply
+       for a set point of 100 C and H = 31.
+     - medium
+     - Each mark has its own count from the host (c0_set, c0_release), and only the mark that
+       decides the conversion is used.
+     - logic bench and the model's hysteresis check (not built yet)

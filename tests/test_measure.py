@@ -125,6 +125,21 @@ class Files(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.read_wrdata(path, ["v(a)"])
 
+    def test_reads_printed_values(self):
+        path = self.write("p1_overdrive_mv = 3.7e+02\nother = 1\nn1_overdrive_mv = 1.5e+02\n")
+        values = measure.read_printed(path, ["n1_overdrive_mv", "p1_overdrive_mv"])
+        self.assertEqual(values, {"n1_overdrive_mv": 150.0, "p1_overdrive_mv": 370.0})
+
+    def test_printed_value_missing_twice_or_garbled_fails(self):
+        for text in ("p1_overdrive_mv = 3.7e+02\n",
+                     "p1_overdrive_mv = 3.7e+02\nn1_overdrive_mv = 1\nn1_overdrive_mv = 2\n",
+                     "p1_overdrive_mv = 3.7e+02\nn1_overdrive_mv = x\n",
+                     "p1_overdrive_mv = nan\nn1_overdrive_mv = 1\n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.read_printed(self.write(text), ["p1_overdrive_mv", "n1_overdrive_mv"])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_printed("/nonexistent/bias.txt", ["p1_overdrive_mv"])
+
     def test_parameter_read_once(self):
         path = self.write("module m #(parameter int N_FAST = 192)\n")
         self.assertEqual(measure.read_parameter(path, "N_FAST"), 192)

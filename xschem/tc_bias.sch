@@ -55,18 +55,22 @@ C {devices/lab_pin.sym} 420 70 2 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 420 40 2 0 {name=l27 lab=vss}
 T {Ns2, matches the drop of Ns1} 470 30 0 0 0.2 0.2 {}
 T {P3 diode link} 700 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {The pfets that hold the whole supply are 0.35 long, because pfet_01v8 at 0.15
+leaks about 0.1 uA per um at ff and 100 C and would set the idle current.
+The nfet of the link is 3 wide, since at ss and 0 C the longer pfet hardly conducts
+and the link would settle vbp later in ARM.} 700 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=M7 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 0 {name=l28 lab=p3_drain}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l29 lab=en}
 C {devices/lab_pin.sym} 720 -370 2 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 720 -400 2 0 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=M8 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -290 2 0 {name=l32 lab=p3_drain}
 C {devices/lab_pin.sym} 680 -260 0 0 {name=l33 lab=en_n}
 C {devices/lab_pin.sym} 720 -230 2 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 720 -260 2 0 {name=l35 lab=vdd}
 T {power-down pulls} 1000 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M9 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 2 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l37 lab=en}
 C {devices/lab_pin.sym} 1020 -370 2 0 {name=l38 lab=vbn}
@@ -79,7 +83,7 @@ C {devices/lab_pin.sym} 1020 -230 2 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1020 -260 2 0 {name=l43 lab=vss}
 T {vbp to vss} 1070 -270 0 0 0.2 0.2 {}
 T {enable inverter} 1300 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M11 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 2 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l45 lab=en}
 C {devices/lab_pin.sym} 1320 -370 2 0 {name=l46 lab=en_n}

@@ -19,7 +19,8 @@ never driven, so its bridge kept a stale value.
 Fix
 ---
 
-The trip bench is one transient. It stops at 1.6 us inside a first, measured conversion, takes
-the periods and writes the codes with ``alter``, and resumes to the last done. The first
-conversion runs with the set point at its top code and is left out of the flag count. It still
-counts for the rows on ring edges and t_d edges.
+The trip bench is one transient. It stops at 1.6 us inside a first, measuring conversion, takes
+the periods and writes the codes with ``alter``, and resumes to the last done. The measuring
+conversion runs with the set point at its top code and is ended by a reset of the control as soon
+as the host reads the code. It is left out of the flag and t_d edge counts, and counts for the
+ring edges in ARM and for the edges after the reset.

@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) of 2026-12-23, simulated on the schematic with junction areas and estimated wire loads. No figure comes from an extracted layout or from the model yet, because neither is built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23, simulated on the schematic with junction areas and estimated wire loads. No figure comes from an extracted layout or from the model yet, because neither is built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
@@ -38,15 +38,20 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | flag_latency_stretch | 4 us | 3.66 us met at tt, missed at ss_hot (5.99 us) and ss_cold (5.20 us) | | trip | schematic |
 | conversion_energy | 2 nJ | 0.76 nJ | tt | trip | schematic |
 | setpoint_step | 1 to 3 C | 2.04 to 2.35 C | all four | sweep | schematic |
-| ratio_nonlinearity | 0.5 C | 0.04 C, worst 0.32 C | tt, ff_cold | sweep | schematic |
+| ratio_nonlinearity | 0.5 C | 0.02 C, worst 0.27 C | tt, ff_cold | sweep | schematic |
+| mismatch_nonlinearity | 0.5 C | 0.064 C, worst of 8 samples | tt | sweep | schematic |
+| mismatch_step | 1 to 3 C | 2.27 to 2.31 C over 8 samples | tt | sweep | schematic |
 | supply_trip_shift | 3 C | 53.5 C (unmet) | tt, 0 C | supply | schematic |
 | sense_fmax | 125 MHz | 89.1 MHz | ff_cold, 0 C | core | schematic |
 | ref_fmax | 125 MHz | 55.4 MHz | ff_cold, 100 C | core | schematic |
-| sense_startup | 10 % | 0.003 % | ss_hot | core | schematic |
+| sense_startup | 10 % | -0.002 % | ff_cold | core | schematic |
 | ref_startup | 10 % | -0.32 % | ff_cold | core | schematic |
-| idle_current | 100 nA | 9.7 nA | ss_hot | core | schematic |
+| idle_current | 100 nA | 78.6 nA, settled | ff_cold, 100 C | core | schematic |
+| idle_current_fast_hot_low_supply | 100 nA | 71.3 nA, settled | ff, 1.62 V, 100 C | core | schematic |
 | ratio_below_lock | 0.9 | 0.78 | ff_cold, 100 C | sweep | schematic |
 | comparator_aperture | 100 ps | 29.5 ps | ss_cold | comparator | schematic |
+| mismatch_aperture | 100 ps | 19.6 ps, worst of 8 samples | tt | comparator | schematic |
+| reset_survival, stray edges | 0 | 0 at every corner | all four | trip | schematic |
 | logic_bench, failures | 0 | 0 | | logic | RTL |
 | logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
 | fine_resolution, fine_trip_error, model_agreement | | not built | | model, agree | model |
@@ -59,9 +64,13 @@ The open rows, each with its figure or reason, are listed in `signoff/pending`. 
 ```
 make typical    # one fast conversion of the whole circuit at tt
 make check      # the tests as CI runs them
+make mismatch   # the eight mismatch samples at tt, with each sample's period ratios
+make crossings  # each block's shortest bench at the crossings of the corners, outside CI
 ```
 
-`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/ and prints `signoff/pending`. It took about 8 minutes on 8 cores on 2026-12-23.
+`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
+
+CI_MINUTES
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this first cut.
 
