@@ -114,7 +114,7 @@ Electrical characteristics
      - 2.28
      - 2.04
      - 2.04
-     - 2.35
+     - 2.36
      - 1 to 3
    * - ratio nonlinearity after a linear fit (C)
      - 0.02
@@ -517,7 +517,7 @@ Choice of N_FAST
 
 The fast step is 1/(N·dR/dT), and dR/dT is 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff.
 A 3 C step needs N of at least 164 at ff, and the 8 us latency allows N up to about 279 at ss_hot,
-where the sensing period is 28.1 ns at 100 C. N_FAST = 208 gives 2.04 to 2.35 C per code and
+where the sensing period is 28.1 ns at 100 C. N_FAST = 208 gives 2.04 to 2.36 C per code and
 5.99 us at ss_hot, which leaves about a fifth of either limit as margin for the extracted core and
 mismatch. At tt the latency is 3.66 us, inside the 4 us stretch row. The fine mode counts
 32·N_FAST = 6656 periods, which makes its step 0.064 to 0.074 C per code (sweep step over 32) and

@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | flag_latency | 8 us | 3.66 us, worst 5.99 us | tt, ss_hot | trip | schematic |
 | flag_latency_stretch | 4 us | 3.66 us met at tt, missed at ss_hot (5.99 us) and ss_cold (5.20 us) | | trip | schematic |
 | conversion_energy | 2 nJ | 0.76 nJ | tt | trip | schematic |
-| setpoint_step | 1 to 3 C | 2.04 to 2.35 C | all four | sweep | schematic |
+| setpoint_step | 1 to 3 C | 2.04 to 2.36 C | all four | sweep | schematic |
 | ratio_nonlinearity | 0.5 C | 0.02 C, worst 0.27 C | tt, ff_cold | sweep | schematic |
 | mismatch_nonlinearity | 0.5 C | 0.064 C, worst of 8 samples | tt | sweep | schematic |
 | mismatch_step | 1 to 3 C | 2.27 to 2.31 C over 8 samples | tt | sweep | schematic |
@@ -70,7 +70,21 @@ make crossings  # each block's shortest bench at the crossings of the corners, o
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
 
-CI_MINUTES
+`.ci/run` on a clean clone of this revision took 9 min 39 s on 8 cores on 2026-12-23, of which the sign-off's spec group took 8.1 minutes and its planted faults 1.3 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+
+| bench | runs | longest run (min) | CPU (min) |
+|---|---|---|---|
+| trip | 4 | 7.69 | 24.0 |
+| character | 4 | 3.18 | 12.4 |
+| sweep | 12 | 1.29 | 15.0 |
+| supply | 2 | 1.50 | 3.0 |
+| core | 11 | 0.66 | 6.8 |
+| comparator | 12 | 0.23 | 2.7 |
+| logic | 1 | 0.29 | 0.3 |
+| reset | 1 | 0.00 | 0.0 |
+| all | 47 | 8.12 wall | 64.2 |
+
+The trip deck at ss_hot is the longest run. Its measuring conversion ends with a reset 1.6 us in, so that deck reaches its last done at 19.7 us of simulated time.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this first cut.
 
