@@ -75,7 +75,7 @@ def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False):
 
 
 def run_core(title, runs, stop_ns, env, bias=False):
-    # runs: list of (tag, supply, temperature); with bias, also each run's diode overdrives
+    # runs: list of (tag, supply, temperature); with bias, each run also prints its overdrives
     folder = Path(env["SIGNOFF_DIR"])
     supplies = sorted({supply for _, supply, _ in runs})
     for index, supply in enumerate(supplies):
@@ -93,10 +93,12 @@ def run_core(title, runs, stop_ns, env, bias=False):
         sense = measure.steady_period(measure.edges_after(time, columns["v(sense_clk)"], volts / 2, start))
         reference = measure.steady_period(measure.edges_after(time, columns["v(ref_clk)"], volts / 2, start))
         periods[tag] = (sense, reference)
-    if not bias:
-        return periods
-    overdrives = {tag: measure.read_printed(folder / f"{tag}_bias.txt", OVERDRIVES) for tag, _, _ in runs}
-    return periods, overdrives
+    return periods
+
+
+def read_overdrives(runs, env):
+    folder = Path(env["SIGNOFF_DIR"])
+    return {tag: measure.read_printed(folder / f"{tag}_bias.txt", OVERDRIVES) for tag, _, _ in runs}
 
 
 def print_figures(figures):

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from core_runs import OVERDRIVES, ROOT, environment, print_figures, run_core  # noqa: E402
+from core_runs import OVERDRIVES, ROOT, environment, print_figures, read_overdrives, run_core  # noqa: E402
 
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
 
@@ -15,7 +15,8 @@ def main():
     supply = float(env["SIGNOFF_VDD"])
     count = measure.read_parameter(ROOT / "rtl" / "tripsense_ctrl.sv", "N_FAST")
     runs = [(f"t{temperature}", supply, temperature) for temperature in TEMPERATURES]
-    periods, overdrives = run_core("sweep of the period ratio over temperature", runs, 1100, env, bias=True)
+    periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, bias=True)
+    overdrives = read_overdrives(runs, env)
     sense = np.array([periods[f"t{t}"][0] for t in TEMPERATURES])
     reference = np.array([periods[f"t{t}"][1] for t in TEMPERATURES])
     ratio = sense / reference

@@ -1,6 +1,3 @@
-"""The datasheet's curves in doc/plots, made from a sign-off run's logs by python3 doc/plots.py [RUN_FOLDER]."""
-
-import re
 import sys
 from pathlib import Path
 
@@ -12,40 +9,27 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
+import measure  # noqa: E402
 from supply import SUPPLIES  # noqa: E402
 from sweep import TEMPERATURES  # noqa: E402
 
 # ss_cold sweeps exactly as ss_hot does, because the sweep sets its own temperatures
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 STAMP = {"Software": "doc/plots.py"}
 
 
-def figures(log):
-    if not log.is_file():
-        raise SystemExit(f"{log}: no such log")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def column(found, pattern, keys, log):
-    missing = [key for key in keys if pattern.format(key) not in found]
-    if missing:
-        raise SystemExit(f"{log}: no {pattern.format(missing[0])}")
-    return np.array([found[pattern.format(key)] for key in keys])
+def columns(log, patterns, keys):
+    # one array per pattern, over the keys, from a bench's printed figures
+    names = [pattern.format(key) for pattern in patterns.values() for key in keys]
+    found = measure.read_printed(log, names)
+    return {column: np.array([found[pattern.format(key)] for key in keys]) for column, pattern in patterns.items()}
 
 
 def sweeps(run):
     found = {}
     for corner in CORNERS:
         log = run / "spec" / "sweep" / corner / "command.log"
-        figures_of_log = figures(log)
-        found[corner] = {name: column(figures_of_log, pattern, TEMPERATURES, log)
-                         for name, pattern in (("ratio", "ratio_{}c"), ("sense", "sense_ns_{}c"), ("ref", "ref_ns_{}c"))}
+        found[corner] = columns(log, {"ratio": "ratio_{}c", "sense": "sense_ns_{}c", "ref": "ref_ns_{}c"}, TEMPERATURES)
     return found
 
 
@@ -95,9 +79,8 @@ def supply_plot(run, output):
     fig, axis = plt.subplots(figsize=(6, 4))
     for temperature in (0, 100):
         log = run / "spec" / "supply" / f"tt_temp_{temperature}" / "command.log"
-        found = figures(log)
         keys = [str(supply).replace(".", "v") for supply in SUPPLIES]
-        offset = column(found, "trip_offset_{}_c", keys, log)
+        offset = columns(log, {"offset": "trip_offset_{}_c"}, keys)["offset"]
         axis.plot(SUPPLIES, offset, marker="o", label=f"{temperature} C")
     axis.axhspan(-1.5, 1.5, color="0.85", label="a 3 C span, centred")
     axis.set_xlabel("supply (V)")
@@ -111,6 +94,7 @@ def supply_plot(run, output):
 
 
 def main():
+    # usage: python3 doc/plots.py [SIGNOFF_RUN_FOLDER]
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build" / "signoff" / "tripsense"
     output = HERE / "plots"
     output.mkdir(exist_ok=True)
@@ -121,4 +105,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasureError as error:
+        raise SystemExit(f"plot input unreadable: {error}")
