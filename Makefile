@@ -6,9 +6,9 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim cosim-test benches test logic-test reset-test typical crossings mismatch check clean
+.PHONY: all netlists core-views cosim cosim-test benches test logic-test reset-test typical crossings mismatch check clean
 
-all: netlists cosim benches
+all: netlists core-views cosim benches
 
 # xschem leaves
 netlists: $(NETLISTS)
@@ -17,6 +17,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# tripsense_core: the schematic view carries the estimated wire loads, the LVS view the leaves alone
+core-views: $(BUILD)/spice/tripsense_core_schematic.spice $(BUILD)/spice/tripsense_core_lvs.spice
+
+$(BUILD)/spice/tripsense_core_schematic.spice: spice/tripsense_core.spice spice/tripsense_core_wires.spice
+	@mkdir -p $(@D)
+	@echo "* made by make from $^" > $@
+	awk -v wires=spice/tripsense_core_wires.spice '/^\.ends/ { while ((getline line < wires) > 0) print line } { print }' spice/tripsense_core.spice >> $@
+	@test $$(grep -c '^cwire' $@) = $$(grep -c '^cwire' spice/tripsense_core_wires.spice) || { rm -f $@; exit 1; }
+
+$(BUILD)/spice/tripsense_core_lvs.spice: $(BUILD)/xschem/sense_osc.spice $(BUILD)/xschem/ref_osc.spice $(BUILD)/xschem/tc_bias.spice spice/tripsense_core.spice
+	@mkdir -p $(@D)
+	@echo "* made by make from $^" > $@
+	cat $^ >> $@
 
 # control logic
 CTRL_RTL := rtl/tripsense_ctrl.sv

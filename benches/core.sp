@@ -1,5 +1,4 @@
 tripsense core: start-up, ring frequencies, bias and idle current
-.include $ROOT/spice/tripsense_core.spice
 
 * supplies: core alone on vdd, drivers and loads on vdig
 vdd vdd 0 {vdd}
@@ -17,7 +16,13 @@ xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver sense_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ref_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
 
-xcore sense_en ref_en bias_en sense_clk ref_clk vdd 0 tripsense_core
+xcore sense_en ref_en bias_en sense_out ref_out vdd 0 tripsense_core
+
+* ring clock buffers of the level above
+xsense_buffer sense_out 0 0 vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
+xref_buffer ref_out 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
+cwire_sense_clk sense_clk 0 6f
+cwire_ref_clk ref_clk 0 6f
 
 * counter clock loads
 xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4

@@ -21,7 +21,11 @@ rring_source ring_source ring_drive 200
 xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver ring_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ring_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
-xcore sense_en ref_en bias_en sense_clk ref_clk vdd 0 tripsense_core
+xcore sense_en ref_en bias_en sense_out ref_out vdd 0 tripsense_core
+xsense_buffer sense_out 0 0 vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
+xref_buffer ref_out 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
+cwire_sense_clk sense_clk 0 6f
+cwire_ref_clk ref_clk 0 6f
 xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
 xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
 """
@@ -58,7 +62,7 @@ OVERDRIVES = ["p1_overdrive_mv", "n1_overdrive_mv", "p3_overdrive_mv"]
 
 def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False):
     # runs: list of (tag, temperature) at one supply, in one ngspice session
-    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/spice/tripsense_core.spice"]
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/build/spice/tripsense_core_schematic.spice"]
     lines.append(DRIVE.format(supply=supply))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(sense_clk) v(ref_clk)"]

@@ -1,5 +1,4 @@
 tripsense whole circuit: a measuring conversion ended by a reset, and three back-to-back fast conversions
-.include $ROOT/spice/tripsense_core.spice
 .include $ROOT/spice/tripsense_analog.spice
 .include $ROOT/build/spice/control_parameters.spice
 
