@@ -6,9 +6,9 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists core-views cosim cosim-test benches test logic-test reset-test typical crossings mismatch check clean
+.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test typical crossings lock-run mismatch check clean
 
-all: netlists core-views cosim benches
+all: netlists core-views layout cosim benches
 
 # xschem leaves
 netlists: $(NETLISTS)
@@ -31,6 +31,23 @@ $(BUILD)/spice/tripsense_core_lvs.spice: $(BUILD)/xschem/sense_osc.spice $(BUILD
 	@mkdir -p $(@D)
 	@echo "* made by make from $^" > $@
 	cat $^ >> $@
+
+# drawn core, sizes from the leaves' netlists
+LAYOUT := $(BUILD)/layout/tripsense_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tripsense_core.tcl $(BUILD)/xschem/sense_osc.spice $(BUILD)/xschem/ref_osc.spice $(BUILD)/xschem/tc_bias.spice
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(MAGIC) layout/tripsense_core.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q '^drawn ' $(@D)/magic.log && test -s $@ || { grep -i 'error\|clash' $(@D)/magic.log | head -20; rm -f $@; exit 1; }
+	@grep '^drawn ' $(@D)/magic.log
+
+# the schematic view's wire loads, taken from the drawn core after a layout change, outside CI
+wire-loads: layout
+	signoff extract signoff/tripsense_core.toml tripsense_core
+	$(PYTHON) layout/wire_loads.py $(BUILD)/extracted/tripsense_core.spice spice/tripsense_core_wires.spice
 
 # control logic
 CTRL_RTL := rtl/tripsense_ctrl.sv
@@ -97,6 +114,11 @@ typical: all
 crossings: all
 	signoff sim benches/crossings.toml core comparator --corner ff_hot_1v62 --at temp=100 --samples 0 --out $(BUILD)/crossings/ff_hot_1v62
 	signoff sim benches/crossings.toml core comparator --corner ss_cold_low_passives --at temp=0 --samples 0 --out $(BUILD)/crossings/ss_cold_low_passives
+
+# injection locking of the rings where the period ratio passes 1/2, 3/5, 2/3 and 3/4, with estimated rail resistance, outside CI
+# On the schematic 3/4 passes inside 0 to 100 C only at ff_cold (about 118 C at tt). One corner at a time, as the bench runs four ngspice itself.
+lock-run: all
+	signoff sim benches/lock_run.toml lock_run --corner tt,ff_cold -j 1 --samples 0 --out $(BUILD)/lock_run
 
 # the mismatch samples alone, with each sample's ratios
 mismatch: all

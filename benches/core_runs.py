@@ -21,7 +21,7 @@ rring_source ring_source ring_drive 200
 xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver ring_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ring_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
-xcore sense_en ref_en bias_en sense_out ref_out vdd 0 tripsense_core
+xcore sense_en ref_en bias_en sense_out ref_out vdd 0 {core}
 xsense_buffer sense_out 0 0 vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
 xref_buffer ref_out 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
 cwire_sense_clk sense_clk 0 6f
@@ -60,10 +60,25 @@ print p1_overdrive_mv n1_overdrive_mv p3_overdrive_mv > {tag}_bias.txt"""
 OVERDRIVES = ["p1_overdrive_mv", "n1_overdrive_mv", "p3_overdrive_mv"]
 
 
-def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False):
+def schematic_view(folder):
+    # the schematic view under its own name, so that it can run beside the extracted core
+    text = (ROOT / "build" / "spice" / "tripsense_core_schematic.spice").read_text()
+    if text.count(".subckt tripsense_core ") != 1:
+        raise SystemExit("tripsense_core not found once in its schematic view")
+    path = Path(folder) / "tripsense_core_schematic.spice"
+    path.write_text(text.replace(".subckt tripsense_core ", ".subckt tripsense_core_schematic "))
+    return path
+
+
+def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="schematic", folder="."):
     # runs: list of (tag, temperature) at one supply, in one ngspice session
-    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/build/spice/tripsense_core_schematic.spice"]
-    lines.append(DRIVE.format(supply=supply))
+    # view: "schematic" with estimated wire loads, or "extracted" from the listed cells' netlist
+    lines = [title, f".include {header}", f".include {netlist}"]
+    core = "tripsense_core"
+    if view == "schematic":
+        lines.append(f".include {schematic_view(folder)}")
+        core = "tripsense_core_schematic"
+    lines.append(DRIVE.format(supply=supply, core=core))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(sense_clk) v(ref_clk)"]
     if bias:
@@ -78,14 +93,15 @@ def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False):
     return "\n".join(lines)
 
 
-def run_core(title, runs, stop_ns, env, bias=False):
+def run_core(title, runs, stop_ns, env, bias=False, view="schematic"):
     # runs: list of (tag, supply, temperature); with bias, each run also prints its overdrives
     folder = Path(env["SIGNOFF_DIR"])
     supplies = sorted({supply for _, supply, _ in runs})
     for index, supply in enumerate(supplies):
         group = [(tag, temperature) for tag, volts, temperature in runs if volts == supply]
-        deck = folder / f"{title.split()[0]}_{index}.sp"
-        deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bias))
+        deck = folder / f"{title.split()[0]}_{view}_{index}.sp"
+        deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                  bias, view, folder))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:

@@ -10,16 +10,22 @@ from core_runs import OVERDRIVES, ROOT, environment, print_figures, read_overdri
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
 
 
+def ratios(periods, prefix):
+    sense = np.array([periods[f"{prefix}{t}"][0] for t in TEMPERATURES])
+    reference = np.array([periods[f"{prefix}{t}"][1] for t in TEMPERATURES])
+    return sense, reference, sense / reference
+
+
 def main():
     env = environment()
     supply = float(env["SIGNOFF_VDD"])
     count = measure.read_parameter(ROOT / "rtl" / "tripsense_ctrl.sv", "N_FAST")
+
+    # schematic view: nonlinearity and the bias overdrives, which probe schematic devices
     runs = [(f"t{temperature}", supply, temperature) for temperature in TEMPERATURES]
     periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, bias=True)
     overdrives = read_overdrives(runs, env)
-    sense = np.array([periods[f"t{t}"][0] for t in TEMPERATURES])
-    reference = np.array([periods[f"t{t}"][1] for t in TEMPERATURES])
-    ratio = sense / reference
+    sense, reference, ratio = ratios(periods, "t")
     inl, slope = measure.nonlinearity(TEMPERATURES, ratio)
     sense_inl, _ = measure.nonlinearity(TEMPERATURES, sense)
     for temperature, ratio_value, sense_value, reference_value in zip(TEMPERATURES, ratio, sense, reference):
@@ -29,6 +35,23 @@ def main():
     figures = {
         "inl_c": inl,
         "sense_inl_c": sense_inl,
+        "fast_step_schematic_c": measure.fast_step(count, slope),
+        "ratio_slope_schematic_per_c": slope,
+    }
+    for name in OVERDRIVES:
+        figures[f"{name}_min"] = min(overdrives[tag][name] for tag, _, _ in runs)
+
+    # drawn core, extracted: the step, the ratio's range and the nonlinearity beside the schematic's
+    runs = [(f"x{temperature}", supply, temperature) for temperature in TEMPERATURES]
+    periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, view="extracted")
+    sense, reference, ratio = ratios(periods, "x")
+    inl, slope = measure.nonlinearity(TEMPERATURES, ratio)
+    for temperature, ratio_value, sense_value, reference_value in zip(TEMPERATURES, ratio, sense, reference):
+        print(f"ratio_extracted_{temperature}c = {ratio_value:.6g}")
+        print(f"sense_ns_extracted_{temperature}c = {1e9 * sense_value:.6g}")
+        print(f"ref_ns_extracted_{temperature}c = {1e9 * reference_value:.6g}")
+    figures.update({
+        "inl_extracted_c": inl,
         "fast_step_c": measure.fast_step(count, slope),
         "ratio_slope_per_c": slope,
         "ratio_slope_pct": 100 * slope / ratio.mean(),
@@ -36,9 +59,7 @@ def main():
         "ratio_max": ratio.max(),
         "sense_mhz_min": 1e-6 / sense.max(),
         "ref_mhz_max": 1e-6 / reference.min(),
-    }
-    for name in OVERDRIVES:
-        figures[f"{name}_min"] = min(overdrives[tag][name] for tag, _, _ in runs)
+    })
     print_figures(figures)
 
 
