@@ -81,7 +81,10 @@ print bias_settle_ns
 * The idle stretch would cost minutes at the 20 ps step that the periods need.
 tran 1n 6500n 0 1n
 meas tran idle_settled avg i(vdd) from=6100n to=6500n
-let idle_na = -1e9*idle_settled
+* An average past the run's end reads 0 with no error, so the current is taken at the end too,
+* where a run cut short fails the measure and voids the run.
+meas tran idle_last find i(vdd) at=6499n
+let idle_na = -1e9*idle_settled + 0*idle_last
 print idle_na
 .endc
 .end
