@@ -73,7 +73,7 @@ save v(vdd) v(count) v(sense_clk) v(ref_clk) v(sense_en) v(ref_en) v(t_d) v(star
 * the run pauses inside the measuring conversion to measure both periods and write the codes
 * A second tran would build a new logic model while the cosimulation shim keeps the old
 * output levels, so an output already high when that run began would never be driven.
-stop when time gt 1.6u
+stop when time gt 2u
 tran 50p 26u
 
 * Each measure starts at -1e9 and is checked afterwards, because a failed meas leaves its vector as it was.

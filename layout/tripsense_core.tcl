@@ -1,5 +1,3 @@
-# run from the project root by make layout
-
 set root [pwd]
 set netlists [expr {[info exists env(NETLISTS)] ? $env(NETLISTS) : "$root/build/xschem"}]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
@@ -283,11 +281,12 @@ set cap_bottom [expr {$nring_top + 3.0}]
 set cap_centre [expr {$cap_bottom + $cap_height / 2}]
 set plate_strip [expr {$cap_bottom + $cap_height + 0.6}]
 set pring_top [expr {$plate_strip + 0.3}]
-foreach {index nets} [concat {*}[lmap n $tracks {list [incr t] $n}]] {
+set y $track_y0
+foreach nets $tracks {
     foreach net $nets {
-        set y [expr {$track_y0 + ($index - 1) * $track_pitch}]
         if {$net eq "vss"} { lappend shields $y } else { set track_of($net) $y }
     }
+    set y [expr {$y + $track_pitch}]
 }
 
 # horizontal plan
@@ -295,7 +294,6 @@ set slot_left 2.0
 set x $slot_left
 foreach slot $order {
     set width [expr {$slot eq "X" ? $bias_pitch : $pitch}]
-    set slot_centre($slot,[incr slot_index]) [expr {$x + $width / 2}]
     lappend centres [expr {$x + $width / 2}]
     set x [expr {$x + $width}]
 }
@@ -440,7 +438,6 @@ proc wire_resistor {spec centre} {
     }
 }
 
-set index 0
 foreach slot $order centre $centres {
     lassign [contents $slot] nband pband passive
     if {$slot eq "X"} {
@@ -497,11 +494,15 @@ rail [expr {$nring_left + 0.31}] [expr {$nring_top - 0.17}] [expr {$nring_right 
 rect metal1 [expr {$nring_left + 0.28}] [expr {$nring_top - 0.23}] [expr {$nring_right - 0.28}] [expr {$nring_top + 1.8}]
 ring psubdiffcont psubdiff 0 0 $pring_right $pring_top
 rail 0.31 0 [expr {$pring_right - 0.31}] 0.17
-rect metal1 0.28 -0.06 [expr {$pring_right - 0.28}] $vss_rail_top
 rail 0.31 [expr {$pring_top - 0.17}] [expr {$pring_right - 0.31}] $pring_top
 rect metal3 [expr {$slot_left}] [expr {$plate_strip - 0.3}] $row_right [expr {$plate_strip + 0.3}]
 rail 0 0.31 0.17 [expr {$pring_top - 0.31}]
 rail [expr {$pring_right - 0.17}] 0.31 $pring_right [expr {$pring_top - 0.31}]
+# one closed metal1 frame over the ring, so the edges' metal meets without gaps at the corners
+rect metal1 -0.03 -0.06 [expr {$pring_right + 0.03}] $vss_rail_top
+rect metal1 -0.03 [expr {$pring_top - 0.23}] [expr {$pring_right + 0.03}] [expr {$pring_top + 0.06}]
+rect metal1 -0.03 -0.06 0.2 [expr {$pring_top + 0.06}]
+rect metal1 [expr {$pring_right - 0.2}] -0.06 [expr {$pring_right + 0.03}] [expr {$pring_top + 0.06}]
 foreach y $shields {
     rect metal3 0 [expr {$y-0.28}] $pring_right [expr {$y+0.28}]
     foreach x [list 0.085 [expr {$pring_right - 0.085}]] {
@@ -543,5 +544,5 @@ tag n1_source metal2 [expr {[lindex $point 0]-0.1}] [expr {[lindex $point 1]-0.1
 
 save tripsense_core
 gds write tripsense_core.gds
-puts [format "drawn tripsense_core, %.2f um by %.2f um" $pring_right [expr {$pring_top + 0.06}]]
+puts [format "drawn tripsense_core, %.2f um by %.2f um, slots %.1f um, bias slot %.1f um" $pring_right [expr {$pring_top + 0.06}] $pitch $bias_pitch]
 quit -noprompt

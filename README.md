@@ -66,6 +66,9 @@ make typical    # one fast conversion of the whole circuit at tt
 make check      # the tests as CI runs them
 make mismatch   # the eight mismatch samples at tt, with each sample's period ratios
 make crossings  # each block's shortest bench at the crossings of the corners, outside CI
+make layout     # tripsense_core drawn by Magic into build/layout
+make wire-loads # the schematic view's wire loads from the drawn core's extraction, outside CI
+make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5, 2/3 and 3/4, outside CI
 ```
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
@@ -93,7 +96,8 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | folder | content |
 |---|---|
 | xschem | leaf cells sense_osc, ref_osc, tc_bias, tspc_dff and time_comparator |
-| spice | tripsense_core and tripsense_analog, hand-written |
+| spice | tripsense_core and tripsense_analog, hand-written, and the core's wire loads from its extraction |
+| layout | the Magic script that draws tripsense_core and the wire-load generator |
 | rtl | tripsense_ctrl and its cosimulation wrapper |
 | benches | ngspice decks and the command benches with their measurement code |
 | signoff | the sign-off configuration, the locked limits and the pending list |
