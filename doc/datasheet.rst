@@ -19,9 +19,12 @@ Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic i
 document Control logic.
 
 Figures below come from the sign-off run of this revision on 2026-12-23 (``signoff run
-signoff/tripsense.toml``, signoff 1.6c) on the schematic, with junction areas and estimated wire
-loads, unless another run is named. No figure is from an extracted layout or from the model, since
-neither is built yet.
+signoff/tripsense.toml``, signoff 1.6c) unless another run is named. Rows that the specification
+sets on transistors or on the extracted layout are simulated on the drawn tripsense_core,
+extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
+ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are simulated
+on the schematic view, with junction areas and the wire loads taken from the drawn core. The
+comparator is schematic. No figure is from the model, which is not built yet.
 
 Ports
 -----
@@ -89,6 +92,8 @@ state, so the next conversion starts cleanly.
 Electrical characteristics
 --------------------------
 
+The columns are corners, with the level of each figure in its row.
+
 .. list-table::
    :header-rows: 1
 
@@ -98,79 +103,85 @@ Electrical characteristics
      - ss_cold
      - ff_cold
      - limit
-   * - start to valid flag, fast mode (us)
-     - 3.66
-     - 5.99
-     - 5.20
-     - 2.50
+   * - start to valid flag, fast mode (us), extracted
+     - 4.48
+     - 7.28
+     - 6.32
+     - 3.08
      - 8, stretch 4
-   * - conversion energy, analog and comparator (nJ)
-     - 0.76
-     - 0.71
-     - 0.57
-     - 0.88
+   * - conversion energy, analog and comparator (nJ), extracted
+     - 0.94
+     - 0.87
+     - 0.70
+     - 1.11
      - 2 at tt
-   * - fast set-point step (C per code)
-     - 2.28
-     - 2.04
-     - 2.04
-     - 2.36
+   * - fast set-point step (C per code), extracted
+     - 2.68
+     - 2.39
+     - 2.39
+     - 2.80
      - 1 to 3
-   * - ratio nonlinearity after a linear fit (C)
-     - 0.02
-     - 0.23
-     -
-     - 0.27
+   * - ratio nonlinearity after a linear fit (C), schematic
+     - 0.07
+     - 0.18
+     - 
+     - 0.26
      - 0.5
-   * - trip shift over 1.62 to 1.98 V (C), 0 C and 100 C
+   * - ratio nonlinearity after a linear fit (C), extracted
+     - 0.10
+     - 0.11
+     - 
+     - 0.39
+     - reported
+   * - trip shift over 1.62 to 1.98 V (C), 0 C and 100 C, schematic
      - 53.5, 35.1
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - 3 (unmet)
-   * - sensing ring frequency, 0 C and 100 C (MHz)
-     - 62.8, 51.8
-     - 41.3, 35.6
-     -
-     - 89.1, 71.3
+   * - sensing ring frequency, 0 C and 100 C (MHz), extracted
+     - 50.8, 41.9
+     - 33.8, 29.2
+     - 
+     - 71.3, 56.9
      - 125
-   * - reference ring frequency, 0 C and 100 C (MHz)
-     - 31.5, 36.9
-     - 16.6, 22.8
-     -
-     - 51.1, 55.4
+   * - reference ring frequency, 0 C and 100 C (MHz), extracted
+     - 20.9, 24.8
+     - 11.5, 15.6
+     - 
+     - 33.3, 36.3
      - 125
-   * - first period against the steady one, reference ring (%)
-     - -0.17
-     - -0.21
-     - -0.06
-     - -0.32
+   * - first period against the steady one, reference ring (%), extracted
+     - -0.01
+     - 0.07
+     - 2.06
+     - 0.01
      - ±10
-   * - settled idle current, 0 C and 100 C (nA)
-     - 0.18, 14.8
-     - 0.16, 2.7
-     -
-     - 0.58, 78.6
+   * - settled idle current, 0 C and 100 C (nA), extracted
+     - 0.21, 14.9
+     - 0.18, 2.7
+     - 
+     - 0.61, 78.6
      - 100
-   * - bias settling in ARM, of 96 ns (ns)
-     - 71.4
-     - 84.1
-     - 80.5
-     - 58.1
-     -
-   * - bias current in operation (uA)
-     - 30.7
-     - 21.7
-     - 15.5
-     - 47.2
-     -
-   * - largest period ratio over 0 to 100 C
-     - 0.71
+   * - bias settling in ARM, of 96 ns (ns), extracted
+     - 72.6
+     - 84.9
+     - 81.6
+     - 59.0
+     - 
+   * - bias current in operation (uA), extracted
+     - 30.9
+     - 21.8
+     - 15.6
+     - 47.5
+     - 
+   * - largest period ratio over 0 to 100 C, extracted
+     - 0.59
+     - 0.53
+     - 
      - 0.64
-     -
-     - 0.78
      - 0.9
-   * - comparator aperture (ps)
+   * - comparator aperture (ps), schematic
      - 17.1
      - 28.8
      - 29.5
@@ -179,8 +190,8 @@ Electrical characteristics
 
 Rows that sweep temperature (step, nonlinearity, ratio) set their own temperatures, so ss_cold gives
 the same sweep as ss_hot, and the core bench's rows at 0 C and 100 C put the slow process in the
-ss_hot column. The sensing ring's first period is within 0.003 % of its steady one at every corner.
-At every corner the trip bench resets the control 1.6 us into a measuring conversion, and neither
+ss_hot column. The sensing ring's first period is within 0.04 % of its steady one at every corner.
+At every corner the trip bench resets the control 2 us into a measuring conversion, and neither
 done nor t_d rises after the reset, nor does a ring clock from 100 ns after it until the next RUN.
 In the three conversions that follow, the flag is right each time, exactly one t_d edge rises per
 conversion and no ring edge reaches a counter between start and RUN. Idle current is taken 5.1 to
@@ -190,8 +201,8 @@ last moment that vbp or vbn is more than 5 mV from its value at RUN.
 Characterisation
 ----------------
 
-The character bench runs the core at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and 1.98 V. The
-process of each column is that of the corner, and ss_cold repeats ss_hot.
+The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and
+1.98 V. The process of each column is that of the corner, and ss_cold repeats ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -201,54 +212,55 @@ process of each column is that of the corner, and ss_cold repeats ss_hot.
      - ss
      - ff
    * - sensing ring at 25 C, 1.8 V (MHz)
-     - 59.5
-     - 47.3
-     - 73.7
+     - 47.9
+     - 38.7
+     - 58.3
    * - reference ring at 25 C, 1.8 V (MHz)
-     - 33.0
-     - 25.1
-     - 43.0
+     - 22.4
+     - 17.5
+     - 28.5
    * - sensing period TC at 50 C (%/C)
-     - 0.193
-     - 0.171
-     - 0.210
+     - 0.188
+     - 0.167
+     - 0.205
    * - reference period TC at 50 C (%/C)
-     - -0.158
-     - -0.191
-     - -0.134
+     - -0.166
+     - -0.199
+     - -0.143
    * - sensing dlnT/dVDD at 0 C and 100 C (1/V)
-     - -0.86, -0.76
-     - -0.90, -0.79
-     - -0.83, -0.74
+     - -0.87, -0.77
+     - -0.91, -0.79
+     - -0.85, -0.75
    * - reference dlnT/dVDD at 0 C and 100 C (1/V)
-     - -1.50, -1.05
-     - -1.72, -1.16
-     - -1.33, -0.97
+     - -1.52, -1.07
+     - -1.74, -1.18
+     - -1.35, -0.98
    * - sensing curvature of ln T at 1.62, 1.8, 1.98 V (ppm/C2)
-     - -2.86, -2.90, -2.75
-     - -2.47, -2.57, -2.43
-     - -3.11, -3.12, -2.98
+     - -2.85, -2.89, -2.74
+     - -2.46, -2.56, -2.43
+     - -3.08, -3.10, -2.96
    * - reference curvature of ln T at 1.62, 1.8, 1.98 V (ppm/C2)
-     - 6.29, 3.19, 1.47
-     - 8.76, 4.24, 1.89
-     - 4.62, 2.37, 1.07
+     - 6.36, 3.22, 1.49
+     - 8.86, 4.28, 1.89
+     - 4.72, 2.47, 1.17
    * - R at 0 C and 100 C
-     - 0.502, 0.713
-     - 0.479, 0.688
-     - 0.530, 0.748
+     - 0.423, 0.604
+     - 0.408, 0.589
+     - 0.443, 0.627
    * - ratio slope s (%/C)
-     - 0.347
-     - 0.359
-     - 0.342
+     - 0.351
+     - 0.363
+     - 0.345
 
 The ratio is linear when the curvature of ln R equals -s²/2, about -6 ppm/C2. At 1.8 V the
 difference of the two rings' curvatures is -6.1 ppm/C2 at tt, so the compensation is centred. It
 moves to -9.2 ppm/C2 at 1.62 V and -4.2 ppm/C2 at 1.98 V, because the stack's overdrive changes with
-the supply. The sweep, run at each process corner with that corner's supply, leaves 0.23 C of
-nonlinearity at ss_hot and 0.27 C at ff_cold.
+the supply. The sweep, run at each process corner with that corner's supply, leaves 0.18 C of
+nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.11 C and 0.39 C on the
+extracted core.
 
 The supply laws do not match. The reference ring's dlnT/dVDD is 0.64 /V steeper than the sensing
-ring's at 0 C and 0.29 /V steeper at 100 C (tt), and that difference, not the curvature, is what
+ring's at 0 C and 0.30 /V steeper at 100 C (tt), and that difference, not the curvature, is what
 moves the trip by 53.5 C over the supply range. The design note "Trip shift with supply" records the three
 attempts made against it.
 
@@ -272,11 +284,11 @@ schematic device name, so these figures stay on the schematic once the core is d
      - 485
    * - N1 (mV)
      - 157
-     - 109
+     - 110
      - 203
    * - P3 (mV)
-     - 332
-     - 233
+     - 333
+     - 236
      - 438
 
 The lowest value of each is at 0 C. Every diode stays in strong inversion at ss and 0 C with
@@ -287,7 +299,7 @@ Budgets at each corner's own supply
 
 The sweep runs 0 to 100 C at each process corner with that corner's own supply. The plan budgets
 dR/dT between 1/(2.6·N) = 0.00185 /C and 1/(1.5·N) = 0.00321 /C at N = 208, which is a fast step
-of 1.5 to 2.6 C, and R below 0.9 everywhere.
+of 1.5 to 2.6 C, and R below 0.9 everywhere. The figures are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -298,31 +310,72 @@ of 1.5 to 2.6 C, and R below 0.9 everywhere.
      - highest R
      - fast step (C per code)
    * - tt, 1.8 V
-     - 0.00211
-     - 0.502
-     - 0.713
-     - 2.28
+     - 0.00179
+     - 0.412
+     - 0.591
+     - 2.68
    * - ss, 1.62 V
-     - 0.00235
-     - 0.403
-     - 0.639
-     - 2.04
+     - 0.00201
+     - 0.333
+     - 0.534
+     - 2.39
    * - ff, 1.98 V
-     - 0.00204
-     - 0.574
-     - 0.778
-     - 2.36
+     - 0.00171
+     - 0.467
+     - 0.638
+     - 2.80
 
-Every corner is inside both budgets. Inside the range the ratio passes 3/5 at about 47 C and 2/3
-at about 78 C at tt, 1/2 at 41 C and 3/5 at 83 C at ss, and 3/5 at 13 C, 2/3 at 46 C and 3/4 at
-87 C at ff (1/2 falls just below 0 C at tt). The run of the drawn core against injection locking
-at those fractions remains to be made.
+R stays below 0.9 at every corner, but the drawn core's wiring slows the reference ring more than
+the sensing ring, so dR/dT at tt and ff falls under the budget's lower bound and the fast step at
+ff keeps 7 % of margin to the specification's 3 C, against the fifth that the plan allowed. On the
+schematic view with the former 2 fF wire estimates the steps were 2.04 to 2.36 C. Inside the range
+the extracted ratio passes 1/2 at about 49 C at tt and 20 C at ff, and 3/5 at about 78 C at ff.
+
+Lock run
+--------
+
+``make lock-run`` runs the extracted core with 10 ohm in each supply rail, an estimate of its 2 um
+metal1 rails and the routing to them, at the corners where the ratio passes 1/2, 3/5, 2/3 or 3/4
+inside 0 to 100 C (tt and ff_cold). Around each crossing it steps the temperature by 0.25 C, four
+steps on each side, and runs each step for about three beat periods of the unlocked rings. A step
+sticks when its phase stops slipping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fraction
+     - crossing (C)
+     - ratio off the line at -0.5, -0.25, +0.25, +0.5 C (ppm)
+     - band held (C)
+   * - tt
+     - 1/2
+     - 49.4
+     - 79, 733, -1009, -122
+     - 0.5
+   * - ff_cold
+     - 1/2
+     - 19.8
+     - 139, 774, -868, -275
+     - 0.5
+   * - ff_cold
+     - 3/5
+     - 78.2
+     - 7, 31, -87, -19
+     - 0
+
+At 1/2 the two steps next to the crossing stop slipping, so the code holds still over about 0.5 C
+there, a fifth of a fast step and about six fine codes. 2/3 and 3/4 lie outside the range on the
+extracted core. The run took 46 minutes of wall time beside other runs (build/lock_run of this revision). The band
+at 1/2 is open in ``signoff/pending``.
 
 Idle current
 ------------
 
-The core bench takes the settled supply current 5.1 to 5.5 us after the power-down that ends a
-conversion, at 0 C and 100 C of each process corner (nA).
+The core bench takes the settled supply current of the extracted core 5.1 to 5.5 us after the
+power-down that ends a conversion, at 0 C and 100 C of each process corner (nA). The powerdown
+bench takes the same current on the schematic view at tt and 100 C (14.9 nA), so that a fault in a
+block's schematic is still seen once the core is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -331,17 +384,17 @@ conversion, at 0 C and 100 C of each process corner (nA).
      - 0 C
      - 100 C
    * - tt, 1.8 V
-     - 0.18
-     - 14.8
+     - 0.21
+     - 14.9
    * - ss, 1.62 V
-     - 0.16
+     - 0.18
      - 2.7
    * - ff, 1.98 V
-     - 0.58
+     - 0.61
      - 78.6
    * - ff, 1.62 V
-     -
-     - 71.3
+     - 
+     - 71.4
 
 Most of what remains at ff and 100 C is subthreshold leakage of the rings' off pfet_01v8_lvt
 pull-ups. Before the design note "Idle current at fast and hot" the core drew 168 nA at ff,
@@ -350,10 +403,10 @@ pull-ups. Before the design note "Idle current at fast and hot" the core drew 16
 Crossings
 ---------
 
-``make crossings`` runs the core bench (sense_osc, ref_osc and tc_bias) and the comparator bench
-(tspc_dff and time_comparator) at the two crossings of the specification's ranges, with the
-passives at the opposite extreme from the transistors. The figures are from that run on
-2026-12-23, on the schematic.
+``make crossings`` runs the core bench (the extracted core) and the comparator bench (tspc_dff and
+time_comparator, schematic) at the two crossings of the specification's ranges, with the passives
+at the opposite extreme from the transistors. The figures are from that run of this revision on
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -363,29 +416,29 @@ passives at the opposite extreme from the transistors. The figures are from that
      - ss, 1.62 V, 0 C, R and C low
      - limit
    * - sensing ring (MHz)
-     - 45.1
-     - 50.5
+     - 37.2
+     - 39.6
      - 125
    * - reference ring (MHz)
-     - 28.5
-     - 22.8
+     - 19.9
+     - 14.3
      - 125
    * - first period against the steady one, sensing and reference (%)
-     - -0.002, -0.29
-     - -0.003, -0.10
+     - -0.03, 0.06
+     - -0.003, 0.003
      - ±10
    * - settled idle current (nA)
-     - 71.3
-     - 0.17
+     - 71.4
+     - 0.19
      - 100
    * - bias current (uA)
-     - 28.7
-     - 17.3
-     -
+     - 28.9
+     - 17.4
+     - 
    * - bias settling in ARM (ns)
-     - 81.1
-     - 78.0
-     -
+     - 82.0
+     - 79.2
+     - 
    * - comparator aperture (ps)
      - 19.0
      - 29.5
@@ -406,8 +459,8 @@ Mismatch
 The sweep and the comparator bench run eight fixed-seed mismatch samples at tt. Eight is the
 sample count of the specification's fine trip error row, so the model will see as many dies as the
 sweep, and since every sample must hold, eight passing samples leave less than a 10 % chance that
-a quarter or more of dies would fail (0.75 to the eighth power is 0.10). The eight sweeps cost
-about 10 CPU minutes. ``make mismatch`` prints the table below, and CI prints it after the
+a quarter or more of dies would fail (0.75 to the eighth power is 0.10). The eight sweeps, each on both
+views, cost about 36 CPU minutes. ``make mismatch`` prints the table below, and CI prints it after the
 sign-off run.
 
 .. list-table::
@@ -423,127 +476,192 @@ sign-off run.
      - nonlinearity (C)
      - fast step (C)
    * - 1
-     - 0.5267
-     - 0.5687
-     - 0.6108
-     - 0.6529
-     - 0.6950
-     - 0.7370
-     - 0.016
-     - 2.286
+     - 0.4438
+     - 0.4797
+     - 0.5157
+     - 0.5516
+     - 0.5877
+     - 0.6237
+     - 0.033
+     - 2.683
    * - 2
-     - 0.5278
-     - 0.5700
-     - 0.6123
-     - 0.6546
-     - 0.6968
-     - 0.7391
-     - 0.004
-     - 2.275
+     - 0.4447
+     - 0.4808
+     - 0.5169
+     - 0.5531
+     - 0.5893
+     - 0.6255
+     - 0.051
+     - 2.694
    * - 3
-     - 0.4680
-     - 0.5102
-     - 0.5524
-     - 0.5946
-     - 0.6369
-     - 0.6794
-     - 0.060
-     - 2.275
+     - 0.3957
+     - 0.4316
+     - 0.4677
+     - 0.5038
+     - 0.5401
+     - 0.5765
+     - 0.107
+     - 2.652
    * - 4
-     - 0.4912
-     - 0.5326
-     - 0.5741
-     - 0.6157
-     - 0.6572
-     - 0.6989
-     - 0.035
-     - 2.315
+     - 0.4143
+     - 0.4496
+     - 0.4851
+     - 0.5206
+     - 0.5563
+     - 0.5920
+     - 0.082
+     - 2.652
    * - 5
-     - 0.5058
-     - 0.5481
-     - 0.5904
-     - 0.6327
-     - 0.6750
-     - 0.7174
-     - 0.014
-     - 2.272
+     - 0.4271
+     - 0.4632
+     - 0.4993
+     - 0.5355
+     - 0.5718
+     - 0.6081
+     - 0.059
+     - 2.688
    * - 6
-     - 0.5128
-     - 0.5547
-     - 0.5967
-     - 0.6387
-     - 0.6807
-     - 0.7228
-     - 0.017
-     - 2.289
+     - 0.4329
+     - 0.4687
+     - 0.5046
+     - 0.5406
+     - 0.5766
+     - 0.6127
+     - 0.060
+     - 2.663
    * - 7
-     - 0.4884
-     - 0.5300
-     - 0.5716
-     - 0.6133
-     - 0.6550
-     - 0.6968
-     - 0.044
-     - 2.307
+     - 0.4128
+     - 0.4483
+     - 0.4839
+     - 0.5196
+     - 0.5554
+     - 0.5912
+     - 0.089
+     - 2.697
    * - 8
-     - 0.4650
-     - 0.5071
-     - 0.5492
-     - 0.5914
-     - 0.6337
-     - 0.6761
-     - 0.064
-     - 2.278
+     - 0.3928
+     - 0.4287
+     - 0.4647
+     - 0.5008
+     - 0.5370
+     - 0.5734
+     - 0.114
+     - 2.664
    * - sigma
-     - 0.0242
-     - 0.0243
-     - 0.0244
-     - 0.0244
-     - 0.0244
-     - 0.0244
-     - 0.023
-     - 0.016
+     - 0.0200
+     - 0.0201
+     - 0.0202
+     - 0.0202
+     - 0.0202
+     - 0.0201
+     - 0.028
+     - 0.018
 
-Every sample holds the nonlinearity and step rows. The offset of R spreads by 4.9 % of its mean,
-about 14 C of trip before trim, while its slope spreads by 0.7 %. The spread is in the reference
-ring with its bias (period spread 4.7 % at 0 C against 0.3 % for the sensing ring). One P1, N1 and
-P3 stack sets the current of all fourteen starving devices, so its mismatch is common to every
-stage and does not average over the ring. The two-point trim at 0 C and 100 C takes out offset and
-slope, and what is left is the nonlinearity above. The comparator's decision point lies 13.0 to
-19.6 ps from the t_d edge over the eight samples (17.1 ps without mismatch).
+Every sample holds the nonlinearity and step rows. The ratios and the nonlinearity are from the
+schematic view and the step from the extracted core, which the sweep runs for each sample with
+the same mismatch draw. The offset of R spreads by 4.8 % of its mean, about 13 C of trip before
+trim, while the step spreads by 0.7 %. One P1, N1 and P3 stack sets the current of all fourteen
+starving devices, so its mismatch is common to every stage and does not average over the ring.
+The two-point trim at 0 C and 100 C takes out offset and slope, and what is left is the
+nonlinearity above. The comparator's decision point lies 13.0 to 19.6 ps from the t_d edge over
+the eight samples (17.1 ps without mismatch).
+
+Layout
+------
+
+tripsense_core is drawn by ``layout/tripsense_core.tcl`` in Magic with the kit's device
+generators, and ``make layout`` writes it to build/layout. Each device's W, L and fingers are read
+from the xschem netlists of sense_osc, ref_osc and tc_bias, so a resize redraws with no edit to the
+script. The seven sensing stages (A) and seven reference stages (B) alternate ABBA on one row of
+slots with the bias in a wider slot at the centre and a dummy slot at each end:
+
+``D A1 B1 B7 A7 A2 B2 B6 X A6 A3 B3 B5 A5 A4 B4 D``
+
+Each ring is folded over its seven places (1, 7, 2, 6, 3, 5, 4), so no ring hop spans more than five
+slots and the loop closes beside its first stage. In every slot the n-channel devices sit on the
+vss rail at the bottom, the p-channel devices hang from the vdd rail in an n-well with its own
+n-tap ring, and the stage's MIM capacitor lies above them in the same order. A p-tap guard ring,
+carrying vss, surrounds the whole row. Between the two device bands runs a channel of metal3 tracks:
+vbn at the bottom by the n-channel gates, the sensing ring's nodes, the reference ring's nodes,
+the bias's own nets and vbp at the top by the p-channel gates, with a vss track between each group
+(design note "Ring nodes beside the bias lines"). The dummies are a pull-down, a pull-up and a
+sensing MIM with every terminal on its rail.
+
+.. figure:: plots/layout.png
+
+   The drawn core, 237.5 um by 42.7 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size
+     - 237.5 um by 42.7 um, 10195 um2 with the port stubs
+   * - slot pitch, bias slot
+     - 12.9 um, 27.1 um
+   * - centroids of the two rings
+     - 2.0 um apart along the row, because the bias slot is wider than a stage slot
+   * - wiring capacitance, all nets
+     - 682 fF
+   * - wiring on a ring node
+     - 17 to 29 fF
+   * - wiring on vbn and vbp
+     - 83 fF and 49 fF
+   * - largest coupling of a ring node to vbp or vbn
+     - 0.56 fF
+   * - largest coupling between the two rings' nodes
+     - 0.40 fF
+   * - vdd and vss rails
+     - metal1, 2 um wide, about 15 ohm end to end
+
+Area and wiring capacitance come from ``signoff run signoff/tripsense_core.toml`` of this
+revision, which also passes the kit's KLayout deck and Magic's rules with no error and matches the
+layout to the schematic in LVS. The per-net figures are read from the extracted netlist of
+``signoff extract`` (capacitance only). The ports sense_en, ref_en, bias_en, sense_out and ref_out
+are metal3 stubs at the left edge, vdd is on the vdd rail and vss on the guard ring, all in metal
+and labelled in the top cell, and vbp, vbn, p1_drain and n1_source carry labels for probing.
+
+The schematic view of tripsense_core takes its wire loads from this extraction through
+``layout/wire_loads.py`` (``make wire-loads``), with each net's wiring, coupling included, put to
+vss. The first drawn core showed that the former estimate of 2 fF a ring node was a tenth of the
+drawn wiring (design note "Wire loads of the drawn core").
 
 Choice of N_FAST
 ----------------
 
-The fast step is 1/(N·dR/dT), and dR/dT is 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff.
-A 3 C step needs N of at least 164 at ff, and the 8 us latency allows N up to about 279 at ss_hot,
-where the sensing period is 28.1 ns at 100 C. N_FAST = 208 gives 2.04 to 2.36 C per code and
-5.99 us at ss_hot, which leaves about a fifth of either limit as margin for the extracted core and
-mismatch. At tt the latency is 3.66 us, inside the 4 us stretch row. The fine mode counts
-32·N_FAST = 6656 periods, which makes its step 0.064 to 0.074 C per code (sweep step over 32) and
-its conversion about 112 us at tt.
+The fast step is 1/(N·dR/dT). N_FAST = 208 was chosen on the schematic with the former 2 fF wire
+estimates, where dR/dT was 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff, which gave 2.04
+to 2.36 C per code and 5.99 us at ss_hot, leaving about a fifth of either limit for the extracted
+core and mismatch. On the extracted core dR/dT is 0.00179, 0.00201 and 0.00171 /C, so the step is
+2.39 to 2.80 C and the latency 7.28 us at ss_hot. Both still hold, with 7 % and 9 % of margin, and
+no N meets both with more, because a 3 C step at ff needs N of at least 195 and 8 us at ss_hot
+allows N up to about 228. At tt the latency is 4.48 us, outside the 4 us stretch row. The fine mode
+counts 32·N_FAST = 6656 periods, which makes its step 0.075 to 0.088 C per code (sweep step over
+32).
 
 Curves
 ------
 
 .. figure:: plots/ratio.png
 
-   Period ratio over temperature at three corners, and at tt its residue after a linear fit
-   against the sensing period's own. The compensation takes the residue from 0.79 C to 0.02 C.
+   Period ratio over temperature at three corners on the schematic view and the extracted core,
+   and at tt the residues after a linear fit, against the sensing period's own.
 
 .. figure:: plots/frequency.png
 
-   Both ring frequencies over temperature.
+   Both ring frequencies over temperature, extracted core.
 
 .. figure:: plots/supply.png
 
-   Trip offset against the 1.8 V trip over the supply range at tt.
+   Trip offset against the 1.8 V trip over the supply range at tt, schematic view.
 
-The plots are made by doc/plots.py from the logs of the sign-off run named above.
+The plots are made by doc/plots.py from the logs of the sign-off run named above, and the layout
+picture from build/layout.
 
 Open items
 ----------
 
-The supply row is unmet until the supply correction in the control is built, and the model, the
-agreement bench, the logic flow and the drawn core are not built yet. Each open item is listed
-with its figure or reason in ``signoff/pending``.
+The supply row is unmet until the supply correction in the control is built. The rings hold each
+other over about 0.5 C where the ratio passes 1/2. The model, the agreement bench and the logic
+flow are not built yet. Each open item is listed with its figure or reason in ``signoff/pending``.

@@ -160,25 +160,34 @@ the schematic.
      - R passes 1/2, 3/5, 2/3 and 3/4 inside the range, and a harmonic of one ring can pull the
        other through shared rails and hold the code over a band of temperature.
      - medium
-     - A run of the extracted core with estimated rail resistance over several beat periods at
-       each fraction.
-     - lock run, a make target outside CI, with the drawn core (pending)
+     - ``make lock-run`` runs the extracted core with 10 ohm in each rail at 0.25 C steps around
+       each fraction inside 0 to 100 C, about three beats a step. On the drawn core only 1/2
+       (tt and ff_cold) and 3/5 (ff_cold) fall inside the range. 3/5 does not lock. 1/2 locks over
+       0.5 C at both corners, after shielding the channel had already removed a lock of at least
+       4 C and a 1.29 C nonlinearity from the first drawn core (design note "Ring nodes beside
+       the bias lines"). The remaining band is open.
+     - lock run, a make target outside CI, recorded in the datasheet; ``core_lock`` in
+       signoff/pending
    * - DR14
      - Once the core is drawn, the p3_diode_link patch edits a schematic that the core bench no
        longer simulates, and the core bench's threshold probes fail on renumbered devices.
      - high
-     - The threshold probes and the overdrives built on them are in the sweep bench, which stays
-       on the schematic, and the core bench measures nets and supply currents only. The fault is
-       retargeted and vbp, vbn, p1_drain and n1_source are labelled in the top cell when the core
-       is drawn.
-     - sweep bench, overdrive rows at every process corner; faults group of the sign-off run
+     - The threshold probes and the overdrives built on them are in the sweep bench's schematic
+       runs, and the core bench measures nets and supply currents only. The p3_diode_link fault
+       now aims at ``idle_current_schematic`` of the powerdown bench, which runs the schematic
+       view (170 uA against the 100 nA bound with the patch, 14.9 nA without). The layout fault
+       leaves via2 out of the bias resistor's head stacks and fails LVS. vbp, vbn, p1_drain and
+       n1_source are labelled in the top cell.
+     - faults groups of ``signoff run`` on signoff/tripsense.toml and signoff/tripsense_core.toml,
+       every fault caught; core bench on the extracted core
    * - DR15
      - The trip deck at ss_hot takes most of CI's time, extraction may double it, and the model
        and agreement benches add over 100 CPU minutes.
      - medium
      - The trip deck ends its measuring conversion with a reset of the control and checks that
        the logic survives it. Every bench's minutes are printed in the README, the agreement
-       bench runs two conversions and the model's fault aims at fine_resolution.
+       bench runs two conversions and the model's fault aims at fine_resolution. On the extracted
+       core the trip deck at ss_hot took CI_TRIP minutes and the whole of ``.ci/run`` CI_TOTAL.
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16
      - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they

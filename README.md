@@ -28,30 +28,39 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23, simulated on the schematic with junction areas and estimated wire loads. No figure comes from an extracted layout or from the model yet, because neither is built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. No figure comes from the model yet, because it is not built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
-| trip_typical, wrong flags | 0 | 0 of 3 judged conversions | tt | trip | schematic |
-| trip_corners, wrong flags | 0 | 0 at every corner | all four | trip | schematic |
-| flag_latency | 8 us | 3.66 us, worst 5.99 us | tt, ss_hot | trip | schematic |
-| flag_latency_stretch | 4 us | 3.66 us met at tt, missed at ss_hot (5.99 us) and ss_cold (5.20 us) | | trip | schematic |
-| conversion_energy | 2 nJ | 0.76 nJ | tt | trip | schematic |
-| setpoint_step | 1 to 3 C | 2.04 to 2.36 C | all four | sweep | schematic |
-| ratio_nonlinearity | 0.5 C | 0.02 C, worst 0.27 C | tt, ff_cold | sweep | schematic |
-| mismatch_nonlinearity | 0.5 C | 0.064 C, worst of 8 samples | tt | sweep | schematic |
-| mismatch_step | 1 to 3 C | 2.27 to 2.31 C over 8 samples | tt | sweep | schematic |
+| trip_typical, wrong flags | 0 | 0 of 3 judged conversions | tt | trip | extracted |
+| trip_corners, wrong flags | 0 | 0 at every corner | all four | trip | extracted |
+| flag_latency | 8 us | 4.48 us, worst 7.28 us | tt, ss_hot | trip | extracted |
+| flag_latency_stretch | 4 us | met at ff_cold only (3.08 us), 4.48 us at tt | | trip | extracted |
+| conversion_energy | 2 nJ | 0.94 nJ | tt | trip | extracted |
+| setpoint_step | 1 to 3 C | 2.39 to 2.80 C | all four | sweep | extracted |
+| ratio_nonlinearity | 0.5 C | 0.07 C, worst 0.26 C | tt, ff_cold | sweep | schematic |
+| ratio_nonlinearity, reported | | 0.10 C, worst 0.39 C | tt, ff_cold | sweep | extracted |
+| mismatch_nonlinearity | 0.5 C | 0.11 C, worst of 8 samples | tt | sweep | schematic |
+| mismatch_step | 1 to 3 C | 2.65 to 2.70 C over 8 samples | tt | sweep | extracted |
 | supply_trip_shift | 3 C | 53.5 C (unmet) | tt, 0 C | supply | schematic |
-| sense_fmax | 125 MHz | 89.1 MHz | ff_cold, 0 C | core | schematic |
-| ref_fmax | 125 MHz | 55.4 MHz | ff_cold, 100 C | core | schematic |
-| sense_startup | 10 % | -0.002 % | ff_cold | core | schematic |
-| ref_startup | 10 % | -0.32 % | ff_cold | core | schematic |
-| idle_current | 100 nA | 78.6 nA, settled | ff_cold, 100 C | core | schematic |
-| idle_current_fast_hot_low_supply | 100 nA | 71.3 nA, settled | ff, 1.62 V, 100 C | core | schematic |
-| ratio_below_lock | 0.9 | 0.78 | ff_cold, 100 C | sweep | schematic |
+| sense_fmax | 125 MHz | 71.3 MHz | ff_cold, 0 C | core | extracted |
+| ref_fmax | 125 MHz | 36.3 MHz | ff_cold, 100 C | core | extracted |
+| sense_startup | 10 % | -0.04 % | ff_cold | core | extracted |
+| ref_startup | 10 % | 2.06 % | ss_cold | core | extracted |
+| idle_current | 100 nA | 78.6 nA, settled | ff_cold, 100 C | core | extracted |
+| idle_current_fast_hot_low_supply | 100 nA | 71.4 nA, settled | ff, 1.62 V, 100 C | core | extracted |
+| idle_current_schematic | 100 nA | 14.9 nA, settled | tt, 100 C | powerdown | schematic |
+| ratio_below_lock | 0.9 | 0.64 | ff_cold, 100 C | sweep | extracted |
 | comparator_aperture | 100 ps | 29.5 ps | ss_cold | comparator | schematic |
 | mismatch_aperture | 100 ps | 19.6 ps, worst of 8 samples | tt | comparator | schematic |
-| reset_survival, stray edges | 0 | 0 at every corner | all four | trip | schematic |
+| reset_survival, stray edges | 0 | 0 at every corner | all four | trip | extracted |
+| core_area, reported | | 10195 um2 | | layout | drawn |
+
+signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran.
+
+`signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
+
+The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt and ff_cold, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock. At 1/2 they lock over 0.5 C, at 49.4 C at tt and at 19.8 C at ff_cold, which stays open in `signoff/pending`.
 | logic_bench, failures | 0 | 0 | | logic | RTL |
 | logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
 | fine_resolution, fine_trip_error, model_agreement | | not built | | model, agree | model |
@@ -89,7 +98,7 @@ make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5,
 
 The trip deck at ss_hot is the longest run. Its measuring conversion ends with a reset 1.6 us in, so that deck reaches its last done at 19.7 us of simulated time.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this first cut.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this revision.
 
 ## Layout of the project
 
