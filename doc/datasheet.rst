@@ -365,7 +365,10 @@ sticks when its phase stops slipping.
      - 0
 
 At 1/2 the two steps next to the crossing stop slipping, so the code holds still over about 0.5 C
-there, a fifth of a fast step and about six fine codes. 2/3 and 3/4 lie outside the range on the
+there, a fifth of a fast step and about six fine codes. A run at ff_cold with 1 mohm in each rail
+(``signoff sim benches/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``) holds the same
+0.5 C at 19.5 C, so the pull comes through the core's own wiring, the remaining couplings of under
+0.6 fF between the rings and the bias lines, and not through the rails. 2/3 and 3/4 lie outside the range on the
 extracted core. The run took 46 minutes of wall time beside other runs (build/lock_run of this revision). The band
 at 1/2 is open in ``signoff/pending``.
 

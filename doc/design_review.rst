@@ -165,7 +165,8 @@ the schematic.
        (tt and ff_cold) and 3/5 (ff_cold) fall inside the range. 3/5 does not lock. 1/2 locks over
        0.5 C at both corners, after shielding the channel had already removed a lock of at least
        4 C and a 1.29 C nonlinearity from the first drawn core (design note "Ring nodes beside
-       the bias lines"). The remaining band is open.
+       the bias lines"). The remaining band is open, and it stays with the rails at 1 mohm, so it
+       comes through the core's wiring.
      - lock run, a make target outside CI, recorded in the datasheet; ``core_lock`` in
        signoff/pending
    * - DR14

@@ -60,7 +60,7 @@ signoff words every row of this kind of configuration as met or missed "on the s
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
 
-The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt and ff_cold, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock. At 1/2 they lock over 0.5 C, at 49.4 C at tt and at 19.8 C at ff_cold, which stays open in `signoff/pending`.
+The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt and ff_cold, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock. At 1/2 they lock over 0.5 C, at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. That band stays open in `signoff/pending`.
 | logic_bench, failures | 0 | 0 | | logic | RTL |
 | logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
 | fine_resolution, fine_trip_error, model_agreement | | not built | | model, agree | model |
