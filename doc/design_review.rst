@@ -77,7 +77,7 @@ the schematic.
      - Each conversion starts on the clock after the last done. The deck measures both periods
        in a first conversion, computes the codes and expected flags, ends that conversion with a
        reset of the control and resumes the same transient for the set, hold and clear
-       conversions (ss_hot, the slowest, reaches its last done at 19.7 us of 26 us).
+       conversions (ss_hot, the slowest, reaches its last done at 24.0 us of 26 us on the extracted core).
      - trip bench at every corner, ``trip_corners`` and ``flag_latency``
    * - DR8
      - Bridges from the cosimulated logic would drive the comparator with ideal edges and leave
@@ -188,7 +188,7 @@ the schematic.
      - The trip deck ends its measuring conversion with a reset of the control and checks that
        the logic survives it. Every bench's minutes are printed in the README, the agreement
        bench runs two conversions and the model's fault aims at fine_resolution. On the extracted
-       core the trip deck at ss_hot took CI_TRIP minutes and the whole of ``.ci/run`` CI_TOTAL.
+       core the trip deck at ss_hot took 12.1 minutes and ``make check`` in ``.ci/run`` 15 min 40 s.
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16
      - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they

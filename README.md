@@ -1,6 +1,6 @@
 # tripsense
 
-tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 3.7 us at typical in its fast mode (schematic), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
 
 ```
        bias_en             sense_en          ref_en
@@ -82,21 +82,22 @@ make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5,
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
 
-`.ci/run` on a clean clone of this revision took 9 min 39 s on 8 cores on 2026-12-23, of which the sign-off's spec group took 8.1 minutes and its planted faults 1.3 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 15 min 40 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 13.9 minutes, its planted faults 0.4 minutes and the drawn core's own configuration about 1.2 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | CPU (min) |
 |---|---|---|---|
-| trip | 4 | 7.69 | 24.0 |
-| character | 4 | 3.18 | 12.4 |
-| sweep | 12 | 1.29 | 15.0 |
-| supply | 2 | 1.50 | 3.0 |
-| core | 11 | 0.66 | 6.8 |
-| comparator | 12 | 0.23 | 2.7 |
-| logic | 1 | 0.29 | 0.3 |
+| trip | 4 | 12.13 | 38.0 |
+| character | 4 | 3.15 | 12.4 |
+| sweep | 12 | 3.20 | 36.9 |
+| supply | 2 | 1.52 | 3.0 |
+| core | 11 | 0.95 | 9.8 |
+| comparator | 12 | 0.24 | 2.7 |
+| powerdown | 1 | 0.08 | 0.1 |
+| logic | 1 | 0.31 | 0.3 |
 | reset | 1 | 0.00 | 0.0 |
-| all | 47 | 8.12 wall | 64.2 |
+| all | 48 | 13.85 wall | 103.1 |
 
-The trip deck at ss_hot is the longest run. Its measuring conversion ends with a reset 1.6 us in, so that deck reaches its last done at 19.7 us of simulated time.
+The trip deck at ss_hot on the extracted core is the longest run. Its measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this revision.
 
