@@ -41,7 +41,7 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/tripsense_core.tcl $(BUILD)/xschem/sense_osc.spice $(BUILD)/xschem/ref_osc.spice $(BUILD)/xschem/tc_bias.spice
 	rm -rf $(@D) && mkdir -p $(@D)
 	$(MAGIC) layout/tripsense_core.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
-	@grep -q '^drawn ' $(@D)/magic.log && test -s $@ || { grep -i 'error\|clash' $(@D)/magic.log | head -20; rm -f $@; exit 1; }
+	@grep -q '^drawn ' $(@D)/magic.log && test -s $@ || { grep -i 'error\|too close' $(@D)/magic.log | head -20; rm -f $@; exit 1; }
 	@grep '^drawn ' $(@D)/magic.log
 
 # the schematic view's wire loads, taken from the drawn core after a layout change, outside CI

@@ -21,11 +21,15 @@ rring_source ring_source ring_drive 200
 xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver ring_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ring_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
-xcore sense_en ref_en bias_en sense_out ref_out vdd 0 {core}
-xsense_buffer sense_out 0 0 vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
-xref_buffer ref_out 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
-cwire_sense_clk sense_clk 0 6f
-cwire_ref_clk ref_clk 0 6f
+"""
+
+# the core with the ring clock buffers of the level above on its rails, and the counters' loads
+LOADS = """
+xcore sense_en ref_en bias_en sense_out ref_out vdd {vss} {core}
+xsense_buffer sense_out {vss} {vss} vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
+xref_buffer ref_out {vss} {vss} vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
+cwire_sense_clk sense_clk {vss} 6f
+cwire_ref_clk ref_clk {vss} 6f
 xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
 xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
 """
@@ -78,7 +82,8 @@ def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="s
     if view == "schematic":
         lines.append(f".include {schematic_view(folder)}")
         core = "tripsense_core_schematic"
-    lines.append(DRIVE.format(supply=supply, core=core))
+    lines.append(DRIVE.format(supply=supply))
+    lines.append(LOADS.format(core=core, vss=0))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(sense_clk) v(ref_clk)"]
     if bias:

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from core_runs import environment  # noqa: E402
+from core_runs import LOADS, environment  # noqa: E402
 
 # Where the period ratio passes each fraction (found by a coarse run), the core runs at fine steps on both
 # sides, each long enough for several beats of the unlocked rings. A lock shows as a step whose phase stops
@@ -58,16 +58,8 @@ xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver ring_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ring_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
 
-xcore sense_en ref_en bias_en sense_out ref_out vdd vss tripsense_core
-
 * The clock buffers share the core's rails as in tripsense_analog, so their edge currents couple too.
-xsense_buffer sense_out vss vss vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
-xref_buffer ref_out vss vss vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
-cwire_sense_clk sense_clk vss 6f
-cwire_ref_clk ref_clk vss 6f
-xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
-xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
-
+{loads}
 .control
 set num_threads=1
 set wr_singlescale
@@ -109,7 +101,8 @@ def session_decks(jobs, env, supply, ohm, saves):
         runs = "\n".join(RUN.format(tag=tag, temperature=f"{temperature:.4f}", stop=f"{stop:.0f}", saves=saves)
                          for tag, temperature, stop in session)
         decks.append(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], supply=supply,
-                                 ohm=ohm, enable=ENABLE_NS, enable_end=ENABLE_NS + 0.2, saves=saves, runs=runs))
+                                 ohm=ohm, enable=ENABLE_NS, enable_end=ENABLE_NS + 0.2, saves=saves, runs=runs,
+                                 loads=LOADS.format(core="tripsense_core", vss="vss")))
     return decks
 
 

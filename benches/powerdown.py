@@ -4,9 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from core_runs import ROOT, environment, print_figures  # noqa: E402
+from core_runs import LOADS, environment, print_figures, schematic_view  # noqa: E402
 
-SCHEMATIC_VIEW = ROOT / "build" / "spice" / "tripsense_core_schematic.spice"
 IDLE_FROM_NS = 6100
 STOP_NS = 6500
 
@@ -32,18 +31,7 @@ xbias_driver bias_drive 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xsense_driver sense_drive 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
 xref_driver ref_drive 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
 
-xcore sense_en ref_en bias_en sense_out ref_out vdd 0 tripsense_core
-
-* ring clock buffers of the level above
-xsense_buffer sense_out 0 0 vdd vdd sense_clk sky130_fd_sc_hd__clkbuf_2
-xref_buffer ref_out 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_2
-cwire_sense_clk sense_clk 0 6f
-cwire_ref_clk ref_clk 0 6f
-
-* counter clock loads
-xsense_load sense_clk 0 0 vdig vdig sense_load sky130_fd_sc_hd__clkbuf_4
-xref_load ref_clk 0 0 vdig vdig ref_load sky130_fd_sc_hd__clkbuf_4
-
+{loads}
 .control
 set num_threads=1
 save i(vdd)
@@ -62,12 +50,11 @@ quit
 
 def main():
     env = environment()
-    if not SCHEMATIC_VIEW.is_file():
-        raise SystemExit(f"no {SCHEMATIC_VIEW}, run make core-views")
     folder = Path(env["SIGNOFF_DIR"])
     deck = folder / "powerdown.sp"
-    deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], view=SCHEMATIC_VIEW,
-                                supply=float(env["SIGNOFF_VDD"]), idle_from=IDLE_FROM_NS, stop=STOP_NS))
+    deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], view=schematic_view(folder),
+                                supply=float(env["SIGNOFF_VDD"]), idle_from=IDLE_FROM_NS, stop=STOP_NS,
+                                loads=LOADS.format(core="tripsense_core_schematic", vss=0)))
     (folder / "idle.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "powerdown.log").write_text(result.stdout + result.stderr)

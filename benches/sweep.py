@@ -10,10 +10,16 @@ from core_runs import OVERDRIVES, ROOT, environment, print_figures, read_overdri
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
 
 
-def ratios(periods, prefix):
+def ratios(periods, prefix, suffix):
+    # each view's periods and ratio, printed for the plots and the mismatch table
     sense = np.array([periods[f"{prefix}{t}"][0] for t in TEMPERATURES])
     reference = np.array([periods[f"{prefix}{t}"][1] for t in TEMPERATURES])
-    return sense, reference, sense / reference
+    ratio = sense / reference
+    for temperature, ratio_value, sense_value, reference_value in zip(TEMPERATURES, ratio, sense, reference):
+        print(f"ratio{suffix}_{temperature}c = {ratio_value:.6g}")
+        print(f"sense_ns{suffix}_{temperature}c = {1e9 * sense_value:.6g}")
+        print(f"ref_ns{suffix}_{temperature}c = {1e9 * reference_value:.6g}")
+    return sense, reference, ratio
 
 
 def main():
@@ -25,13 +31,9 @@ def main():
     runs = [(f"t{temperature}", supply, temperature) for temperature in TEMPERATURES]
     periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, bias=True)
     overdrives = read_overdrives(runs, env)
-    sense, reference, ratio = ratios(periods, "t")
+    sense, _, ratio = ratios(periods, "t", "")
     inl, slope = measure.nonlinearity(TEMPERATURES, ratio)
     sense_inl, _ = measure.nonlinearity(TEMPERATURES, sense)
-    for temperature, ratio_value, sense_value, reference_value in zip(TEMPERATURES, ratio, sense, reference):
-        print(f"ratio_{temperature}c = {ratio_value:.6g}")
-        print(f"sense_ns_{temperature}c = {1e9 * sense_value:.6g}")
-        print(f"ref_ns_{temperature}c = {1e9 * reference_value:.6g}")
     figures = {
         "inl_c": inl,
         "sense_inl_c": sense_inl,
@@ -44,12 +46,8 @@ def main():
     # drawn core, extracted: the step, the ratio's range and the nonlinearity beside the schematic's
     runs = [(f"x{temperature}", supply, temperature) for temperature in TEMPERATURES]
     periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, view="extracted")
-    sense, reference, ratio = ratios(periods, "x")
+    sense, reference, ratio = ratios(periods, "x", "_extracted")
     inl, slope = measure.nonlinearity(TEMPERATURES, ratio)
-    for temperature, ratio_value, sense_value, reference_value in zip(TEMPERATURES, ratio, sense, reference):
-        print(f"ratio_extracted_{temperature}c = {ratio_value:.6g}")
-        print(f"sense_ns_extracted_{temperature}c = {1e9 * sense_value:.6g}")
-        print(f"ref_ns_extracted_{temperature}c = {1e9 * reference_value:.6g}")
     figures.update({
         "inl_extracted_c": inl,
         "fast_step_c": measure.fast_step(count, slope),

@@ -22,7 +22,7 @@ def main():
     totals = Counter()
     for line in extracted.read_text().splitlines():
         fields = line.split()
-        if not re.match(r"^C\S*$", fields[0] if fields else ""):
+        if not fields or not fields[0].startswith("C"):
             continue
         for net in fields[1:3]:
             totals[net] += float(fields[3])
