@@ -188,7 +188,7 @@ the schematic.
      - The trip deck ends its measuring conversion with a reset of the control and checks that
        the logic survives it. Every bench's minutes are printed in the README, the agreement
        bench runs two conversions and the model's fault aims at fine_resolution. On the extracted
-       core the trip deck at ss_hot took 12.1 minutes and ``make check`` in ``.ci/run`` 15 min 40 s.
+       core the trip deck at ss_hot took 12.1 minutes and ``make check`` in ``.ci/run`` 15 min 34 s.
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16
      - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they

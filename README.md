@@ -82,20 +82,20 @@ make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5,
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
 
-`.ci/run` on a clean clone of this revision spent 15 min 40 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 13.9 minutes, its planted faults 0.4 minutes and the drawn core's own configuration about 1.2 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 15 min 34 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 13.9 minutes, its planted faults 0.4 minutes and the drawn core's own configuration about 1.2 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | CPU (min) |
 |---|---|---|---|
-| trip | 4 | 12.13 | 38.0 |
-| character | 4 | 3.15 | 12.4 |
-| sweep | 12 | 3.20 | 36.9 |
+| trip | 4 | 12.06 | 37.7 |
+| character | 4 | 3.18 | 12.5 |
+| sweep | 12 | 3.20 | 37.0 |
 | supply | 2 | 1.52 | 3.0 |
 | core | 11 | 0.95 | 9.8 |
-| comparator | 12 | 0.24 | 2.7 |
+| comparator | 12 | 0.23 | 2.6 |
 | powerdown | 1 | 0.08 | 0.1 |
-| logic | 1 | 0.31 | 0.3 |
+| logic | 1 | 0.29 | 0.3 |
 | reset | 1 | 0.00 | 0.0 |
-| all | 48 | 13.85 wall | 103.1 |
+| all | 48 | 13.81 wall | 103.0 |
 
 The trip deck at ss_hot on the extracted core is the longest run. Its measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
 
