@@ -10,6 +10,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ENABLE_NS = 144.0
+CLOCKS = ["v(sense_clk)", "v(ref_clk)"]
 
 DRIVE = """
 vdd vdd 0 {supply}
@@ -74,7 +75,7 @@ def schematic_view(folder):
     return path
 
 
-def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="schematic", folder="."):
+def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="schematic", folder=".", probes=()):
     # runs: list of (tag, temperature) at one supply, in one ngspice session
     # view: "schematic" with estimated wire loads, or "extracted" from the listed cells' netlist
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -84,13 +85,12 @@ def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="s
         core = "tripsense_core_schematic"
     lines.append(DRIVE.format(supply=supply))
     lines.append(LOADS.format(core=core, vss=0))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(sense_clk) v(ref_clk)"]
+    written = " ".join(CLOCKS + [f"v({probe})" for probe in probes])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {written}"]
     if bias:
         lines.append(BIAS_SAVES)
     for tag, temperature in runs:
-        lines += [f"option temp={temperature}", f"tran 50p {stop_ns}n",
-                  f"wrdata {tag}.txt v(sense_clk) v(ref_clk)"]
+        lines += [f"option temp={temperature}", f"tran 50p {stop_ns}n", f"wrdata {tag}.txt {written}"]
         if bias:
             lines.append(BIAS_MEASURES.format(supply=supply, tag=tag))
         lines.append("destroy all")
@@ -98,26 +98,37 @@ def core_deck(title, supply, runs, stop_ns, header, netlist, bias=False, view="s
     return "\n".join(lines)
 
 
-def run_core(title, runs, stop_ns, env, bias=False, view="schematic"):
-    # runs: list of (tag, supply, temperature); with bias, each run also prints its overdrives
+def simulate_core(title, runs, stop_ns, env, bias=False, view="schematic", probes=()):
+    # runs: list of (tag, supply, temperature), one ngspice session a supply, each run written to TAG.txt
     folder = Path(env["SIGNOFF_DIR"])
     supplies = sorted({supply for _, supply, _ in runs})
     for index, supply in enumerate(supplies):
         group = [(tag, temperature) for tag, volts, temperature in runs if volts == supply]
         deck = folder / f"{title.split()[0]}_{view}_{index}.sp"
         deck.write_text(core_deck(title, supply, group, stop_ns, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                  bias, view, folder))
+                                  bias, view, folder, probes))
+        for tag, _ in group:
+            (folder / f"{tag}.txt").unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise SystemExit(f"ngspice failed ({result.returncode}), see {deck.stem}.log")
+
+
+def ring_edges(folder, tag, supply):
+    # rising edges of both ring clocks after the enables, from a run of simulate_core
+    time, columns = measure.read_wrdata(Path(folder) / f"{tag}.txt", CLOCKS)
+    start = ENABLE_NS * 1e-9
+    return [measure.edges_after(time, columns[name], supply / 2, start) for name in CLOCKS]
+
+
+def run_core(title, runs, stop_ns, env, bias=False, view="schematic"):
+    # runs: list of (tag, supply, temperature); with bias, each run also prints its overdrives
+    simulate_core(title, runs, stop_ns, env, bias, view)
     periods = {}
     for tag, volts, _ in runs:
-        time, columns = measure.read_wrdata(folder / f"{tag}.txt", ["v(sense_clk)", "v(ref_clk)"])
-        start = ENABLE_NS * 1e-9
-        sense = measure.steady_period(measure.edges_after(time, columns["v(sense_clk)"], volts / 2, start))
-        reference = measure.steady_period(measure.edges_after(time, columns["v(ref_clk)"], volts / 2, start))
-        periods[tag] = (sense, reference)
+        sense, reference = ring_edges(env["SIGNOFF_DIR"], tag, volts)
+        periods[tag] = (measure.steady_period(sense), measure.steady_period(reference))
     return periods
 
 

@@ -60,7 +60,8 @@ def read_printed(path, names):
     return values
 
 
-def crossings(time, signal, level, rising=True):
+def _spans(time, signal, level, rising):
+    # index of the first sample of each pair that spans a crossing
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
@@ -72,7 +73,17 @@ def crossings(time, signal, level, rising=True):
     else:
         index = np.where((before > 0) & (after <= 0))[0]
     slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+    return time, signal, index, slope
+
+
+def crossings(time, signal, level, rising=True):
+    time, signal, index, slope = _spans(time, signal, level, rising)
     return time[index] + (level - signal[index]) / slope
+
+
+def crossing_slopes(time, signal, level, rising=True):
+    # dV/dt of the sample pair that spans each crossing
+    return _spans(time, signal, level, rising)[3]
 
 
 def edges_after(time, signal, level, start):
