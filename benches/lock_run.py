@@ -26,6 +26,11 @@ RANGE_C = (0.0, 100.0)
 # coarse run
 COARSE_C = [-10, 15, 40, 65, 90, 115]
 COARSE_NS = 1000
+WINDOW_EDGES = 10
+# A coarse step whose slower ring leaves fewer edges than that after the settling runs again, long enough
+# for WINDOW_EDGES periods of the slowest period it did show (one of them for the phase at the window's
+# start), with a quarter to spare because that period comes from only a few edges.
+WINDOW_MARGIN = 1.25
 
 # fine steps
 STEP_C = 0.25
@@ -141,13 +146,23 @@ def clock_edges(time, columns, supply):
     return [measure.edges_after(time, columns[name], supply / 2, start) for name in CLOCKS]
 
 
-def window_periods(sense, reference, start):
+def window_periods(sense, reference, start, needed=WINDOW_EDGES):
     periods = []
     for edges in (sense[sense >= start], reference[reference >= start]):
-        if edges.size < 10:
-            raise measure.MeasureError(f"{edges.size} edges in the window, need 10")
+        if edges.size < needed:
+            raise measure.MeasureError(f"{edges.size} edges in the window, need {needed}")
         periods.append((edges[-1] - edges[0]) / (edges.size - 1))
     return periods
+
+
+def window_edges(sense, reference, start):
+    return min(np.count_nonzero(sense >= start), np.count_nonzero(reference >= start))
+
+
+def coarse_stop_ns(sense, reference, start):
+    # window for WINDOW_EDGES edges of the slower ring, from the two or more edges of a short window
+    slowest = max(window_periods(sense, reference, start, needed=2))
+    return float(np.ceil((start + WINDOW_MARGIN * WINDOW_EDGES * slowest) * 1e9 / 10) * 10)
 
 
 def coarse_run(env, supply, ohm):
@@ -155,6 +170,21 @@ def coarse_run(env, supply, ohm):
     run_sessions("coarse", jobs, env, supply, ohm, CLOCKS + RAILS)
     folder = Path(env["SIGNOFF_DIR"])
     settled = (ENABLE_NS + SETTLE_NS) * 1e-9
+
+    # steps too short for their slower ring, again with a window sized from its period
+    longer = []
+    for position, (tag, temperature, stop_ns) in enumerate(jobs):
+        time, columns = read_run(folder, tag, stop_ns, CLOCKS + RAILS)
+        edges = clock_edges(time, columns, supply)
+        if window_edges(*edges, settled) < WINDOW_EDGES:
+            stop_ns = coarse_stop_ns(*edges, settled)
+            print(f"coarse step at {temperature:g} C: {window_edges(*edges, settled)} edges in {COARSE_NS} ns, "
+                  f"again over {stop_ns:.0f} ns")
+            longer.append(position)
+            jobs[position] = (f"{tag}_long", temperature, stop_ns)
+    if longer:
+        run_sessions("coarse_long", [jobs[position] for position in longer], env, supply, ohm, CLOCKS + RAILS)
+
     sense, ratio, ripple = [], [], []
     for tag, _, stop_ns in jobs:
         time, columns = read_run(folder, tag, stop_ns, CLOCKS + RAILS)
@@ -168,7 +198,7 @@ def coarse_run(env, supply, ohm):
     sense_fit = np.polynomial.Polynomial.fit(COARSE_C, sense, 2)
     if not np.all(ratio_fit.deriv()(np.linspace(COARSE_C[0], COARSE_C[-1], 50)) > 0):
         raise measure.MeasureError("the coarse ratio does not rise over the whole span")
-    return ratio_fit, sense_fit, max(ripple)
+    return ratio_fit, sense_fit, max(ripple), max(stop for _, _, stop in jobs)
 
 
 def crossing(ratio_fit, fraction):
@@ -241,8 +271,9 @@ def main():
     env = environment()
     supply = float(env["SIGNOFF_VDD"])
     ohm = rail_ohm()
-    ratio_fit, sense_fit, ripple = coarse_run(env, supply, ohm)
-    figures = {"rail_ohm": ohm, "rail_ripple_mv": 1e3 * ripple, "lock_step_c": STEP_C}
+    ratio_fit, sense_fit, ripple, coarse_ns = coarse_run(env, supply, ohm)
+    figures = {"rail_ohm": ohm, "rail_ripple_mv": 1e3 * ripple, "lock_step_c": STEP_C,
+               "coarse_longest_ns": coarse_ns}
     span = (RANGE_C[0] - STEPS * STEP_C, RANGE_C[1] + STEPS * STEP_C)
     plans = {}
     for fraction in FRACTIONS:

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=l21 lab=pulldown_1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l24 lab=vss}
-T {starves the fall} 70 90 0 0 0.2 0.2 {}
+T {copies N1 but stays in triode, sets a small share of the fall} 70 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 260 0 0 {name=C1 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 20 290 2 0 {name=l26 lab=vss}
