@@ -1,70 +1,14 @@
 tripsense whole circuit: a measuring conversion ended by a reset, and three back-to-back fast conversions
 .include $ROOT/spice/tripsense_analog.spice
 .include $ROOT/build/spice/control_parameters.spice
+.model logic d_cosim simulation="$ROOT/build/verilator/conversion_host.so"
+.param host_code=0
+.include $ROOT/benches/whole_circuit.spice
 
-* analog supply of the IP, and the logic's own for its buffers and loads
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
-vcount count 0 {n_fast}
-rcount count 0 1meg
-
-* host clock at 125 MHz and reset, through a source impedance
-vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-rclk clk_source clk 100
-cclk clk 0 5f
-vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
-rreset reset_source rst_n 100
-creset rst_n 0 5f
-
-* bridges
-.model to_digital adc_bridge(in_low=0.8 in_high=0.8 rise_delay=1p fall_delay=1p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
-.model logic d_cosim simulation="$ROOT/build/verilator/trip_logic.so"
-
-* control logic with the bench host, one library
-aclk_in [clk rst_n] [clk_d rst_n_d] to_digital
-alogic [clk_d rst_n_d sense_clk_d ref_clk_d q_lo_d q_hi_d mstar_15 mstar_14 mstar_13 mstar_12 mstar_11 mstar_10 mstar_9 mstar_8 mstar_7 mstar_6 mstar_5 mstar_4 mstar_3 mstar_2 mstar_1 mstar_0] [flag_d busy_d done_d bias_en_d sense_en_d ref_en_d t_d_d t_a_lo_d t_a_hi_d start_d finished_d control_rst_n_d] logic
-
-* code of the host, written while the measuring conversion runs
-vmstar_0 mstar_level_0 0 0
-vmstar_1 mstar_level_1 0 0
-vmstar_2 mstar_level_2 0 0
-vmstar_3 mstar_level_3 0 0
-vmstar_4 mstar_level_4 0 0
-vmstar_5 mstar_level_5 0 0
-vmstar_6 mstar_level_6 0 0
-vmstar_7 mstar_level_7 0 0
-vmstar_8 mstar_level_8 0 0
-vmstar_9 mstar_level_9 0 0
-vmstar_10 mstar_level_10 0 0
-vmstar_11 mstar_level_11 0 0
-vmstar_12 mstar_level_12 0 0
-vmstar_13 mstar_level_13 0 0
-vmstar_14 mstar_level_14 0 0
-vmstar_15 mstar_level_15 0 0
-amstar [mstar_level_15 mstar_level_14 mstar_level_13 mstar_level_12 mstar_level_11 mstar_level_10 mstar_level_9 mstar_level_8 mstar_level_7 mstar_level_6 mstar_level_5 mstar_level_4 mstar_level_3 mstar_level_2 mstar_level_1 mstar_level_0] [mstar_15 mstar_14 mstar_13 mstar_12 mstar_11 mstar_10 mstar_9 mstar_8 mstar_7 mstar_6 mstar_5 mstar_4 mstar_3 mstar_2 mstar_1 mstar_0] to_digital
-
-* logic outputs into the IP through kit buffers
-aout [bias_en_d sense_en_d ref_en_d t_d_d t_a_lo_d t_a_hi_d] [bias_en_b sense_en_b ref_en_b t_d_b t_a_lo_b t_a_hi_b] to_analog
-xbias_en_buffer bias_en_b 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
-xsense_en_buffer sense_en_b 0 0 vdig vdig sense_en sky130_fd_sc_hd__buf_2
-xref_en_buffer ref_en_b 0 0 vdig vdig ref_en sky130_fd_sc_hd__buf_2
-xt_d_buffer t_d_b 0 0 vdig vdig t_d sky130_fd_sc_hd__buf_2
-xt_a_lo_buffer t_a_lo_b 0 0 vdig vdig t_a_lo sky130_fd_sc_hd__buf_2
-xt_a_hi_buffer t_a_hi_b 0 0 vdig vdig t_a_hi sky130_fd_sc_hd__buf_2
-
-* the analog IP
-xip sense_en ref_en bias_en t_d t_a_lo t_a_hi sense_clk ref_clk q_lo q_hi vdd 0 tripsense_analog
-
-* IP outputs into the logic through its input cells
-xsense_clk_load sense_clk 0 0 vdig vdig sense_clk_tree sky130_fd_sc_hd__clkbuf_4
-xref_clk_load ref_clk 0 0 vdig vdig ref_clk_tree sky130_fd_sc_hd__clkbuf_4
-xq_lo_load q_lo 0 0 vdig vdig q_lo_in sky130_fd_sc_hd__buf_1
-xq_hi_load q_hi 0 0 vdig vdig q_hi_in sky130_fd_sc_hd__buf_1
-ain [sense_clk_tree ref_clk_tree q_lo_in q_hi_in] [sense_clk_d ref_clk_d q_lo_d q_hi_d] to_digital
-
-* host-side views for the measures
-aview [start_d done_d flag_d finished_d control_rst_n_d] [start done flag finished control_rst_n] to_analog
+* plan of the host: trip
+* The plan bits are taken from existing nodes, because a source of their own would renumber the
+* matrix and move the trip figures in their last digits.
+aplan [0 0] [plan_1 plan_0] to_digital
 
 .control
 set num_threads=1
@@ -109,7 +53,7 @@ let remaining = code
 let bit = 0
 while bit lt 16
   let level = supply*(remaining - 2*floor(remaining/2))
-  alter vmstar_$&bit dc = $&level
+  alter vcode_$&bit dc = $&level
   let remaining = floor(remaining/2)
   let bit = bit + 1
 end
@@ -134,25 +78,17 @@ end
 
 * flags, latency and energy of conversions 1 to 3
 * Done rises 1 to 3 are conversions 1 to 3, because the reset ends the measuring conversion before its done.
-set conversion_measures = ( start_1 start_2 start_3 done_1 done_2 done_3 flag_1 flag_2 flag_3 charge_1 charge_2 charge_3 )
-foreach name $conversion_measures
+set first_start = 2
+set conversions = 3
+source $ROOT/benches/conversion_measures.ngs
+set charge_measures = ( charge_1 charge_2 charge_3 )
+foreach name $charge_measures
   let $name = -1e9
 end
-meas tran start_1 when v(start)=half rise=2
-meas tran start_2 when v(start)=half rise=3
-meas tran start_3 when v(start)=half rise=4
-meas tran done_1 when v(done)=half rise=1
-meas tran done_2 when v(done)=half rise=2
-meas tran done_3 when v(done)=half rise=3
-meas tran flag_1 find v(flag) at=done_1
-meas tran flag_2 find v(flag) at=done_2
-meas tran flag_3 find v(flag) at=done_3
 meas tran charge_1 integ i(vdd) from=start_1 to=done_1
 meas tran charge_2 integ i(vdd) from=start_2 to=done_2
 meas tran charge_3 integ i(vdd) from=start_3 to=done_3
 let wrong_flags = abs((flag_1 gt half) - expected_1) + abs((flag_2 gt half) - expected_2) + abs((flag_3 gt half) - expected_3)
-compose latencies values (done_1 - start_1) (done_2 - start_2) (done_3 - start_3)
-let latency_us = 1e6*vecmax(latencies)
 compose charges values charge_1 charge_2 charge_3
 let energy_nj = -1e9*supply*vecmin(charges)
 
@@ -168,7 +104,7 @@ meas tran run_1 when v(ref_en)=half rise=2
 meas tran run_2 when v(ref_en)=half rise=3
 meas tran run_3 when v(ref_en)=half rise=4
 meas tran stop_3 when v(ref_en)=half fall=4
-foreach name $conversion_measures $edge_measures
+foreach name $charge_measures $edge_measures
   if $name lt -1e8
     echo "error: measure $name failed"
     set failures = 1

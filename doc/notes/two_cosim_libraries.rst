@@ -18,6 +18,8 @@ share global state once both are loaded into one process.
 Fix
 ---
 
-The bench host and the control are built into one library, ``benches/trip_logic.sv`` with
-``rtl/tripsense_ctrl.sv``, and the trip deck has a single d_cosim instance. The control's own
-wrapper, ``rtl/tripsense_ctrl_cosim.sv``, stays the interface for decks that need only the control.
+The bench host and the control are built into one library, ``benches/conversion_host.sv`` with
+``rtl/tripsense_ctrl.sv``, and every whole-circuit deck has a single d_cosim instance. The host
+takes a plan from the deck (the trip sequence, the agree search or a fine conversion), so one
+library serves the trip, agree and fine decks. The control's own wrapper,
+``rtl/tripsense_ctrl_cosim.sv``, stays the interface for decks that need only the control.
