@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test typical crossings lock-run mismatch check clean
+.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test typical crossings lock-run starver-share fine-run model mismatch check clean
 
 all: netlists core-views layout cosim benches
 
@@ -95,12 +95,13 @@ $(BUILD)/spice/control_parameters.spice: rtl/tripsense_ctrl.sv
 	@test $$(grep -c '^.param n_fast=' $@) = 1 || { echo "N_FAST not found once in $<"; rm -f $@; exit 1; }
 
 # vlnggen names a library built from .sv sources only '.so', so each is built in its own folder
-$(BUILD)/verilator/trip_logic.so: benches/trip_logic.sv rtl/tripsense_ctrl.sv
-	@rm -rf $(BUILD)/verilator/trip_logic && mkdir -p $(BUILD)/verilator/trip_logic
-	cd $(BUILD)/verilator/trip_logic && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 && test -s .so || { cat vlnggen.log; exit 1; }
-	mv $(BUILD)/verilator/trip_logic/.so $@
+# The host of every whole-circuit deck is built with the control into this one library.
+$(BUILD)/verilator/conversion_host.so: benches/conversion_host.sv rtl/tripsense_ctrl.sv
+	@rm -rf $(BUILD)/verilator/conversion_host && mkdir -p $(BUILD)/verilator/conversion_host
+	cd $(BUILD)/verilator/conversion_host && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 && test -s .so || { cat vlnggen.log; exit 1; }
+	mv $(BUILD)/verilator/conversion_host/.so $@
 
-benches: $(BUILD)/spice/control_parameters.spice $(BUILD)/verilator/trip_logic.so
+benches: $(BUILD)/spice/control_parameters.spice $(BUILD)/verilator/conversion_host.so
 
 # project tests
 test: netlists cosim-test
@@ -118,7 +119,21 @@ crossings: all
 # injection locking of the rings where the period ratio passes 1/2, 3/5, 2/3 and 3/4, with estimated rail resistance, outside CI
 # On the schematic 3/4 passes inside 0 to 100 C only at ff_cold (about 118 C at tt). One corner at a time, as the bench runs four ngspice itself.
 lock-run: all
-	signoff sim benches/lock_run.toml lock_run --corner tt,ff_cold -j 1 --samples 0 --out $(BUILD)/lock_run
+	signoff sim benches/lock_run.toml lock_run --corner tt,ff_cold,ss_hot -j 1 --samples 0 --out $(BUILD)/lock_run
+
+# share of the reference ring's fall delay that its NMOS starvers set, on the schematic view at 0 C and 100 C, outside CI
+# One corner at a time, as the bench runs four ngspice itself.
+starver-share: all
+	signoff sim benches/starver.toml starver --corner tt,ss_hot,ff_cold -j 1 --samples 0 --out $(BUILD)/starver_share
+
+# one fine conversion of the whole circuit at tt on each side of the model's fine trip code, outside CI
+# The bench runs its two conversions as two ngspice side by side, each about 140 us of simulated time.
+fine-run: all
+	signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out $(BUILD)/fine_run
+
+# the model at tt with its eight mismatch samples
+model: all
+	signoff sim signoff/tripsense.toml model --corner tt --samples 8 -j 4 --out $(BUILD)/model
 
 # the mismatch samples alone, with each sample's ratios
 mismatch: all

@@ -24,7 +24,8 @@ sets on transistors or on the extracted layout are simulated on the drawn tripse
 extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
 ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are simulated
 on the schematic view, with junction areas and the wire loads taken from the drawn core. The
-comparator is schematic. No figure is from the model, which is not built yet.
+comparator is schematic. The model's figures are named as such, with their parameters from the
+extracted core.
 
 Ports
 -----
@@ -336,9 +337,12 @@ Lock run
 
 ``make lock-run`` runs the extracted core with 10 ohm in each supply rail, an estimate of its 2 um
 metal1 rails and the routing to them, at the corners where the ratio passes 1/2, 3/5, 2/3 or 3/4
-inside 0 to 100 C (tt and ff_cold). Around each crossing it steps the temperature by 0.25 C, four
-steps on each side, and runs each step for about three beat periods of the unlocked rings. A step
-sticks when its phase stops slipping.
+inside 0 to 100 C (tt, ff_cold and ss_hot). A coarse run at -10 to 115 C in 25 C steps finds the
+crossings. Each coarse step runs for 1000 ns, and a step whose slower ring gives fewer than ten
+edges after settling runs again for ten of its periods with a quarter to spare (design note "Coarse
+window of the lock run"). Around each crossing the run steps the temperature by 0.25 C, four steps
+on each side, and runs each step for about three beat periods of the unlocked rings. A step sticks
+when its phase stops slipping.
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +367,87 @@ sticks when its phase stops slipping.
      - 78.2
      - 7, 31, -87, -19
      - 0
+   * - ss_hot
+     - 1/2
+     - 83.4
+     - 98, 263, -330, -84
+     - 0
 
-At 1/2 the two steps next to the crossing stop slipping, so the code holds still over about 0.5 C
-there, a fifth of a fast step and about six fine codes. A run at ff_cold with 1 mohm in each rail
-(``signoff sim benches/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``) holds the same
-0.5 C at 19.5 C, so the pull comes through the core's own wiring, the remaining couplings of under
-0.6 fF between the rings and the bias lines, and not through the rails. 2/3 and 3/4 lie outside the range on the
-extracted core. The run took 46 minutes of wall time beside other runs (build/lock_run of this revision). The band
-at 1/2 is open in ``signoff/pending``.
+At tt and ff_cold the two steps next to the 1/2 crossing stop slipping, so the code holds still over
+about 0.5 C there, a fifth of a fast step and about six fine codes. A run at ff_cold with 1 mohm in
+each rail (``signoff sim benches/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``)
+holds the same 0.5 C at 19.5 C, so the pull comes through the core's own wiring, the remaining
+couplings of under 0.6 fF between the rings and the bias lines, and not through the rails. At
+ss_hot no step holds. The steps 0.25 C below and above 83.4 C slip 1.8 and 2.3 beats of the three
+planned, which puts the pull-in band at about 0.36 C, narrower than the steps' spacing across the
+crossing. On the extracted core 3/5 passes inside the range only at ff_cold, and 2/3 and 3/4 at no
+corner.
+
+The tt and ff_cold rows come from a run that took 46 minutes of wall time beside other runs
+(build/lock_run of this revision). Every coarse step of that run held ten edges in 1000 ns, or it
+would have stopped as ss_hot did, so the resized coarse window leaves its coarse runs and fine steps
+as they were, and those corners were not run again. The ss_hot row comes from ``signoff sim
+benches/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out build/lock_run_ss_hot``, which
+took 37 minutes beside other runs and whose coarse window came to 1620 ns at -10 C. The band at 1/2
+is open in ``signoff/pending``.
+
+Fall starvers of the reference ring
+-----------------------------------
+
+Every reference stage pulls down through an NMOS starver (nfet_01v8_lvt, W 22.19 um, L 1.78 um, four
+fingers, gate on vbn) with 3.7 times the W/L of N1, the diode it copies. The rise starvers have 1.03
+times the W/L of P3. ``make starver-share`` (``signoff sim benches/starver.toml starver --corner
+tt,ss_hot,ff_cold -j 1 --samples 0 --out build/starver_share``) measures how much of the fall the
+starvers set, on the core's schematic view at 0 C and 100 C with each corner's process and supply.
+The bench runs the ring as designed and again with a copy of ref_osc in which only the starvers'
+gate is moved from vbn to vdd. The falling half of the period is the sum of the seven stages' delays
+from input rise to output fall at mid-supply, and the starvers' share is the part of it that the
+lifted gate removes. The peak drain voltage is that of stage 4's starver after settling, against the
+saturation voltage that the model gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process and supply
+     - falling half, 0 C and 100 C (ns)
+     - rising half (ns)
+     - falling half, gate on vdd (ns)
+     - starvers' share of the fall (%)
+     - peak drain voltage against saturation voltage (mV)
+   * - tt, 1.8 V
+     - 12.1, 12.0
+     - 34.7, 27.6
+     - 10.0, 10.1
+     - 17.5, 16.0
+     - 104 of 139, 112 of 203
+   * - ss, 1.62 V
+     - 23.2, 20.2
+     - 63.5, 42.5
+     - 19.4, 17.3
+     - 16.6, 14.2
+     - 102 of 105, 101 of 164
+   * - ff, 1.98 V
+     - 7.16, 7.67
+     - 22.4, 19.4
+     - 5.74, 6.28
+     - 19.8, 18.2
+     - 112 of 173, 125 of 241
+
+The starvers set 14 to 20 % of the fall, and so about 5 % of the period, because the fall is only a
+quarter to a third of it. Their drain stays below the saturation voltage at every point (within
+3 mV at ss and 0 C), so they work as resistors in triode and not as current sources. The rising
+half moves by 0.3 ns or less when they are lifted. The label in ref_osc says so.
+
+The same bench runs a narrowed copy whose starvers have 1.03 times the W/L of N1, as the rise
+starvers have of P3 (W 6.23 um, L 1.78 um, one finger). Measured against the same copy with its gate
+on vdd, those starvers set 48 to 58 % of the fall, and their drain rises to 439 to 563 mV, well into
+saturation. The falling half grows 1.8 to 2.2 times and the reference period by 29 to 33 %. That
+resize is left for a later change. The curvature of the reference period was set at tt, ss 1.62 V
+and ff 1.98 V through the starved share (design review, row DR3), and the supply law follows the
+same share, so both would have to be set again. The longer reference period also lowers R, and with
+it dR/dT, by about a quarter, which by arithmetic from these periods would raise the fast step from
+2.39 to 2.80 C to about 3.0 to 3.8 C against the specification's 3 C, unless N_FAST or the stage
+load changed with it.
 
 Idle current
 ------------
@@ -460,7 +537,7 @@ Mismatch
 --------
 
 The sweep and the comparator bench run eight fixed-seed mismatch samples at tt. Eight is the
-sample count of the specification's fine trip error row, so the model will see as many dies as the
+sample count of the specification's fine trip error row, so the model sees as many dies as the
 sweep, and since every sample must hold, eight passing samples leave less than a 10 % chance that
 a quarter or more of dies would fail (0.75 to the eighth power is 0.10). The eight sweeps, each on both
 views, cost about 36 CPU minutes. ``make mismatch`` prints the table below, and CI prints it after the
@@ -643,6 +720,220 @@ allows N up to about 228. At tt the latency is 4.48 us, outside the 4 us stretch
 counts 32·N_FAST = 6656 periods, which makes its step 0.075 to 0.088 C per code (sweep step over
 32).
 
+Model
+-----
+
+The model (Python package ``model``) predicts the fine-mode step, the trip error after the host's
+two-point trim and the fast trip code from simulations of the drawn core, and the model bench
+(``benches/model_bench.py``) runs it at each corner and on each mismatch sample. Every figure in
+this section is from the model, with its parameters taken from the extracted core.
+
+The bench runs the extracted tripsense_core with its ring clock buffers and counter loads at 0, 20,
+40, 60, 80 and 100 C in one ngspice session, 1.3 us each, with both rings enabled together as in
+RUN. A straight line through each ring's rising clock edges from the third on gives its period
+and offset, so that the k-th edge after the enable lies at a + k·T. The counters close t_d on the
+N-th sensing edge and t_a on the M-th reference edge, so the flag is set for every code M below
+
+   M* = N·Td/Tc + (a_sense - a_ref)/Tc
+
+and the trip code, the highest code whose flag is set, is the integer just below M*. The ratio
+Td/Tc, the reference period and the offset term are each read through a cubic that passes all six
+simulated points (not-a-knot ends, straight on outside 0 to 100 C), never through a fit that would
+smooth out each die's own bow. Where the ratio passes 1/2 it is held at 1/2 over 0.5 C, the band
+that the lock run found at tt and ff_cold. The fine step is 1/(N_FINE·dM*/dT) with
+N_FINE = 6656, taken as the widest step over 0 to 100 C outside that band.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the jitter is an estimate. A second deck opens each
+ring at its third node with a voltage source, finds the switching threshold of stage 4 by a DC
+sweep (the input at which its output equals its input), holds the input there and integrates
+stage 4's output noise from 10 kHz to 10 GHz with .noise. That noise, divided by the slope of the
+same node through the same threshold in the transient runs (rising and falling edges, their
+squares averaged), is the rms time error of one edge. A period has 14 edges and independent edges
+add in power, so t_d carries the edge error times the square root of 14·N and t_a that of the
+reference ring times the square root of 14·M. Their sum in power over Tc is the rms error of one
+conversion in codes, and divided by dM*/dT it is in C. Flicker noise below 10 kHz and the
+correlation of flicker noise between edges are left out.
+
+Trim
+~~~~
+
+The host trims each part at 0 C and 100 C at 1.8 V. At each point it finds the fine trip code by
+bisection over the 16-bit code, one fine conversion a step, each conversion with its own jitter
+draw from a generator with a fixed seed. The search ends on the highest set code, half a code
+under M* on average, so the trim line passes through each trip code plus one half. For a set
+temperature T the host takes the line's code at T. The error at T is the temperature at which the
+die's M* (less one more jitter draw) rises through that code, less T, taken on a 1 C grid over
+0 to 100 C, and each die's figure is the error farthest from zero with its sign. The error before
+trim takes the typical die's line instead (tt without mismatch, 2743.5 + 11.92·T codes, typed into
+the model from the tt run of the bench) and is taken at 1.8 V only. The host rounds the line's
+code to a whole code, which adds up to half a fine step (at most 0.05 C) to the error and is
+not included.
+
+Results
+~~~~~~~
+
+The fine step and the trimmed error are taken at each corner's own supply for the resolution row
+and at 1.8 V for the error rows, where the trim is made. ss_cold gives the ss_hot figures, since
+the bench sets its own temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process and supply
+     - widest fine step (C per code)
+     - error after trim (C)
+     - error before trim (C)
+     - jitter estimate (C rms)
+   * - tt, 1.8 V
+     - 0.085
+     - 0.18
+     - 0.18
+     - 0.015
+   * - ss, 1.62 V
+     - 0.076
+     - -0.25
+     - 
+     - 0.013
+   * - ff, 1.98 V
+     - 0.095
+     - 0.64
+     - 
+     - 0.013
+   * - ss, 1.8 V
+     - 0.086
+     - -0.18
+     - 9.2
+     - 0.016
+   * - ff, 1.8 V
+     - 0.083
+     - 0.46
+     - -12.8
+     - 0.020
+
+The fine step is widest at ff with 1.98 V near 100 C, where the ratio is least steep, and stays
+under the specification's 0.1 C there by 5 %. The trimmed error is the nonlinearity that the
+two-point line leaves, plus up to a quarter of a degree in the lock band around the ratio of 1/2
+and the jitter draws. The jitter estimate is about a fifth of a fine step, and it reaches the
+plan's 0.02 C only at ff with 1.8 V.
+
+The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - trip code at 0 C
+     - trip code at 100 C
+     - widest fine step (C)
+     - error after trim (C)
+     - error before trim (C)
+   * - 1
+     - 2622
+     - 3815
+     - 0.085
+     - 0.46
+     - 10.5
+   * - 2
+     - 2623
+     - 3812
+     - 0.086
+     - 0.49
+     - 10.7
+   * - 3
+     - 2843
+     - 4049
+     - 0.083
+     - 0.14
+     - -9.4
+   * - 4
+     - 2573
+     - 3780
+     - 0.084
+     - 0.28
+     - 14.2
+   * - 5
+     - 2641
+     - 3831
+     - 0.085
+     - 0.35
+     - 9.0
+   * - 6
+     - 2818
+     - 4019
+     - 0.085
+     - 0.19
+     - -7.0
+   * - 7
+     - 2758
+     - 3943
+     - 0.085
+     - 0.20
+     - -1.2
+   * - 8
+     - 2999
+     - 4201
+     - 0.084
+     - 0.10
+     - -22.1
+
+Every sample meets the specification's ±1.5 C after trim and the ±0.8 C stretch row. Before trim
+the offset of the ratio spreads the error over -22 to +14 C, so a part is trimmed before its
+fine mode is used. The trim takes out each die's offset and slope, and what is left is
+at most 0.49 C.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agree bench (``benches/agree.py``) holds the model against the whole circuit on the fast trip
+code at each corner's own supply and temperature. It runs the extracted core at that corner
+alone, takes the model's M* and its trip code m from those edges, and then runs the whole circuit
+(tripsense_ctrl through d_cosim, the kit buffers between logic and IP, the comparator and the
+extracted core) for fast conversions with H = 0: first at m, then at m + 1 if the flag was set or
+m - 1 if it was clear, and at m + 2 only after m + 1 was set. The difference of the transistors'
+trip code from m is exact within one code, and a miss beyond prints -2 or 2. These conversions run
+without supply correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model's M*
+     - m
+     - flags at m and m + 1
+     - difference (codes)
+     - latency (us)
+   * - tt
+     - 95.03
+     - 95
+     - 1, 0
+     - 0
+     - 4.48
+   * - ss_hot
+     - 110.98
+     - 110
+     - 1, 0
+     - 0
+     - 7.28
+   * - ss_cold
+     - 69.26
+     - 69
+     - 1, 0
+     - 0
+     - 6.32
+   * - ff_cold
+     - 97.15
+     - 97
+     - 1, 0
+     - 0
+     - 3.08
+
+At tt the model's M* lies 0.03 codes above a whole code, so that corner decides the code by a
+small margin. The trip deck's measuring conversion takes 95.034 from the whole circuit's own ring
+periods, 0.007 codes from the model.
+
 Curves
 ------
 
@@ -666,5 +957,5 @@ Open items
 ----------
 
 The supply row is unmet until the supply correction in the control is built. The rings hold each
-other over about 0.5 C where the ratio passes 1/2. The model, the agreement bench and the logic
-flow are not built yet. Each open item is listed with its figure or reason in ``signoff/pending``.
+other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the model carries as a
+band of the ratio. The logic flow is not built yet. Each open item is listed with its figure or reason in ``signoff/pending``.

@@ -7,7 +7,10 @@ without simulation and found DR1 to DR10. A second reading of the plan, also wit
 added cases R1 to R5. After the first cut the netlists, decks and waveforms were read again and
 the revised plan went to one more reviewer, working by reading and arithmetic, which gave DR11 to
 DR17. The supply correction that DR11 calls for was reviewed the same way as an architecture
-change and gave DR18 to DR22. Each row gives the failing case, its severity, the fix taken into
+change and gave DR18 to DR22. After the core was drawn, its layout, logs and sign-off run were
+read again, and the revised sections on the model, the agreement search, the supply correction
+and the logic flow went to one more reviewer, working by reading and arithmetic, which gave DR23
+to DR27. Each row gives the failing case, its severity, the fix taken into
 the design or decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it
 now or will. The figures quoted are from the sign-off run named in the tripsense datasheet, on
 the schematic.
@@ -45,7 +48,8 @@ the schematic.
        lengths against P3 and N1 and the starved share. The reference ring's quadratic term of
        ln T is 6.3, 3.2 and 1.5 ppm/C2 at 1.62, 1.8 and 1.98 V (tt), so the ratio's nonlinearity
        is 0.02 C at tt, 0.23 C at ss_hot and 0.27 C at ff_cold, and at most 0.065 C over eight
-       mismatch samples at tt.
+       mismatch samples at tt. The fall starvers stay in triode and set only 14 to 20 % of the
+       fall (``make starver-share``), so the starved share is mostly the rise's.
      - sweep bench, ``ratio_nonlinearity`` at tt, ss_hot and ff_cold, ``mismatch_nonlinearity``
    * - DR4
      - Ring frequencies move by a factor of two to three between corners, so a ring at 80 MHz at
@@ -133,9 +137,11 @@ the schematic.
      - Quadratic fits of the periods drop the cubic residue left after curvature cancellation,
        so the model under-reports the trimmed error.
      - medium
-     - The model computes each sample's trip error from its simulated ratios at all six
-       temperatures with an interpolation through every point.
-     - ``fine_trip_error``, pending until the model bench is built, with the rule in its pending row
+     - The model reads each die's ratio, reference period and first-edge skew through a cubic
+       that passes every one of its six simulated temperatures (not-a-knot ends), and takes
+       the trip error on a 1 C grid from it.
+     - model bench, ``fine_trip_error`` over eight samples at tt and the four corners, and the
+       known-bow case of the model's unit tests
    * - DR11
      - The trip moves 53.5 C at 0 C and 35.2 C at 100 C over 1.62 to 1.98 V (tt). The difference of
        the supply laws changes with temperature, so the resistor, the current density and the
@@ -162,11 +168,11 @@ the schematic.
      - medium
      - ``make lock-run`` runs the extracted core with 10 ohm in each rail at 0.25 C steps around
        each fraction inside 0 to 100 C, about three beats a step. On the drawn core only 1/2
-       (tt and ff_cold) and 3/5 (ff_cold) fall inside the range. 3/5 does not lock. 1/2 locks over
-       0.5 C at both corners, after shielding the channel had already removed a lock of at least
+       (tt, ff_cold and ss_hot) and 3/5 (ff_cold) fall inside the range. 3/5 does not lock, nor
+       does 1/2 at ss_hot (83.4 C). 1/2 locks over 0.5 C at tt and ff_cold, after shielding the channel had already removed a lock of at least
        4 C and a 1.29 C nonlinearity from the first drawn core (design note "Ring nodes beside
        the bias lines"). The remaining band is open, and it stays with the rails at 1 mohm, so it
-       comes through the core's wiring.
+       comes through the core's wiring. The model holds the ratio at 1/2 over the band.
      - lock run, a make target outside CI, recorded in the datasheet; ``core_lock`` in
        signoff/pending
    * - DR14
@@ -201,8 +207,9 @@ the schematic.
    * - DR17
      - Benches share no results, so the model cannot take its mismatch samples from the sweep.
      - low
-     - The model simulates its own fixed-seed samples on the view that the agreement row uses.
-     - model bench (not built yet)
+     - The model bench simulates its own fixed-seed samples on the extracted core, the view of
+       the agreement row, and signoff gives sample k the same seed in every bench.
+     - model bench, ``fine_trip_error`` and ``fine_trip_error_untrimmed`` with eight samples
    * - DR18
      - A first-order correction term moves the code 15.8 counts where the law needs 12.7 at tt,
        0 C, 1.62 V, which drops the trip 6.5 C.
@@ -240,3 +247,44 @@ the schematic.
      - Each mark has its own count from the host (c0_set, c0_release), and only the mark that
        decides the conversion is used.
      - logic bench and the model's hysteresis check (not built yet)
+   * - DR23
+     - With the supply correction a conversion at ss_hot takes about 7.7 us, and reading the
+       reference count at 1.8 V through the control would put the trip deck's third done past
+       its 26 us end at ss_hot and ss_cold.
+     - high
+     - The trip deck and the agreement bench compute C0 from the reference period that they
+       measure at 1.8 V, step the supply through a real source to the corner's, and end late
+       enough for their corrected conversions.
+     - trip deck and agree bench at every corner with the correction (the correction is not
+       built yet, and both run uncorrected)
+   * - DR24
+     - An ss die given the design's typical C0 reads the process as low supply, and its latency
+       at ss_hot passes 8 us.
+     - medium
+     - Only the die's own trimmed C0, or 0, is a valid setting. An untrimmed part runs with the
+       correction off.
+     - the datasheet's host procedure, and the model's untrimmed error, which is taken with the
+       correction off
+   * - DR25
+     - N' and M chosen as a pair within one count of each give no finer step than plain
+       rounding of N', so the trip jumps 1.5 to 1.8 C on the 1 mV grid.
+     - medium
+     - The sense counter counts both edges of sense_clk, so N' has half-count resolution, and the
+       pair is dropped.
+     - supply bench on the 1 mV grid with the correction (not built yet)
+   * - DR26
+     - The reference count C can end after the sensing ring passes N, so a die low in R would
+       trip uncorrected, about 19 C low.
+     - medium
+     - The sense-side N' register resets to all ones and takes N at START only with C0 = 0,
+       K = 48, and the pipeline to N' is held to 16 clk.
+     - logic bench (pipeline length, late N') and the model's lead time for a die 3 sigma low
+       in R at every corner and supply (not built yet)
+   * - DR27
+     - g scaled by the trimmed C0 reads the MIM capacitors' spread as process, which costs about
+       2 C of trip at 0 C for a tt die with its capacitors 17 % high.
+     - medium
+     - g is measured on each die at trim by one more fine bisection at a second supply at each
+       trim temperature, and interpolated over the code.
+     - the model's trim procedure, which the correction extends from the host's fine bisection
+       of the model bench, and the supply bench (not built yet)

@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. No figure comes from the model yet, because it is not built. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
@@ -55,16 +55,21 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | mismatch_aperture | 100 ps | 19.6 ps, worst of 8 samples | tt | comparator | schematic |
 | reset_survival, stray edges | 0 | 0 at every corner | all four | trip | extracted |
 | core_area, reported | | 10195 um2 | | layout | drawn |
+| logic_bench, failures | 0 | 0 | | logic | RTL |
+| logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
+| fine_resolution | 0.1 C | 0.095 C, widest step | ff_cold | model | model |
+| fine_trip_error, after trim | ±1.5 C | 0.49 C, worst of 8 samples | tt, 1.8 V, sample 2 | model | model |
+| fine_trip_error_stretch | ±0.8 C | met | | model | model |
+| fine_trip_error_untrimmed, reported | | -22.1 to 14.2 C over 8 samples | tt, 1.8 V | model | model |
+| fine_jitter_estimate, reported | | 0.017 C rms, an estimate, worst of 8 samples | tt, 1.8 V | model | model |
+| model_agreement | ±1 LSB | 0 at every corner | all four | agree | model against extracted |
+| logic slack and routing | | not built | | flow | routed netlist |
 
 signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran.
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
 
-The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt and ff_cold, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock. At 1/2 they lock over 0.5 C, at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. That band stays open in `signoff/pending`.
-| logic_bench, failures | 0 | 0 | | logic | RTL |
-| logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
-| fine_resolution, fine_trip_error, model_agreement | | not built | | model, agree | model |
-| logic slack and routing | | not built | | flow | routed netlist |
+The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt, ff_cold and ss_hot, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock, nor at 1/2 at ss_hot (83.4 C, build/lock_run_ss_hot), where the steps beside the crossing still slip. At 1/2 they lock over 0.5 C at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. The model holds the ratio at 1/2 over that band. That band stays open in `signoff/pending`.
 
 The open rows, each with its figure or reason, are listed in `signoff/pending`. The tripsense datasheet gives the characterisation at all four corners and the curves.
 
@@ -78,6 +83,9 @@ make crossings  # each block's shortest bench at the crossings of the corners, o
 make layout     # tripsense_core drawn by Magic into build/layout
 make wire-loads # the schematic view's wire loads from the drawn core's extraction, outside CI
 make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5, 2/3 and 3/4, outside CI
+make model      # the model bench at tt with its eight mismatch samples
+make fine-run   # one fine conversion of the whole circuit on each side of the model's fine trip code, outside CI
+make starver-share  # the share of the reference ring's fall that its NMOS starvers set, outside CI
 ```
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
@@ -109,7 +117,8 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | spice | tripsense_core and tripsense_analog, hand-written, and the core's wire loads from its extraction |
 | layout | the Magic script that draws tripsense_core and the wire-load generator |
 | rtl | tripsense_ctrl and its cosimulation wrapper |
-| benches | ngspice decks and the command benches with their measurement code |
+| benches | ngspice decks, the shared whole-circuit netlist and host, and the command benches with their measurement code |
+| model | the Python model of errors, noise and the host's trim |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, logic benches and planted faults |
 | doc | datasheet, control logic, design review and design notes |
