@@ -777,7 +777,10 @@ Results
 
 The fine step and the trimmed error are taken at each corner's own supply for the resolution row
 and at 1.8 V for the error rows, where the trim is made. ss_cold gives the ss_hot figures, since
-the bench sets its own temperatures.
+the bench sets its own temperatures. The rows at each corner's own supply and the mismatch samples
+below come from the sign-off run of this revision. The error rows take their samples at tt alone,
+so the ss and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml model --corner
+ss_hot,ff_cold --at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -894,7 +897,7 @@ alone, takes the model's M* and its trip code m from those edges, and then runs 
 extracted core) for fast conversions with H = 0: first at m, then at m + 1 if the flag was set or
 m - 1 if it was clear, and at m + 2 only after m + 1 was set. The difference of the transistors'
 trip code from m is exact within one code, and a miss beyond prints -2 or 2. These conversions run
-without supply correction.
+without supply correction. The figures are from the sign-off run of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -952,6 +955,39 @@ Curves
 
 The plots are made by doc/plots.py from the logs of the sign-off run named above, and the layout
 picture from build/layout.
+
+Fine mode on transistors
+------------------------
+
+``make fine-run`` runs two fine conversions (mode 1, H = 0) of the whole circuit at tt, 1.8 V and
+25 C, outside CI: tripsense_ctrl through d_cosim, the kit buffers between logic and IP, the
+comparator (schematic) and the extracted core. The model's fine trip code comes from its own run
+of the extracted core at 1.8 V and 25 C, as in the agree bench but with N_FINE = 6656, which gives
+M* = 3039.85 and the trip code 3039. The two conversions are set two codes below and two codes
+above that code, each in its own ngspice with a 50 ps maximum step, and run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set point
+     - expected flag
+     - flag
+     - latency (us)
+   * - 3037
+     - set
+     - set
+     - 138.47
+   * - 3041
+     - clear
+     - clear
+     - 138.47
+
+Both flags are right, so the transistors' fine trip code lies between 3037 and 3040. The latency
+is 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE, against the 100 us that
+the plan estimated at tt before the core was drawn. The figures are from
+``signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` of this
+revision, which took 103.5 minutes of wall time beside other runs (0.5 minutes for the core run,
+the rest for the two conversions).
 
 Open items
 ----------

@@ -71,6 +71,15 @@ signoff words every row of this kind of configuration as met or missed "on the s
 
 The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt, ff_cold and ss_hot, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock, nor at 1/2 at ss_hot (83.4 C, build/lock_run_ss_hot), where the steps beside the crossing still slip. At 1/2 they lock over 0.5 C at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. The model holds the ratio at 1/2 over that band. That band stays open in `signoff/pending`.
 
+The planted faults are patches that the sign-off applies to a copy of the project, and each must turn a passing row into a failing one. In the sign-off run of this revision every one was caught.
+
+| fault | slip | row that catches it | figure with the fault |
+|---|---|---|---|
+| p3_diode_link | P3 drawn as a plain diode, so its power-down link never opens | idle_current_schematic | 170 uA against 100 nA |
+| ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution | 0.112 C at ff_cold and 0.104 C at tt against 0.1 C (model) |
+| start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 35 failures against 0 |
+| resistor_via | via2 left out of the bias resistor's head stacks | lvs of tripsense_core | layout and schematic do not match |
+
 The open rows, each with its figure or reason, are listed in `signoff/pending`. The tripsense datasheet gives the characterisation at all four corners and the curves.
 
 ## Use
