@@ -178,7 +178,7 @@ def main():
     jitter_c = np.array([host.jitter_codes(die, temperature) for temperature in TEMPERATURES]) / die.trip_slope(
         np.array(TEMPERATURES, dtype=float), N_FINE)
 
-    for position, temperature in enumerate(TEMPERATURES):
+    for temperature in TEMPERATURES:
         print(f"ratio_{temperature}c = {die.ratio_curve(temperature):.6g}")
         print(f"fine_trip_point_{temperature}c = {die.trip_point(temperature, N_FINE):.6g}")
         print(f"sense_threshold_{temperature}c = {noise[temperature]['sense_threshold']:.4g}")

@@ -99,22 +99,24 @@ make starver-share  # the share of the reference ring's fall that its NMOS starv
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
 
-`.ci/run` on a clean clone of this revision spent 15 min 34 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 13.9 minutes, its planted faults 0.4 minutes and the drawn core's own configuration about 1.2 minutes. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 38 min 6 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 30.1 minutes, its planted faults 6.1 minutes and the drawn core's own configuration about 1.6 minutes. That is over the 30 minutes that CI aims at, and the item is open in `signoff/pending`. The model and agree benches add 72 minutes of run time, and with every core busy each run takes about half as long again as in the last revision's CI (the sweep's same twelve runs took 37.0 minutes then and 53.8 now). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
-| bench | runs | longest run (min) | CPU (min) |
+| bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 12.06 | 37.7 |
-| character | 4 | 3.18 | 12.5 |
-| sweep | 12 | 3.20 | 37.0 |
-| supply | 2 | 1.52 | 3.0 |
-| core | 11 | 0.95 | 9.8 |
-| comparator | 12 | 0.23 | 2.6 |
-| powerdown | 1 | 0.08 | 0.1 |
-| logic | 1 | 0.29 | 0.3 |
+| trip | 4 | 18.52 | 58.6 |
+| agree | 4 | 10.79 | 34.0 |
+| model | 12 | 3.29 | 37.9 |
+| character | 4 | 4.30 | 16.8 |
+| sweep | 12 | 5.18 | 53.8 |
+| supply | 2 | 2.46 | 4.9 |
+| core | 11 | 1.39 | 13.5 |
+| comparator | 12 | 0.33 | 3.6 |
+| powerdown | 1 | 0.10 | 0.1 |
+| logic | 1 | 0.39 | 0.4 |
 | reset | 1 | 0.00 | 0.0 |
-| all | 48 | 13.81 wall | 103.0 |
+| all | 64 | 30.03 wall | 223.5 |
 
-The trip deck at ss_hot on the extracted core is the longest run. Its measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
+The trip deck at ss_hot on the extracted core is the longest run, and the agree search at ss_hot the next, with two conversions to about 15 us. The trip deck's measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this revision.
 
