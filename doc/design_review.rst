@@ -195,7 +195,7 @@ the schematic.
        the logic survives it. Every bench's minutes are printed in the README, the agreement
        bench runs two conversions and the model's fault aims at fine_resolution. On the extracted
        core the trip deck at ss_hot took 12.1 minutes and ``make check`` in ``.ci/run`` 15 min 34 s.
-       With the model and agree benches it takes 38 min 6 s, over the 30-minute aim (open in
+       With the model and agree benches it takes 36 min 2 s, over the 30-minute aim (open in
        signoff/pending).
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16

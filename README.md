@@ -99,22 +99,22 @@ make starver-share  # the share of the reference ring's fall that its NMOS starv
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
 
-`.ci/run` on a clean clone of this revision spent 38 min 6 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 30.1 minutes, its planted faults 6.1 minutes and the drawn core's own configuration about 1.6 minutes. That is over the 30 minutes that CI aims at, and the item is open in `signoff/pending`. The model and agree benches add 72 minutes of run time, and with every core busy each run takes about half as long again as in the last revision's CI (the sweep's same twelve runs took 37.0 minutes then and 53.8 now). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 36 min 2 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 28.6 minutes, its planted faults 5.6 minutes and the drawn core's own configuration about 1.6 minutes. That is over the 30 minutes that CI aims at, and the item is open in `signoff/pending`. The model and agree benches add 74 minutes of run time, and with every core busy each run takes longer than in the last revision's CI (the sweep's same twelve runs took 37.0 minutes then and 50.1 now). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 18.52 | 58.6 |
-| agree | 4 | 10.79 | 34.0 |
-| model | 12 | 3.29 | 37.9 |
-| character | 4 | 4.30 | 16.8 |
-| sweep | 12 | 5.18 | 53.8 |
-| supply | 2 | 2.46 | 4.9 |
-| core | 11 | 1.39 | 13.5 |
-| comparator | 12 | 0.33 | 3.6 |
+| trip | 4 | 16.38 | 50.8 |
+| agree | 4 | 11.57 | 35.9 |
+| model | 12 | 3.30 | 38.0 |
+| character | 4 | 4.74 | 18.4 |
+| sweep | 12 | 4.52 | 50.1 |
+| supply | 2 | 2.03 | 4.1 |
+| core | 11 | 1.26 | 12.9 |
+| comparator | 12 | 0.33 | 3.5 |
 | powerdown | 1 | 0.10 | 0.1 |
-| logic | 1 | 0.39 | 0.4 |
+| logic | 1 | 0.38 | 0.4 |
 | reset | 1 | 0.00 | 0.0 |
-| all | 64 | 30.03 wall | 223.5 |
+| all | 64 | 28.60 wall | 214.2 |
 
 The trip deck at ss_hot on the extracted core is the longest run, and the agree search at ss_hot the next, with two conversions to about 15 us. The trip deck's measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
 
