@@ -86,6 +86,22 @@ def crossing_slopes(time, signal, level, rising=True):
     return _spans(time, signal, level, rising)[3]
 
 
+def transition_times(time, signal, low, high):
+    """10 to 90 % style times of each full edge between low and high, rising and falling together."""
+    times = []
+    for rising, first, second in ((True, low, high), (False, high, low)):
+        starts = crossings(time, signal, first, rising)
+        ends = crossings(time, signal, second, rising)
+        for end in ends:
+            before = starts[starts < end]
+            # an edge is complete when its start follows the previous end
+            if before.size and not np.any((ends > before[-1]) & (ends < end)):
+                times.append(end - before[-1])
+    if not times:
+        raise MeasureError(f"no edge passes from {low:.3g} to {high:.3g} V")
+    return np.array(times)
+
+
 def edges_after(time, signal, level, start):
     edges = crossings(time, signal, level)
     return edges[edges > start]

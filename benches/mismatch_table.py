@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from sweep import TEMPERATURES  # noqa: E402
+from model_bench import TEMPERATURES  # noqa: E402
 
 NAMES = [f"ratio_{temperature}c" for temperature in TEMPERATURES] + ["inl_c", "fast_step_c"]
 
@@ -13,7 +13,7 @@ NAMES = [f"ratio_{temperature}c" for temperature in TEMPERATURES] + ["inl_c", "f
 def main(folder):
     logs = sorted(Path(folder).glob("*_sample_*/command.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if not logs:
-        raise SystemExit(f"no mismatch samples of the sweep under {folder}")
+        raise SystemExit(f"no mismatch samples of the model bench under {folder}")
     table = np.array([[measure.read_printed(log, NAMES)[name] for name in NAMES] for log in logs])
     print("sample " + " ".join(f"{name:>11}" for name in NAMES))
     for log, row in zip(logs, table):

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
-from core_runs import OVERDRIVES, ROOT, environment, print_figures, read_overdrives, run_core  # noqa: E402
+from core_runs import OVERDRIVES, ROOT, environment, print_figures, read_overdrives, run_core, simulate_free  # noqa: E402
+from model.die import ring_line  # noqa: E402
 
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
 
@@ -43,9 +45,12 @@ def main():
     for name in OVERDRIVES:
         figures[f"{name}_min"] = min(overdrives[tag][name] for tag, _, _ in runs)
 
-    # drawn core, extracted: the step, the ratio's range and the nonlinearity beside the schematic's
+    # drawn core, extracted, each ring free-running: the step, the ratio's range and the nonlinearity
+    # beside the schematic's
     runs = [(f"x{temperature}", supply, temperature) for temperature in TEMPERATURES]
-    periods = run_core("sweep of the period ratio over temperature", runs, 1100, env, view="extracted")
+    edges = simulate_free("sweep of the period ratio over temperature", runs, env)
+    periods = {tag: (ring_line(sense, sense_enable)[0], ring_line(reference, ref_enable)[0])
+               for tag, (sense, reference, sense_enable, ref_enable) in edges.items()}
     sense, reference, ratio = ratios(periods, "x", "_extracted")
     inl, slope = measure.nonlinearity(TEMPERATURES, ratio)
     figures.update({

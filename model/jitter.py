@@ -4,8 +4,22 @@ import numpy as np
 EDGES_PER_PERIOD = 14
 
 
+def band_noise(frequency, density, top, bottom):
+    """rms of a noise density (V per root Hz) from bottom to top, by the trapezoid rule on its square."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.size < 2 or frequency.size != power.size or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a noise band needs a rising frequency axis and one density each")
+    if not np.all(np.isfinite(power)) or not frequency[0] <= bottom < top <= frequency[-1]:
+        raise ValueError(f"the band {bottom:.3g} to {top:.3g} Hz lies outside the spectrum or it is not finite")
+    inside = (frequency > bottom) & (frequency < top)
+    points = np.concatenate([[bottom], frequency[inside], [top]])
+    values = np.interp(points, frequency, power)
+    return float(np.sqrt(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)))
+
+
 def edge_error(noise_rms, slopes):
-    """rms time error of one edge: the node's noise over its slope, the edges' squares averaged."""
+    """rms time error of one edge: the input noise over the input slope, the edges' squares averaged."""
     slopes = np.abs(np.asarray(slopes, dtype=float))
     if slopes.size == 0 or np.any(slopes == 0) or not noise_rms >= 0:
         raise ValueError("an edge error needs a noise and nonzero slopes")

@@ -39,6 +39,25 @@ class Edges(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.steady_period([1.0, 2.0, 3.0])
 
+    def test_transition_times_of_a_known_wave(self):
+        # rise 5 % and fall 10 % of a 16 ns period, full swing, so 10 to 90 % takes 0.64 and 1.28 ns
+        time = np.linspace(0, 320e-9, 64001)
+        phase = (time / 16e-9) % 1.0
+        signal = 1.8 * np.clip(np.minimum(phase / 0.05, (0.6 - phase) / 0.1), 0, 1)
+        times = measure.transition_times(time, signal, 0.18, 1.62)
+        rising = times[times < 1e-9]
+        falling = times[times > 1e-9]
+        self.assertEqual(rising.size + falling.size, times.size)
+        self.assertTrue(np.allclose(rising, 0.64e-9, rtol=1e-3))
+        self.assertTrue(np.allclose(falling, 1.28e-9, rtol=1e-3))
+        self.assertGreaterEqual(rising.size, 19)
+        self.assertGreaterEqual(falling.size, 19)
+
+    def test_no_full_edge_fails(self):
+        time = np.linspace(0, 10e-9, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_times(time, 0.9 + 0.1 * np.sin(time * 1e9), 0.18, 1.62)
+
     def test_unequal_lengths_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.crossings([0, 1, 2], [0, 1], 0.5)

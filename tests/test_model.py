@@ -14,8 +14,9 @@ import model_bench  # noqa: E402
 from model.curves import Spline  # noqa: E402
 from model.design import N_FINE  # noqa: E402
 from model.die import Die, ring_line, trip_code  # noqa: E402
-from model.host import Host, farthest  # noqa: E402
-from model.jitter import count_error, edge_error, trip_jitter_codes  # noqa: E402
+from model.design import lock_band_c  # noqa: E402
+from model.host import Host, Line, farthest, set_temperatures, whole_code  # noqa: E402
+from model.jitter import band_noise, count_error, edge_error, trip_jitter_codes  # noqa: E402
 
 TEMPERATURES = np.arange(0.0, 101.0, 20.0)
 REF_PERIOD = 40e-9
@@ -35,17 +36,33 @@ class Trim(unittest.TestCase):
         line = host.trim(die)
         self.assertAlmostEqual(line.at_zero, 4000.5, places=9)
         self.assertAlmostEqual(line.slope, 12.0, places=9)
-        errors = host.errors(die, line, np.arange(0.0, 101.0, 1.0))
-        self.assertLess(np.max(np.abs(errors)), 1e-6)
+        # only the host's rounding to a whole code is left
+        targets = set_temperatures()
+        codes = line.code(targets)
+        errors = host.errors(die, line, targets)
+        self.assertTrue(np.allclose(errors, (whole_code(codes) - codes) / 12.0, rtol=0, atol=1e-6))
+        self.assertLess(np.max(np.abs(errors)), 0.5 / 12.0 + 1e-6)
+
+    def test_rounding_in_both_directions(self):
+        self.assertEqual(whole_code(100.4), 100)
+        self.assertEqual(whole_code(100.6), 101)
+        self.assertEqual(whole_code(100.5), 101)
+        # 4000.7 rounds up and trips late, 4001.3 rounds down and trips early
+        die = die_of(lambda t: 4000.5 + 12.0 * t)
+        host = Host(seed=3, jitter=False)
+        line = Line(4000.5, 12.0)
+        up, down = host.errors(die, line, [0.2 / 12.0, 0.8 / 12.0])
+        self.assertAlmostEqual(up, 0.3 / 12.0, places=6)
+        self.assertAlmostEqual(down, -0.3 / 12.0, places=6)
 
     def test_known_bow_at_50c(self):
-        # M* = 4000.5 + 12 T - 0.012 T (100 - T) meets the trim line's 4600.5 where
-        # 0.012 T^2 + 10.8 T - 600 = 0
+        # M* = 4000.5 + 12 T - 0.012 T (100 - T); the line's 4600.5 at 50 C is programmed as 4601,
+        # which M* reaches where 0.012 T^2 + 10.8 T - 600.5 = 0
         die = die_of(lambda t: 4000.5 + 12.0 * t - 0.012 * t * (100.0 - t))
         host = Host(seed=3, jitter=False)
         line = host.trim(die)
-        expected = (-10.8 + math.sqrt(10.8 ** 2 + 4 * 0.012 * 600)) / (2 * 0.012) - 50.0
-        self.assertAlmostEqual(expected, 2.494, places=3)
+        expected = (-10.8 + math.sqrt(10.8 ** 2 + 4 * 0.012 * 600.5)) / (2 * 0.012) - 50.0
+        self.assertAlmostEqual(expected, 2.535, places=3)
         self.assertAlmostEqual(host.errors(die, line, [50.0])[0], expected, places=3)
 
     def test_trim_code_of_a_known_point(self):
@@ -60,11 +77,50 @@ class Trim(unittest.TestCase):
         self.assertTrue(np.all(held == N_FINE * 0.5))
         self.assertLess(die.trip_point(49.7, N_FINE), N_FINE * 0.5)
 
+    def test_band_between_grid_points(self):
+        # The ratio passes 1/2 at 49.55 C and is held over 49.30 to 49.80 C. The line programs 3328 up
+        # to 49.62 C, which trips at the band's foot, 0.32 C early, and 3329 above it, which trips at
+        # its top. The fine grid finds both, and a 1 C grid steps over the band.
+        die = die_of(lambda t: N_FINE * (0.45045 + 0.001 * t), lock_band_c=0.5)
+        host = Host(seed=3, jitter=False)
+        line = host.trim(die)
+        fine = host.errors(die, line, set_temperatures())
+        coarse = host.errors(die, line, np.arange(0.0, 100.5, 1.0))
+        self.assertAlmostEqual(farthest(fine), -0.32, places=3)
+        self.assertAlmostEqual(np.max(fine), 0.168, places=3)
+        self.assertLess(np.max(np.abs(coarse)), 0.15)
+
+    def test_band_of_each_corner(self):
+        self.assertEqual(lock_band_c("tt"), 0.5)
+        self.assertEqual(lock_band_c("ss_hot"), 0.0)
+        self.assertEqual(lock_band_c("ss_cold"), 0.5)
+
 
 class Jitter(unittest.TestCase):
+    frequency = 10.0 ** np.arange(4.0, 11.01, 0.05)
+
     def test_edge_error(self):
         # 1 mV over slopes of 1 and 2 V/ns: sqrt((1 + 1/4)/2) ps
         self.assertAlmostEqual(edge_error(1e-3, [1e9, -2e9]) * 1e12, math.sqrt(0.625), places=9)
+
+    def test_white_band(self):
+        # 2 nV per root Hz from 10 kHz to 1 GHz
+        density = np.full(self.frequency.size, 2e-9)
+        expected = 2e-9 * math.sqrt(1e9 - 1e4)
+        self.assertAlmostEqual(band_noise(self.frequency, density, 1e9, 1e4) / expected, 1.0, places=9)
+        self.assertAlmostEqual(band_noise(self.frequency, density, 4e9, 1e4) / expected, 2.0, places=4)
+
+    def test_flicker_band(self):
+        # density squared K/f gives K ln(top/bottom), a decade at a time
+        density = np.sqrt(1e-12 / self.frequency)
+        self.assertAlmostEqual(band_noise(self.frequency, density, 1e6, 1e4) ** 2 / (1e-12 * math.log(100)), 1.0,
+                               places=2)
+
+    def test_band_outside_the_spectrum_fails(self):
+        density = np.full(self.frequency.size, 2e-9)
+        for top, bottom in ((1e12, 1e4), (1e9, 1e3), (1e4, 1e9)):
+            with self.assertRaises(ValueError):
+                band_noise(self.frequency, density, top, bottom)
 
     def test_count_error(self):
         self.assertAlmostEqual(count_error(2e-12, 100) * 1e12, 2 * math.sqrt(1400), places=9)
@@ -108,35 +164,60 @@ class Rings(unittest.TestCase):
 
 
 class Outputs(unittest.TestCase):
+    windows = {"sense": (0.0, 1.0), "ref": (0.0, 1.0)}
+
+    def noise(self):
+        frequency = 10.0 ** np.arange(4.0, 11.01, 0.05)
+        return {ring: (0.9, frequency, np.full(frequency.size, 1e-8)) for ring in model_bench.RINGS}
+
+    def write_noise(self, folder, temperatures, threshold="0.8"):
+        for temperature in temperatures:
+            Path(folder, f"t{temperature}_noise.txt").write_text(
+                f"sense_threshold = {threshold}\nref_threshold = 0.9\n")
+            for ring in model_bench.RINGS:
+                Path(folder, f"t{temperature}_{ring}_spectrum.txt").write_text(
+                    "frequency inoise_spectrum\n1e4 1e-8\n1e7 1e-8\n1e11 1e-8\n")
+
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(measure.MeasureError):
-                model_bench.edge_errors(folder, "t0", {"sense_threshold": 0.9, "ref_threshold": 0.9,
-                                                       "sense_noise": 1e-3, "ref_noise": 1e-3})
+                model_bench.edge_errors(folder, "t0", 1.8, self.noise(), self.windows)
 
     def test_garbled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "t0.txt").write_text("time v(xcore.xsense_n4) v(xcore.xref_n4)\n0 0.1 0.2\n1e-9 x 0.3\n2e-9 0.5 0.4\n")
+            Path(folder, "t0.txt").write_text("time v(xcore.xsense_n3) v(xcore.xref_n3)\n0 0.1 0.2\n1e-9 x 0.3\n2e-9 0.5 0.4\n")
             with self.assertRaises(measure.MeasureError):
-                model_bench.edge_errors(folder, "t0", {"sense_threshold": 0.9, "ref_threshold": 0.9,
-                                                       "sense_noise": 1e-3, "ref_noise": 1e-3})
+                model_bench.edge_errors(folder, "t0", 1.8, self.noise(), self.windows)
+
+    def test_known_edges(self):
+        # input edges of 0.9 V/ns through the threshold, 10 to 90 % in 1.6 ns, so the band ends at 625 MHz
+        time = np.arange(0.0, 200e-9, 0.05e-9)
+        phase = (time / 20e-9) % 1.0
+        signal = np.where(phase < 0.5, 1.8 * np.clip(phase / 0.1, 0, 1), 1.8 * np.clip((1.0 - phase) / 0.1, 0, 1))
+        with tempfile.TemporaryDirectory() as folder:
+            rows = "\n".join(f"{t:.6e} {v:.6e} {v:.6e}" for t, v in zip(time, signal))
+            Path(folder, "t0.txt").write_text("time v(xcore.xsense_n3) v(xcore.xref_n3)\n" + rows + "\n")
+            errors, bandwidths = model_bench.edge_errors(folder, "t0", 1.8, self.noise(), self.windows)
+        self.assertAlmostEqual(bandwidths["sense"] / 625e6, 1.0, places=2)
+        expected = 1e-8 * math.sqrt(625e6 - 1e4) / 0.9e9
+        self.assertAlmostEqual(errors["ref"] / expected, 1.0, places=2)
 
     def test_missing_noise_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            for temperature in model_bench.TEMPERATURES[:-1]:
-                Path(folder, f"t{temperature}_noise.txt").write_text(
-                    "sense_threshold = 0.8\nref_threshold = 0.9\nsense_noise = 1e-3\nref_noise = 2e-3\n")
+            self.write_noise(folder, model_bench.TEMPERATURES[:-1])
             with self.assertRaises(measure.MeasureError):
                 model_bench.read_noise(folder, 1.8)
 
     def test_threshold_not_found_fails(self):
         # a failed meas leaves the -1 that the deck set before it
         with tempfile.TemporaryDirectory() as folder:
-            for temperature in model_bench.TEMPERATURES:
-                Path(folder, f"t{temperature}_noise.txt").write_text(
-                    "sense_threshold = -1\nref_threshold = 0.9\nsense_noise = 1e-3\nref_noise = 2e-3\n")
+            self.write_noise(folder, model_bench.TEMPERATURES, threshold="-1")
             with self.assertRaises(measure.MeasureError):
                 model_bench.read_noise(folder, 1.8)
+
+    def test_bend_of_a_kinked_curve(self):
+        self.assertAlmostEqual(model_bench.bend_pct([1.0, 2.0, 3.0, 4.0]), 0.0)
+        self.assertAlmostEqual(model_bench.bend_pct([1.0, 1.0, 1.5, 1.0]), 50.0)
 
 
 if __name__ == "__main__":

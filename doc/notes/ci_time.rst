@@ -1,0 +1,33 @@
+CI time over its aim
+====================
+
+Failure
+-------
+
+``make check`` in ``.ci/run`` took 36 min 2 s on 8 cores on a clean clone of the revision before
+the model's repairs, over the 30 minutes that CI aims at. The spec group took 28.6 minutes, the
+planted faults 5.6 minutes and the drawn core's own configuration 1.6 minutes after them. The
+trip deck at ss_hot alone ran 16.4 minutes.
+
+Cause
+-----
+
+Every transient of the drawn core took a largest step of 50 ps, and most of its steps were spent
+at that bound: 1.3 us of the core with both rings took 32 s at 50 ps and 12 s at 100 ps. In the
+whole-circuit decks ngspice also lowered trtol from 7 to 1 for the XSPICE devices, so every step
+there was held tighter than in the model's core runs. The sweep ran each mismatch sample on both
+views, although the model bench already simulated each sample's extracted core at the same six
+temperatures, and the characterisation, which gates nothing, ran in CI. The model fault reran the
+model bench at four corners on two cores after the spec group.
+
+Fix
+---
+
+The drawn core's runs in the model, the sweep, the agreement bench and the trip deck take a
+largest step of 100 ps, and the whole-circuit decks keep trtol at 7 (``set xtrtol=7``), as the
+model's core runs do. The model's figures move by at most 0.05 C and the fast trip code not at all
+(datasheet, section Model), and the trip deck's latency and energy by under 0.01 %. The mismatch
+rows of the nonlinearity and the step take the model bench's own sample runs, the sweep runs at
+the corners only, the characterisation is a make target outside CI, and the drawn core's
+configuration runs beside the main one on two cores. ``make check`` in ``.ci/run`` on a clean
+clone then took 17 min 37 s, 12.7 minutes of it in the spec group and 4.6 in the faults.
