@@ -3,9 +3,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from conversion_runs import SEARCH, model_trip, read_conversions, run_side_by_side, stop_ns, whole_deck  # noqa: E402
+from conversion_runs import SEARCH, corrected_model_trip, read_conversions, run_side_by_side, stop_ns, whole_deck  # noqa: E402
 from core_runs import environment, print_figures  # noqa: E402
 from model.design import N_FAST  # noqa: E402
+from model.die import trip_code  # noqa: E402
 
 # m + 2 is the search's last conversion
 SEARCH_CONVERSIONS = 3
@@ -37,12 +38,14 @@ def main():
     supply = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
 
-    # the model's fast trip code from its own core run
-    point, code, sense_period, ref_period = model_trip(env, N_FAST, "agree")
+    # the model's corrected fast trip code from its own core runs at the corner's supply and at 1.8 V
+    corner, nominal, (point, count, c0_q4, g_q14, half) = corrected_model_trip(env, "agree")
+    code = trip_code(point)
 
-    # the search on the whole circuit, from m
-    deck = whole_deck("tripsense whole circuit: fast conversions searching the trip code around the model's",
-                      env, SEARCH, code, stop_ns(N_FAST, sense_period, SEARCH_CONVERSIONS), "search_figures.txt")
+    # the search on the whole circuit, from m, with the same count and gain programmed
+    stop = stop_ns(N_FAST, corner.sense_period * half / (2 * N_FAST), SEARCH_CONVERSIONS)
+    deck = whole_deck("tripsense whole circuit: corrected fast conversions searching the trip code around the model's",
+                      env, SEARCH, code, stop, "search_figures.txt", c0_q4, g_q14)
     if run_side_by_side({"search": deck}, folder):
         raise SystemExit("ngspice failed, see search.log")
     conversions = read_conversions(folder / "search_figures.txt", supply)
@@ -52,8 +55,14 @@ def main():
         "code_diff_lsb": difference,
         "model_code": code,
         "model_trip_point": point,
-        "model_sense_ns": 1e9 * sense_period,
-        "model_ref_ns": 1e9 * ref_period,
+        "model_sense_ns": 1e9 * corner.sense_period,
+        "model_ref_ns": 1e9 * corner.ref_period,
+        "model_ref_ns_1v8": 1e9 * nominal.ref_period,
+        "model_count": count,
+        "c0_code": c0_q4,
+        "gain_code": g_q14,
+        "model_half_count": half,
+        "uncorrected_trip_point": float(corner.trip_point(2 * N_FAST)),
     }
     for number, (setpoint, (flag, latency)) in enumerate(zip(codes, conversions), start=1):
         figures[f"code_{number}"] = setpoint

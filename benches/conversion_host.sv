@@ -1,7 +1,11 @@
 // host of the whole-circuit decks
 // It shares one d_cosim library with the control, because two Verilator libraries in one ngspice crash it.
+// vlnggen hands over the ports by width class, up to 16 bits before up to 32, and in the order written
+// inside a class, so the decks list gain, then inputs, then c0, each from its top bit.
 module conversion_host (
+  input  logic [15:0] gain,
   input  logic [23:0] inputs,
+  input  logic [19:0] c0,
   output logic [11:0] outputs
 );
 
@@ -25,7 +29,7 @@ module conversion_host (
   logic        waiting;
   logic [3:0]  warmup;
   logic        abort_n;
-  logic [3:0]  recovery;
+  logic [5:0]  recovery;
   logic        control_rst_n;
 
   assign {clk, rst_n, sense_clk, ref_clk, q_lo, q_hi, code} = inputs[23:2];
@@ -35,8 +39,10 @@ module conversion_host (
   // abort_n is a flop output, so the control's asynchronous reset carries no glitch
   assign control_rst_n = rst_n & abort_n;
 
+  // one count and one gain serve both marks, since a deck runs at one temperature
   tripsense_ctrl control (
     .clk, .rst_n(control_rst_n), .start, .mode, .setpoint, .hyst, .flag, .busy, .done,
+    .c0_set(c0), .c0_release(c0), .gain_set(gain), .gain_release(gain), .ref_count(),
     .sense_clk, .ref_clk, .q_lo, .q_hi, .bias_en, .sense_en, .ref_en, .t_d, .t_a_lo, .t_a_hi
   );
 
@@ -69,7 +75,7 @@ module conversion_host (
       waiting <= 1'b0;
       warmup <= 4'd0;
       abort_n <= 1'b1;
-      recovery <= 4'd0;
+      recovery <= 6'd0;
     end else begin
       start <= 1'b0;
       if (warmup != 4'hf) begin
@@ -80,16 +86,16 @@ module conversion_host (
           if (plan != TRIP) conversion <= 2'd1;
         end
       // The trip deck writes the code while the measuring conversion is busy, and the host then resets
-      // the control for four cycles. Conversion 1 starts eight cycles after the release, well past the
-      // two cycles in which the control ignores start.
+      // the control for four cycles. Conversion 1 starts 36 cycles after the release, which leaves the
+      // deck's supply step time to settle before the bias comes on.
       end else if (conversion == 2'd0) begin
-        if (recovery != 4'd0) recovery <= recovery + 4'd1;
-        if (recovery == 4'd0 && busy && code != 16'd0) begin
+        if (recovery != 6'd0) recovery <= recovery + 6'd1;
+        if (recovery == 6'd0 && busy && code != 16'd0) begin
           abort_n <= 1'b0;
-          recovery <= 4'd1;
+          recovery <= 6'd1;
         end
-        if (recovery == 4'd4) abort_n <= 1'b1;
-        if (recovery == 4'd12) begin
+        if (recovery == 6'd4) abort_n <= 1'b1;
+        if (recovery == 6'd40) begin
           conversion <= 2'd1;
           start <= 1'b1;
         end

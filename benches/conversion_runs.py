@@ -4,18 +4,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from core_runs import ENABLE_NS, ROOT, ring_edges, simulate_core  # noqa: E402
+from core_runs import FREE_STEP_PS, ROOT, sense_falls, simulate_free  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from model.die import ring_line, trip_code, trip_point  # noqa: E402
+from model.correction import K_FAST, N_FAST, c0_code, gain_code, mean_ref_count, n_prime_half  # noqa: E402
+from model.design import RUN_TO_ENABLE_NS, typical_gain  # noqa: E402
+from model.die import Rings, ring_line, trip_code, trip_point  # noqa: E402
 
 # plans of benches/conversion_host.sv
 SEARCH = 1
 FINE = 2
 
-# ten reference edges at the slowest corner, about 90 ns a period at ss and 0 C
-CORE_NS = 1500
 REFERENCE_EDGES = 10
+NOMINAL_V = 1.8
 
 # START, ARM, DONE and STOP with the t_d synchroniser, about 22 clk cycles
 OVERHEAD_NS = 250.0
@@ -29,17 +30,19 @@ DECK = """{title}
 .include {root}/spice/tripsense_analog.spice
 .include {root}/build/spice/control_parameters.spice
 .model logic d_cosim simulation="{root}/build/verilator/conversion_host.so"
-.param host_code={code}
+.param host_code={code} host_c0={c0} host_gain={gain} supply_start={supply} supply_step_ns=1
 .include {root}/benches/whole_circuit.spice
 aplan [{plan_nodes}] [plan_1 plan_0] to_digital
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 wherever an XSPICE device is present, and the model's core runs keep 7.
+set xtrtol=7
 save v(vdd) v(start) v(done) v(flag) v(finished)
 stop when v(finished) gt {half}
 
-* The model's core runs take the same 50 ps steps. At 100 ps the rings' fine trip point moved by one code.
-tran 50p {stop_ns:.0f}n 0 50p
+* The model's core runs take the same steps, so that both sides of the agreement share the step's own error.
+tran {step}p {stop_ns:.0f}n 0 {step}p
 
 * supply and the host's finish
 set failures = 0
@@ -80,22 +83,61 @@ quit
 
 
 def model_trip(env, count, tag):
-    # the model's M* and trip code from its own core run at the corner's supply and temperature
+    # the model's M* and trip code from its own free-running core run at the corner's supply and temperature
     supply = float(env["SIGNOFF_VDD"])
     temperature = float(env["SIGNOFF_TEMP"])
-    simulate_core(f"{tag} core run of the model", [(tag, supply, temperature)], CORE_NS, env, view="extracted")
-    sense, reference = ring_edges(env["SIGNOFF_DIR"], tag, supply)
-    return trip_from_edges(sense, reference, count)
+    edges = simulate_free(f"{tag} core run of the model", [(tag, supply, temperature)], env)
+    return trip_from_edges(*edges[tag], count)
 
 
-def trip_from_edges(sense, reference, count):
-    # M*, trip code and both periods from the rising edges of both rings after the enables
+def free_rings(folder, tag, supply, edges):
+    # both rings of a free-running run, each offset from its own enable, which cross together in RUN
+    sense, reference, sense_enable, ref_enable = edges
+    falls = sense_falls(folder, tag, supply, sense_enable)
+    try:
+        sense_period, rise_offset = ring_line(sense, sense_enable)
+        _, fall_offset = ring_line(falls, sense_enable)
+        ref_period, ref_offset = ring_line(reference, ref_enable)
+    except ValueError as error:
+        raise measure.MeasureError(f"core run: {error}") from None
+    return Rings(sense_period, rise_offset, fall_offset, ref_period, ref_offset, RUN_TO_ENABLE_NS * 1e-9)
+
+
+def corrected_trip(corner, nominal, temperature):
+    """M* of a corrected fast conversion, with the count at the corner's supply and C0 from 1.8 V.
+
+    C0 is the count averaged over the ring's phase, as a deck computes it from the period that it
+    measures, and the gain is the typical one at the temperature. Returns M*, C, C0 and g in their
+    ports' formats, and N' in half counts.
+    """
+    c0_q4 = c0_code(mean_ref_count(nominal.ref_period, fine=False))
+    g_q14 = gain_code(typical_gain(temperature))
+    count = corner.count(K_FAST)
+    half = n_prime_half(N_FAST, count, c0_q4, g_q14)
+    return float(corner.trip_point(half)), count, c0_q4, g_q14, half
+
+
+def corrected_model_trip(env, tag):
+    # the model's corrected trip point from its own free-running runs at the corner's supply and 1.8 V
+    supply = float(env["SIGNOFF_VDD"])
+    temperature = float(env["SIGNOFF_TEMP"])
+    runs = [(tag, supply, temperature)]
+    if supply != NOMINAL_V:
+        runs.append((f"{tag}_nominal", NOMINAL_V, temperature))
+    edges = simulate_free(f"{tag} core runs of the model", runs, env)
+    folder = env["SIGNOFF_DIR"]
+    corner = free_rings(folder, tag, supply, edges[tag])
+    nominal = free_rings(folder, runs[-1][0], NOMINAL_V, edges[runs[-1][0]])
+    return corner, nominal, corrected_trip(corner, nominal, temperature)
+
+
+def trip_from_edges(sense, reference, sense_enable, ref_enable, count):
+    # M*, trip code and both periods from the rising edges of each ring after its own enable
     if len(reference) < REFERENCE_EDGES:
         raise measure.MeasureError(f"{len(reference)} reference edges in the core run, need {REFERENCE_EDGES}")
-    enable = ENABLE_NS * 1e-9
     try:
-        sense_period, sense_offset = ring_line(sense, enable)
-        ref_period, ref_offset = ring_line(reference, enable)
+        sense_period, sense_offset = ring_line(sense, sense_enable)
+        ref_period, ref_offset = ring_line(reference, ref_enable)
     except ValueError as error:
         raise measure.MeasureError(f"core run: {error}") from None
     point = trip_point(count, sense_period, ref_period, sense_offset, ref_offset)
@@ -107,12 +149,13 @@ def stop_ns(count, sense_period, conversions):
     return WARMUP_NS + conversions * 1.2 * (count * sense_period * 1e9 + OVERHEAD_NS)
 
 
-def whole_deck(title, env, plan, code, stop, figures):
-    # the plan's bits tied to vss or vdd, as the trip deck ties its own
+def whole_deck(title, env, plan, code, stop, figures, c0_q4=0, g_q14=0):
+    # the plan's bits tied to vss or vdd, as the trip deck ties its own; the gain goes to its port in two's complement
     plan_nodes = " ".join("vdd" if plan >> place & 1 else "0" for place in (1, 0))
+    supply = float(env["SIGNOFF_VDD"])
     return DECK.format(title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-                       plan_nodes=plan_nodes, code=code, half=float(env["SIGNOFF_VDD"]) / 2, stop_ns=stop,
-                       figures=figures)
+                       plan_nodes=plan_nodes, code=code, c0=c0_q4, gain=g_q14 % (1 << 16), supply=supply,
+                       half=supply / 2, stop_ns=stop, step=FREE_STEP_PS, figures=figures)
 
 
 def run_side_by_side(decks, folder):

@@ -2,7 +2,9 @@ tripsense whole circuit: a measuring conversion ended by a reset, and three back
 .include $ROOT/spice/tripsense_analog.spice
 .include $ROOT/build/spice/control_parameters.spice
 .model logic d_cosim simulation="$ROOT/build/verilator/conversion_host.so"
-.param host_code=0
+* The measuring conversion runs at 1.8 V with the correction off, and the supply then steps through
+* its source to the corner's before conversion 1 starts.
+.param host_code=0 host_c0=0 host_gain=0 supply_start=1.8 supply_step_ns=2020
 .include $ROOT/benches/whole_circuit.spice
 
 * plan of the host: trip
@@ -12,22 +14,27 @@ aplan [0 0] [plan_1 plan_0] to_digital
 
 .control
 set num_threads=1
-save v(vdd) v(count) v(sense_clk) v(ref_clk) v(sense_en) v(ref_en) v(t_d) v(start) v(done) v(flag) v(finished) v(control_rst_n) i(vdd)
+* ngspice lowers trtol to 1 wherever an XSPICE device is present. The core's own runs keep its default
+* of 7, and so does this deck, which halves its time with no figure moved beyond its fourth digit.
+set xtrtol=7
+save v(vdd) v(count) v(temperature) v(sense_clk) v(ref_clk) v(sense_en) v(ref_en) v(t_d) v(start) v(done) v(flag) v(finished) v(control_rst_n) i(vdd)
 
 * the run pauses inside the measuring conversion to measure both periods and write the codes
 * A second tran would build a new logic model while the cosimulation shim keeps the old
 * output levels, so an output already high when that run began would never be driven.
+* The 100 ps step moves the measured M* by 0.03 codes against 50 ps, far inside the codes' margins.
 stop when time gt 2u
-tran 50p 26u
+tran 100p 30u
 
 * Each measure starts at -1e9 and is checked afterwards, because a failed meas leaves its vector as it was.
 set failures = 0
-set period_measures = ( supply count_n run_start sense_first sense_a sense_b ref_first ref_a ref_b )
+set period_measures = ( supply count_n deck_temperature run_start sense_first sense_a sense_b ref_first ref_a ref_b )
 foreach name $period_measures
   let $name = -1e9
 end
 meas tran supply find v(vdd) at=1n
 meas tran count_n find v(count) at=1n
+meas tran deck_temperature find v(temperature) at=1n
 let half = supply/2
 meas tran run_start when v(sense_en)=half rise=1
 meas tran sense_first when v(sense_clk)=half rise=1 from=run_start
@@ -58,7 +65,33 @@ while bit lt 16
   let bit = bit + 1
 end
 
-* expected flags: set below the trip code, clear above the release code, else hold
+* the die's own count at 1.8 V in the ports' format, averaged over the ring's phase against clk,
+* and the typical gain at the deck's temperature, in two's complement
+let c0 = k_fast*ref_period/clk_period + count_offset - 0.5
+let c0_code = floor(c0*c0_scale + 0.5)
+let gain = gain_cold + (gain_hot - gain_cold)*(deck_temperature - gain_cold_c)/(gain_hot_c - gain_cold_c)
+let gain_code = floor(gain*gain_scale + 0.5)
+let gain_word = gain_code + 65536*(gain_code lt 0)
+print c0 c0_code gain gain_code
+let remaining = c0_code
+let bit = 0
+while bit lt 20
+  let level = supply*(remaining - 2*floor(remaining/2))
+  alter vc0_$&bit dc = $&level
+  let remaining = floor(remaining/2)
+  let bit = bit + 1
+end
+let remaining = gain_word
+let bit = 0
+while bit lt 16
+  let level = supply*(remaining - 2*floor(remaining/2))
+  alter vgain_$&bit dc = $&level
+  let remaining = floor(remaining/2)
+  let bit = bit + 1
+end
+
+* expected flags against the 1.8 V trip point, onto which the correction maps the corner's supply
+* set below the trip code, clear above the release code, else hold
 let expected_1 = (code - 10) lt mstar
 let high_2 = (code + 5) lt mstar
 let low_2 = (code + 5 - 31) lt mstar
@@ -81,16 +114,17 @@ end
 set first_start = 2
 set conversions = 3
 source $ROOT/benches/conversion_measures.ngs
-set charge_measures = ( charge_1 charge_2 charge_3 )
+set charge_measures = ( charge_1 charge_2 charge_3 supply_run )
 foreach name $charge_measures
   let $name = -1e9
 end
+meas tran supply_run find v(vdd) at=start_1
 meas tran charge_1 integ i(vdd) from=start_1 to=done_1
 meas tran charge_2 integ i(vdd) from=start_2 to=done_2
 meas tran charge_3 integ i(vdd) from=start_3 to=done_3
 let wrong_flags = abs((flag_1 gt half) - expected_1) + abs((flag_2 gt half) - expected_2) + abs((flag_3 gt half) - expected_3)
 compose charges values charge_1 charge_2 charge_3
-let energy_nj = -1e9*supply*vecmin(charges)
+let energy_nj = -1e9*supply_run*vecmin(charges)
 
 * ring edges from each start to its RUN, where the counters leave reset, and after the last conversion
 set edge_measures = ( start_0 reset_time run_0 run_1 run_2 run_3 stop_3 )

@@ -19,7 +19,39 @@ CODES = 1 << 16
 TRIM_C = (0.0, 100.0)
 RANGE_C = (0.0, 100.0)
 
-# The lock run of the extracted core holds the rings at a period ratio of 1/2 over 0.5 C at tt and
-# ff_cold (10 ohm a rail, 0.25 C steps), so the model holds R at 1/2 over that band.
+# Band of the ratio at 1/2 that the lock run of the extracted core measured at each corner (10 ohm a rail,
+# 0.25 C steps): held over 0.5 C at tt and ff_cold, not held at ss_hot. A corner that the lock run did
+# not reach takes the widest band that it measured.
 LOCK_RATIO = 0.5
-LOCK_BAND_C = 0.5
+LOCK_BANDS_C = {"tt": 0.5, "ff_cold": 0.5, "ss_hot": 0.0}
+
+
+def lock_band_c(corner):
+    return LOCK_BANDS_C.get(corner, max(LOCK_BANDS_C.values()))
+
+
+# set temperatures of the error rows, fine enough to land inside the lock band
+SET_STEP_C = 0.01
+
+
+# The correction's exponent g of the typical die, typed in from the supply bench at tt (schematic, host's
+# pinned gain at 0 C and 100 C). The whole-circuit decks program it, interpolated over temperature, where a
+# host programs each die's own.
+TYPICAL_GAIN = ((0.0, -0.4236), (100.0, -0.2767))
+
+
+def typical_gain(temperature):
+    (t0, g0), (t1, g1) = TYPICAL_GAIN
+    return g0 + (g1 - g0) * (temperature - t0) / (t1 - t0)
+
+
+# From the clk edge that enters RUN to the ring enables' crossing at half supply, in the whole-circuit
+# deck at tt (control, bridge and kit buffer), which places the reference count's steps.
+RUN_TO_ENABLE_NS = 1.34
+
+# curvature of ln Tc over temperature of the typical die at 1.8 V, which the host adds to the line
+# through its two trim counts; typed in from the extracted core's free-running runs at tt (per C2)
+C0_CURVATURE = 3.24e-6
+
+# spread of the period ratio over the model bench's eight samples at tt, sigma over mean at 0 C
+R_SIGMA = 0.053

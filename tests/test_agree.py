@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 from agree import search  # noqa: E402
 from conversion_runs import flag_level, read_conversions, stop_ns, trip_from_edges  # noqa: E402
-from core_runs import ENABLE_NS  # noqa: E402
 
 
 class Search(unittest.TestCase):
@@ -27,44 +26,58 @@ class Search(unittest.TestCase):
 
 
 class ModelTrip(unittest.TestCase):
-    enable = ENABLE_NS * 1e-9
+    # each ring runs alone, so each has its own enable
+    ref_enable = 144e-9
+    sense_enable = 1800e-9
 
-    def edges(self, period, offset, count):
-        return self.enable + offset + period * np.arange(1, count + 1)
+    def edges(self, enable, period, offset, count):
+        return enable + offset + period * np.arange(1, count + 1)
+
+    def trip(self, sense, reference, count=208):
+        return trip_from_edges(sense, reference, self.sense_enable, self.ref_enable, count)
 
     def test_known_rings(self):
         # M* = 208 * 20/45 + (0.3 - 2.5)/45 = 92.4 - 0.049
-        sense = self.edges(20e-9, 0.3e-9, 60)
-        reference = self.edges(45e-9, 2.5e-9, 12)
-        point, code, sense_period, ref_period = trip_from_edges(sense, reference, 208)
+        sense = self.edges(self.sense_enable, 20e-9, 0.3e-9, 60)
+        reference = self.edges(self.ref_enable, 45e-9, 2.5e-9, 12)
+        point, code, sense_period, ref_period = self.trip(sense, reference)
         self.assertAlmostEqual(point, 208 * 20 / 45 + (0.3 - 2.5) / 45, places=6)
         self.assertEqual(code, 92)
         self.assertAlmostEqual(sense_period, 20e-9, delta=1e-15)
         self.assertAlmostEqual(ref_period, 45e-9, delta=1e-15)
 
+    def test_each_offset_from_its_own_enable(self):
+        # the same rings with their enables 6 ns apart, then swapped, move M* by twice that over Tc
+        sense_enable = self.ref_enable + 6e-9
+        sense = self.edges(sense_enable, 20e-9, 0.3e-9, 60)
+        reference = self.edges(self.ref_enable, 45e-9, 2.5e-9, 12)
+        point, _, _, _ = trip_from_edges(sense, reference, self.ref_enable, sense_enable, 208)
+        shift = 2 * 6e-9 / 45e-9
+        self.assertAlmostEqual(point, 208 * 20 / 45 + (0.3 - 2.5) / 45 + shift, places=4)
+
     def test_swapped_rings_differ(self):
-        sense = self.edges(20e-9, 0.0, 60)
-        reference = self.edges(45e-9, 0.0, 60)
-        point, _, _, _ = trip_from_edges(reference, sense, 208)
+        sense = self.edges(self.sense_enable, 20e-9, 0.0, 60)
+        reference = self.edges(self.ref_enable, 45e-9, 0.0, 60)
+        point, _, _, _ = trip_from_edges(reference, sense, self.ref_enable, self.sense_enable, 208)
         self.assertAlmostEqual(point, 208 * 45 / 20, places=6)
 
     def test_code_is_below_the_trip_point(self):
-        reference = self.edges(40e-9, 0.0, 12)
-        point, code, _, _ = trip_from_edges(self.edges(20e-9, -0.4e-9, 60), reference, 208)
+        reference = self.edges(self.ref_enable, 40e-9, 0.0, 12)
+        point, code, _, _ = self.trip(self.edges(self.sense_enable, 20e-9, -0.4e-9, 60), reference)
         self.assertAlmostEqual(point, 103.99, places=6)
         self.assertEqual(code, 103)
-        point, code, _, _ = trip_from_edges(self.edges(20e-9, 0.4e-9, 60), reference, 208)
+        point, code, _, _ = self.trip(self.edges(self.sense_enable, 20e-9, 0.4e-9, 60), reference)
         self.assertAlmostEqual(point, 104.01, places=6)
         self.assertEqual(code, 104)
 
     def test_too_few_reference_edges_fail(self):
         with self.assertRaises(measure.MeasureError):
-            trip_from_edges(self.edges(20e-9, 0.0, 60), self.edges(45e-9, 0.0, 9), 208)
+            self.trip(self.edges(self.sense_enable, 20e-9, 0.0, 60), self.edges(self.ref_enable, 45e-9, 0.0, 9))
 
     def test_edges_before_the_enable_fail(self):
-        reference = self.edges(45e-9, 0.0, 12) - 100e-9
+        reference = self.edges(self.ref_enable, 45e-9, 0.0, 12) - 100e-9
         with self.assertRaises(measure.MeasureError):
-            trip_from_edges(self.edges(20e-9, 0.0, 60), reference, 208)
+            self.trip(self.edges(self.sense_enable, 20e-9, 0.0, 60), reference)
 
 
 class Window(unittest.TestCase):

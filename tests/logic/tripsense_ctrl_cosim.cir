@@ -48,15 +48,23 @@ aref6 ref_6 ref_clk ref_inverter
 acompare_lo t_a_lo t_d zero zero q_lo q_lo_n comparator_flop
 acompare_hi t_a_hi t_d zero zero q_hi q_hi_n comparator_flop
 
-* control: mode 0, set-point 210 (0000 0000 1101 0010), hyst 0
-* N*Td = 208 * 16.1 ns = 3349 ns is longer than M*Tc = 210 * 14 ns = 2940 ns,
-* so the flag must be set
+* control: mode 0, set-point 290 (0000 0001 0010 0010), hyst 0, c0_set 688
+* (0000 0000 0010 1011 0000, C0 = 43), gain_set -8192 (1110 0000 0000 0000, g = -0.5),
+* release pair 0; the flag starts clear, so the set pair decides
+* C is 86 give or take one, C/C0 about 2, so N' = 208 * 3.5 / 2.5 = 291 periods;
+* N'*Td = 291 * 16.1 ns = 4685 ns is longer than M*Tc = 290 * 14 ns = 4060 ns,
+* so the flag must be set, where without the correction N*Td = 3349 ns would clear it
 .model ctrl d_cosim simulation="./build/verilator/tripsense_ctrl.so" delay=10p
 acontrol [clk rst_n start zero
-+ zero zero zero zero zero zero zero zero one one zero one zero zero one zero
++ zero zero zero zero zero zero zero one zero zero one zero zero zero one zero
 + zero zero zero zero zero
-+ sense_clk ref_clk q_lo q_hi]
-+ [flag busy done bias_en sense_en ref_en t_d t_a_lo t_a_hi] ctrl
++ sense_clk ref_clk q_lo q_hi
++ zero zero zero zero zero zero zero zero zero zero one zero one zero one one zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ one one one zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
++ [flag busy done bias_en sense_en ref_en t_d t_a_lo t_a_hi
++ c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
 
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=100p t_fall=100p)
 aoutputs [flag done t_d busy] [flag_out done_out t_d_out busy_out] to_analog
@@ -69,7 +77,7 @@ rbusy busy_out 0 100k
 
 .control
 set num_threads=1
-tran 50p 3.6u
+tran 50p 5.2u
 let t_done = -1
 let t_d_time = -1
 let flag_at_done = -1

@@ -12,37 +12,47 @@ module tripsense_ctrl_reset_tb;
   logic        mode;
   logic [15:0] setpoint;
   logic [4:0]  hyst;
+  logic [19:0] c0_set;
+  logic [19:0] c0_release;
+  logic [15:0] gain_set;
+  logic [15:0] gain_release;
   logic        sense_clk;
   logic        ref_clk;
   logic        q_lo;
   logic        q_hi;
   wire         flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi;
-  wire  [8:0]  outputs = {flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi};
+  wire  [15:0] ref_count;
+  wire  [24:0] outputs = {flag, busy, done, ref_count, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi};
 
   tripsense_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .start     (start),
-    .mode      (mode),
-    .setpoint  (setpoint),
-    .hyst      (hyst),
-    .flag      (flag),
-    .busy      (busy),
-    .done      (done),
-    .sense_clk (sense_clk),
-    .ref_clk   (ref_clk),
-    .q_lo      (q_lo),
-    .q_hi      (q_hi),
-    .bias_en   (bias_en),
-    .sense_en  (sense_en),
-    .ref_en    (ref_en),
-    .t_d       (t_d),
-    .t_a_lo    (t_a_lo),
-    .t_a_hi    (t_a_hi)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (start),
+    .mode         (mode),
+    .setpoint     (setpoint),
+    .hyst         (hyst),
+    .c0_set       (c0_set),
+    .c0_release   (c0_release),
+    .gain_set     (gain_set),
+    .gain_release (gain_release),
+    .flag         (flag),
+    .busy         (busy),
+    .done         (done),
+    .ref_count    (ref_count),
+    .sense_clk    (sense_clk),
+    .ref_clk      (ref_clk),
+    .q_lo         (q_lo),
+    .q_hi         (q_hi),
+    .bias_en      (bias_en),
+    .sense_en     (sense_en),
+    .ref_en       (ref_en),
+    .t_d          (t_d),
+    .t_a_lo       (t_a_lo),
+    .t_a_hi       (t_a_hi)
   );
 
-  integer     seed = 20251;
-  logic [8:0] unknown = '0;
+  integer      seed = 20251;
+  logic [24:0] unknown = '0;
   bit         checking = 1'b0;
   bit         clocks_on = 1'b0;
   bit         rings_on = 1'b0;
@@ -51,7 +61,7 @@ module tripsense_ctrl_reset_tb;
   // output sampling every nanosecond once reset has been applied
   always #1000 begin
     if (checking)
-      for (int i = 0; i < 9; i++)
+      for (int i = 0; i < 25; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
   end
 
@@ -75,6 +85,10 @@ module tripsense_ctrl_reset_tb;
       mode = random_level();
       for (int i = 0; i < 16; i++) setpoint[i] = random_level();
       for (int i = 0; i < 5; i++) hyst[i] = random_level();
+      for (int i = 0; i < 20; i++) c0_set[i] = random_level();
+      for (int i = 0; i < 20; i++) c0_release[i] = random_level();
+      for (int i = 0; i < 16; i++) gain_set[i] = random_level();
+      for (int i = 0; i < 16; i++) gain_release[i] = random_level();
       sense_clk = random_level();
       ref_clk = random_level();
       q_lo = random_level();
@@ -89,6 +103,10 @@ module tripsense_ctrl_reset_tb;
     mode = 1'b0;
     setpoint = 16'($random(seed));
     hyst = 5'($random(seed));
+    c0_set = 20'($random(seed));
+    c0_release = 20'($random(seed));
+    gain_set = 16'($random(seed));
+    gain_release = 16'($random(seed));
     sense_clk = 1'b0;
     ref_clk = 1'b0;
     q_lo = 1'($random(seed));
@@ -111,7 +129,7 @@ module tripsense_ctrl_reset_tb;
   initial begin
     // every input at x during reset, clk first stopped, then running at x
     rst_n = 1'b0;
-    {clk, start, mode, setpoint, hyst, sense_clk, ref_clk, q_lo, q_hi} = 'x;
+    {clk, start, mode, setpoint, hyst, c0_set, c0_release, gain_set, gain_release, sense_clk, ref_clk, q_lo, q_hi} = 'x;
     #1000 checking = 1'b1;
     #100000;
     clocks_on = 1'b1;

@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
 module tripsense_ctrl_tb #(
-  parameter int N_FAST = 208
+  parameter int N_FAST = 208,
+  parameter int K_FAST = 48
 );
 
   localparam int N_FINE = 32 * N_FAST;
+  localparam int K_FINE = 32 * K_FAST;
   localparam longint CLK_PERIOD = 8000;
   localparam longint START_CYCLES = 2;
   localparam longint ARM_CYCLES = 12;
@@ -12,6 +14,17 @@ module tripsense_ctrl_tb #(
   localparam int RANDOM_FINE = 4;
   localparam int unsigned SEED = 32'h2f6e_1d35;
   localparam int MISSES_SHOWN = 20;
+  localparam longint RING_DELAY = 1;
+  localparam longint COUNT_OFFSET = 2;
+  localparam int COUNT_NONE = 65535;
+  localparam int TABLE_FIELDS = 15;
+
+  // N' pipeline: its budget, and the design's worst case of up to two clk
+  // cycles of synchroniser, eight divide cycles and the request cycle, then up
+  // to two sense periods
+  localparam longint BUDGET_CLK = 16;
+  localparam longint BUDGET_SENSE_PERIOD = 20000;
+  localparam longint PIPELINE_CLK = 11;
 
   // done rises between 18 and 19 clk cycles plus N periods after START entry
   localparam longint LATENCY_MIN = (START_CYCLES + ARM_CYCLES + 4) * CLK_PERIOD;
@@ -23,36 +36,46 @@ module tripsense_ctrl_tb #(
   logic        mode = 1'b0;
   logic [15:0] setpoint = '0;
   logic [4:0]  hyst = '0;
-  logic        sense_ring = 1'b0;
-  logic        ref_ring = 1'b0;
+  logic [19:0] c0_set = '0;
+  logic [19:0] c0_release = '0;
+  logic [15:0] gain_set = '0;
+  logic [15:0] gain_release = '0;
+  logic        sense_ring = 1'b1;
+  logic        ref_ring = 1'b1;
   logic        sense_extra = 1'b0;
   logic        ref_extra = 1'b0;
   logic        q_lo = 1'b0;
   logic        q_hi = 1'b0;
   logic        flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi;
-  wire         sense_clk = sense_ring | sense_extra;
-  wire         ref_clk = ref_ring | ref_extra;
+  logic [15:0] ref_count;
+  wire         sense_clk = sense_ring ^ sense_extra;
+  wire         ref_clk = ref_ring ^ ref_extra;
 
-  tripsense_ctrl #(.N_FAST(N_FAST)) dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .start     (start),
-    .mode      (mode),
-    .setpoint  (setpoint),
-    .hyst      (hyst),
-    .flag      (flag),
-    .busy      (busy),
-    .done      (done),
-    .sense_clk (sense_clk),
-    .ref_clk   (ref_clk),
-    .q_lo      (q_lo),
-    .q_hi      (q_hi),
-    .bias_en   (bias_en),
-    .sense_en  (sense_en),
-    .ref_en    (ref_en),
-    .t_d       (t_d),
-    .t_a_lo    (t_a_lo),
-    .t_a_hi    (t_a_hi)
+  tripsense_ctrl #(.N_FAST(N_FAST), .K_FAST(K_FAST)) dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (start),
+    .mode         (mode),
+    .setpoint     (setpoint),
+    .hyst         (hyst),
+    .c0_set       (c0_set),
+    .c0_release   (c0_release),
+    .gain_set     (gain_set),
+    .gain_release (gain_release),
+    .flag         (flag),
+    .busy         (busy),
+    .done         (done),
+    .ref_count    (ref_count),
+    .sense_clk    (sense_clk),
+    .ref_clk      (ref_clk),
+    .q_lo         (q_lo),
+    .q_hi         (q_hi),
+    .bias_en      (bias_en),
+    .sense_en     (sense_en),
+    .ref_en       (ref_en),
+    .t_d          (t_d),
+    .t_a_lo       (t_a_lo),
+    .t_a_hi       (t_a_hi)
   );
 
   // the run ends when the clock stops and no event is left, which avoids
@@ -86,43 +109,51 @@ module tripsense_ctrl_tb #(
     return low + next_random() % (high - low + 1);
   endfunction
 
-  // odd periods prime to 5 never put a ring edge on a clk edge, so no check
-  // depends on the order of events within one time step
+  // Periods are multiples of 4 ps and the rings start 1 ps after their enable,
+  // so every ring edge lies on an odd picosecond and none on a clk edge, and no
+  // check depends on the order of events within one time step.
   function automatic longint ring_period(longint wanted);
-    longint period = wanted;
-    while (period % 2 == 0 || period % 5 == 0) period++;
-    return period;
+    return (wanted + 3) / 4 * 4;
   endfunction
 
-  // rings: gated oscillators that start from rest, first rising edge one
-  // period after the enable rises, no rising edge once the enable is low;
-  // each conversion takes the periods set before its START
-  longint next_sense_period = 16001;
-  longint next_ref_period = 14001;
-  longint sense_period = 16001;
-  longint ref_period = 14001;
+  // rings: gated oscillators that rest high like the drawn ones, fall half a
+  // period and rise one period after the start, and finish a low half period
+  // when the enable falls; each conversion takes the periods set before its START
+  longint next_sense_period = 16004;
+  longint next_ref_period = 14004;
+  longint sense_period = 16004;
+  longint ref_period = 14004;
   int     sense_generation = 0;
   int     ref_generation = 0;
 
   task automatic run_sense(int generation, longint period);
-    #(period);
+    #(RING_DELAY);
     while (sense_en && generation == sense_generation) begin
-      sense_ring = 1'b1;
       #(period / 2);
+      if (!sense_en || generation != sense_generation) break;
       sense_ring = 1'b0;
-      #(period - period / 2);
+      #(period / 2);
+      sense_ring = 1'b1;
     end
   endtask
 
   task automatic run_ref(int generation, longint period);
-    #(period);
+    #(RING_DELAY);
     while (ref_en && generation == ref_generation) begin
-      ref_ring = 1'b1;
       #(period / 2);
+      if (!ref_en || generation != ref_generation) break;
       ref_ring = 1'b0;
-      #(period - period / 2);
+      #(period / 2);
+      ref_ring = 1'b1;
     end
   endtask
+
+  // time of the half-th sensing edge after the start delay
+  function automatic longint sense_edge_time(int unsigned half, longint period);
+    int unsigned whole = half / 2;
+    int unsigned odd = half % 2;
+    return longint'(whole) * period + longint'(odd) * (period / 2);
+  endfunction
 
   always @(posedge sense_en) begin
     sense_generation++;
@@ -144,17 +175,33 @@ module tripsense_ctrl_tb #(
     q_hi <= t_a_hi;
   end
 
-  // request placed by the driver, conversion seen by the monitors
+  // request placed by the driver, conversion seen by the monitors; a half
+  // count, ref_count or flag below zero is taken from the rings alone
   bit          request_valid = 1'b0;
   logic        request_mode;
   int unsigned request_code;
   int unsigned request_hyst;
   longint      request_entry;
+  int          request_half;
+  int          request_count;
+  int          request_flag;
+  bit          request_corrected;
+  bit          request_late;
+  string       request_name;
 
   bit          conversion_active = 1'b0;
   int unsigned conversion_n;
+  int unsigned conversion_k;
   int unsigned conversion_code;
   int unsigned conversion_release;
+  int unsigned conversion_half;
+  int unsigned conversion_target;
+  int          conversion_count;
+  int          conversion_flag;
+  bit          conversion_corrected;
+  bit          conversion_late;
+  string       conversion_name;
+  bit          target_seen;
   longint      conversion_entry;
   logic        flag_before;
   bit          may_set;
@@ -166,6 +213,7 @@ module tripsense_ctrl_tb #(
   int unsigned t_d_rises;
   longint      last_sense_edge;
   longint      last_ref_edge;
+  longint      gauge_time;
   longint      t_d_rise_time;
   longint      sense_en_rise_time;
   longint      sense_en_fall_time;
@@ -178,6 +226,11 @@ module tripsense_ctrl_tb #(
   int          aborted = 0;
   int          outcomes [3] = '{0, 0, 0};
   bit          count_outcomes = 1'b0;
+  int          pipeline_fast_count = 0;
+  int          pipeline_slow_count = 0;
+  longint      pipeline_fast_worst = 0;
+  longint      pipeline_slow_worst = 0;
+  longint      pipeline_slow_period = 0;
 
   localparam int OUTCOME_SET = 0;
   localparam int OUTCOME_CLEAR = 1;
@@ -192,25 +245,50 @@ module tripsense_ctrl_tb #(
     return 2;
   endfunction
 
+  // ref_count from the rings: clk cycles from RUN to the K-th rising edge plus
+  // two, if that edge is synchronised by the clk edge that synchronises t_d
+  function automatic int ring_count();
+    longint gauge = RING_DELAY + longint'(conversion_k) * ref_period;
+    longint finish = RING_DELAY + conversion_d_time;
+    if (gauge / CLK_PERIOD > finish / CLK_PERIOD) return COUNT_NONE;
+    if (gauge / CLK_PERIOD + COUNT_OFFSET > longint'(COUNT_NONE)) return COUNT_NONE;
+    return int'(gauge / CLK_PERIOD + COUNT_OFFSET);
+  endfunction
+
   function automatic void begin_conversion(longint edge_time);
-    int hi_order;
-    int lo_order;
     check(!conversion_active, "START entered before the last conversion ended");
     check(request_valid, "START entered without an accepted start");
     if (request_valid) check(edge_time == request_entry, "START entered on the wrong clock");
     conversion_active = request_valid;
     request_valid = 1'b0;
     conversion_n = request_mode ? N_FINE : N_FAST;
+    conversion_k = request_mode ? K_FINE : K_FAST;
     conversion_code = request_code;
     conversion_release = request_code - (request_hyst > request_code ? request_code : request_hyst);
+    conversion_half = request_half < 0 ? 2 * conversion_n : request_half;
+    conversion_target = conversion_half;
+    conversion_count = request_count;
+    conversion_flag = request_flag;
+    conversion_corrected = request_corrected;
+    conversion_late = request_late;
+    conversion_name = request_name;
+    target_seen = 1'b0;
     conversion_entry = edge_time;
     sense_period = next_sense_period;
     ref_period = next_ref_period;
-    conversion_d_time = longint'(conversion_n) * sense_period;
+    conversion_d_time = sense_edge_time(conversion_half, sense_period);
     flag_before = flag;
     sense_edges = 0;
     ref_edges = 0;
     t_d_rises = 0;
+  endfunction
+
+  // the flag is judged against t_d as it was expected, or as it came for a late N'
+  function automatic void end_conversion(longint edge_time);
+    longint latency;
+    int hi_order;
+    int lo_order;
+    if (!conversion_active) return;
     hi_order = mark_order(conversion_code, conversion_d_time);
     lo_order = mark_order(conversion_release, conversion_d_time);
     may_set = hi_order != 0 || (lo_order != 0 && flag_before);
@@ -219,13 +297,14 @@ module tripsense_ctrl_tb #(
     else if (hi_order == 0 && lo_order == 0) outcome = OUTCOME_CLEAR;
     else if (hi_order == 0 && lo_order == 1) outcome = OUTCOME_HOLD;
     else outcome = OUTCOME_TIE;
-  endfunction
-
-  function automatic void end_conversion(longint edge_time);
-    longint latency;
-    if (!conversion_active) return;
-    latency = edge_time - conversion_entry - conversion_d_time;
+    latency = edge_time - conversion_entry - RING_DELAY - conversion_d_time;
     check((flag && may_set) || (!flag && may_clear), "flag differs from the model");
+    if (conversion_flag >= 0) check(flag == 1'(conversion_flag), {"flag differs from the table: ", conversion_name});
+    check(int'(ref_count) == ring_count(), "ref_count differs from the ring periods");
+    if (conversion_count >= 0)
+      check(int'(ref_count) == conversion_count, {"ref_count differs from the table: ", conversion_name});
+    check(target_seen == conversion_corrected, "N' reached the sense domain other than with the correction on");
+    check(int'(dut.target_half) == int'(conversion_target), {"N' register differs from the table: ", conversion_name});
     check(t_d_rises == 1, "t_d rose other than once");
     check(t_a_hi == (conversion_code == 0 || ref_edges >= conversion_code), "t_a_hi differs from the reference count");
     check(t_a_lo == (conversion_release == 0 || ref_edges >= conversion_release), "t_a_lo differs from the reference count");
@@ -243,6 +322,7 @@ module tripsense_ctrl_tb #(
   logic   bias_last = 1'b0;
   logic   ref_last = 1'b0;
   logic   flag_last = 1'b0;
+  logic [15:0] count_last = '0;
   longint edge_time;
 
   always @(posedge clk) begin
@@ -276,6 +356,8 @@ module tripsense_ctrl_tb #(
         check(edge_time == ref_en_fall_time + 2 * CLK_PERIOD, "bias_en did not fall two cycles after ref_en");
       if (flag != flag_last)
         check(edge_time == ref_en_fall_time, "flag changed outside DONE");
+      if (ref_count != count_last)
+        check(edge_time == ref_en_fall_time, "ref_count changed outside DONE");
 
       if (done && !done_last) begin
         done_rise_time = edge_time;
@@ -291,13 +373,15 @@ module tripsense_ctrl_tb #(
     bias_last = bias_en;
     ref_last = ref_en;
     flag_last = flag;
+    count_last = ref_count;
   end
 
   // ring-domain outputs, checked at their own edges
   always @(posedge ref_en) window = 1'b1;
   always @(negedge ref_en) window = 1'b0;
 
-  always @(posedge sense_clk) begin
+  // the sense count is of half periods, both edges
+  always @(sense_clk) begin
     if (window) begin
       sense_edges++;
       last_sense_edge = $time;
@@ -308,6 +392,36 @@ module tripsense_ctrl_tb #(
     if (window) begin
       ref_edges++;
       last_ref_edge = $time;
+      if (ref_edges == conversion_k) gauge_time = $time;
+    end
+  end
+
+  // N' reaching the sense domain: the pipeline from the K-th reference edge,
+  // and for a late N' the half count at which t_d must now rise
+  always @(posedge dut.target_ready) begin
+    longint pipeline;
+    if (conversion_active && window) begin
+      target_seen = 1'b1;
+      check(conversion_corrected, "N' request with the correction off");
+      check(ref_edges >= conversion_k, "N' before the K-th reference edge");
+      pipeline = $time - gauge_time;
+      check(pipeline <= PIPELINE_CLK * CLK_PERIOD + 2 * sense_period, "N' pipeline longer than its design");
+      if (sense_period <= BUDGET_SENSE_PERIOD) begin
+        pipeline_fast_count++;
+        if (pipeline > pipeline_fast_worst) pipeline_fast_worst = pipeline;
+      end else begin
+        pipeline_slow_count++;
+        if (pipeline > pipeline_slow_worst) begin
+          pipeline_slow_worst = pipeline;
+          pipeline_slow_period = sense_period;
+        end
+      end
+      if (conversion_late) begin
+        if (sense_edges + 1 > conversion_half) conversion_half = sense_edges + 1;
+        conversion_d_time = sense_edge_time(conversion_half, sense_period);
+      end else begin
+        check(sense_edges < conversion_half, {"N' reached the sense domain after its half count: ", conversion_name});
+      end
     end
   end
 
@@ -317,8 +431,8 @@ module tripsense_ctrl_tb #(
   always @(posedge t_d) begin
     t_d_rises++;
     t_d_rise_time = $time;
-    check(window && sense_edges == conversion_n && $time == last_sense_edge,
-          "t_d not set by the N-th sense_clk edge of RUN");
+    check(window && sense_edges == conversion_half && $time == last_sense_edge,
+          "t_d not set by the sense_clk edge of N' in half periods");
   end
 
   always @(negedge t_d)
@@ -346,7 +460,7 @@ module tripsense_ctrl_tb #(
     request_valid = 1'b0;
     window = 1'b0;
     #1;
-    check({flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi} == '0,
+    check({flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi} == '0 && ref_count == '0,
           "an output is high during reset");
   end
 
@@ -408,6 +522,31 @@ module tripsense_ctrl_tb #(
     return int'((fine ? longint'(N_FINE) : longint'(N_FAST)) * next_sense_period / next_ref_period);
   endfunction
 
+  // correction inputs and expectations for the next accepted start
+  logic [19:0] next_c0_set;
+  logic [19:0] next_c0_release;
+  logic [15:0] next_gain_set;
+  logic [15:0] next_gain_release;
+  int          next_half;
+  int          next_count;
+  int          next_flag;
+  bit          next_corrected;
+  bit          next_late;
+  string       next_name;
+
+  function automatic void correction_off();
+    next_c0_set = '0;
+    next_c0_release = '0;
+    next_gain_set = '0;
+    next_gain_release = '0;
+    next_half = -1;
+    next_count = -1;
+    next_flag = -1;
+    next_corrected = 1'b0;
+    next_late = 1'b0;
+    next_name = "";
+  endfunction
+
   // start is high for the current cycle only, so the next edge samples it;
   // the request fields are scrambled afterwards to show they were registered
   task automatic drive_start(logic fine, int unsigned code, int unsigned window_codes, int entry_delay);
@@ -416,6 +555,10 @@ module tripsense_ctrl_tb #(
     mode = fine;
     setpoint = 16'(code);
     hyst = 5'(window_codes);
+    c0_set = next_c0_set;
+    c0_release = next_c0_release;
+    gain_set = next_gain_set;
+    gain_release = next_gain_release;
     if (entry_delay >= 0) begin
       requests++;
       request_valid = 1'b1;
@@ -423,6 +566,12 @@ module tripsense_ctrl_tb #(
       request_code = code;
       request_hyst = window_codes;
       request_entry = $time - HOST_DELAY + CLK_PERIOD * (longint'(entry_delay) + 1);
+      request_half = next_half;
+      request_count = next_count;
+      request_flag = next_flag;
+      request_corrected = next_corrected;
+      request_late = next_late;
+      request_name = next_name;
     end
     tick();
     #(HOST_DELAY - 1);
@@ -430,6 +579,10 @@ module tripsense_ctrl_tb #(
     mode = 1'(next_random());
     setpoint = 16'(next_random());
     hyst = 5'(next_random());
+    c0_set = 20'(next_random());
+    c0_release = 20'(next_random());
+    gain_set = 16'(next_random());
+    gain_release = 16'(next_random());
   endtask
 
   function automatic int wait_limit();
@@ -512,6 +665,80 @@ module tripsense_ctrl_tb #(
     repeat (cycles) tick();
   endtask
 
+  // rows of the correction table: the flag is first brought to the row's by a
+  // conversion with the correction off, then the row runs with its periods
+  function automatic string row_name(string line);
+    for (int i = 0; i + 2 < line.len(); i++)
+      if (line.getc(i) == "#") return line.substr(i + 2, line.len() - 2);
+    return "";
+  endfunction
+
+  task automatic run_row(int fields [TABLE_FIELDS], string name);
+    settle(2);
+    if (flag != 1'(fields[1])) begin
+      set_periods(16004, 14004);
+      convert(1, 1'b0, fields[1] != 0 ? 0 : 65535, 0);
+      settle(2);
+    end
+    check(flag == 1'(fields[1]), {"flag before the row not reached: ", name});
+    check(fields[8] % 4 == 0 && fields[9] % 4 == 0 && fields[8] >= 8700 && fields[9] >= 8700,
+          {"ring periods the bench cannot drive: ", name});
+    next_ref_period = longint'(fields[8]);
+    next_sense_period = longint'(fields[9]);
+    next_c0_set = 20'(fields[4]);
+    next_c0_release = 20'(fields[5]);
+    next_gain_set = 16'(fields[6]);
+    next_gain_release = 16'(fields[7]);
+    next_count = fields[10];
+    next_half = fields[11];
+    next_flag = fields[12];
+    next_late = fields[13] != 0;
+    next_corrected = fields[14] != 0;
+    next_name = name;
+    convert(1, 1'(fields[0]), fields[2], fields[3]);
+    settle(2);
+    correction_off();
+  endtask
+
+  task automatic run_table();
+    string path;
+    string line;
+    int    file;
+    int    fields [TABLE_FIELDS];
+    int    n_fast;
+    int    k_fast;
+    int    rows = 0;
+    bit    parameters_read = 1'b0;
+    if (!$value$plusargs("correction_table=%s", path)) begin
+      check(1'b0, "no correction table given");
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      check(1'b0, "correction table not readable");
+      return;
+    end
+    while ($fgets(line, file) > 0) begin
+      if ($sscanf(line, "# parameters n_fast=%d k_fast=%d", n_fast, k_fast) == 2) begin
+        parameters_read = 1'b1;
+        check(n_fast == N_FAST && k_fast == K_FAST, "correction table made for other parameters");
+      end else if (line.getc(0) != "#") begin
+        if ($sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d", fields[0], fields[1], fields[2],
+                    fields[3], fields[4], fields[5], fields[6], fields[7], fields[8], fields[9], fields[10],
+                    fields[11], fields[12], fields[13], fields[14]) == TABLE_FIELDS) begin
+          rows++;
+          run_row(fields, row_name(line));
+        end else begin
+          check(1'b0, "correction table line unreadable");
+        end
+      end
+    end
+    $fclose(file);
+    check(parameters_read, "correction table without its parameters");
+    check(rows > 0, "correction table without rows");
+    $display("correction table: %0d rows", rows);
+  endtask
+
   int unsigned code;
   int unsigned window_codes;
   int          gap;
@@ -521,14 +748,17 @@ module tripsense_ctrl_tb #(
   int          probes;
 
   initial begin
+    correction_off();
+
     // reset
     repeat (4) tick();
     #3000 rst_n = 1'b1;
     repeat (3) tick();
-    check({flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi} == '0, "output high after reset");
+    check({flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi} == '0 && ref_count == '0,
+          "output high after reset");
 
     // both modes, set, clear and hold both ways
-    set_periods(16001, 14001);
+    set_periods(16004, 14004);
     convert(1, 1'b0, trip_code(1'b0) - 10, 0);
     convert(1, 1'b0, trip_code(1'b0) + 5, 31);
     convert(1, 1'b0, trip_code(1'b0) + 10, 0);
@@ -540,7 +770,7 @@ module tripsense_ctrl_tb #(
     settle(5);
 
     // set-point 0 with a reference ring too slow to give an edge before t_d
-    set_periods(16001, 10_000_001);
+    set_periods(16004, 10_000_004);
     convert(1, 1'b0, 0, 0);
     settle(3);
     check(ref_edges == 0 && flag, "set-point 0 needs no ref_clk edge");
@@ -548,7 +778,7 @@ module tripsense_ctrl_tb #(
     settle(3);
 
     // set-point 65535 and the smallest codes
-    set_periods(16001, 14001);
+    set_periods(16004, 14004);
     convert(1, 1'b0, 65535, 0);
     convert(1, 1'b0, 65535, 31);
     convert(1, 1'b0, 1, 0);
@@ -659,7 +889,45 @@ module tripsense_ctrl_tb #(
 
     check(outcomes[OUTCOME_SET] >= 30 && outcomes[OUTCOME_CLEAR] >= 30 && outcomes[OUTCOME_HOLD] >= 30,
           "random conversions gave fewer than 30 of set, clear or hold");
+
+    // corrected conversions from the model's table
+    run_table();
+    settle(5);
+
+    // reset while N' is being divided, then conversions with the correction off
+    set_periods(16004, 40004);
+    next_c0_set = 20'd3800;
+    next_c0_release = 20'd3800;
+    next_gain_set = 16'hd8dd;
+    next_gain_release = 16'hd8dd;
+    next_corrected = 1'b1;
+    convert(1, 1'b0, trip_code(1'b0) - 10, 0);
+    probes = 0;
+    while (ref_edges < K_FAST && probes < wait_limit()) begin
+      tick();
+      probes++;
+    end
+    repeat (5) tick();
+    check(dut.divide_step != '0 && !dut.target_request, "reset not placed in the divide");
+    #1000 rst_n = 1'b0;
+    repeat (3) tick();
+    #3000 rst_n = 1'b1;
+    repeat (3) tick();
+    previous_running = 1'b0;
+    correction_off();
+    check(ref_count == '0 && !flag && !busy, "ref_count, flag or busy high after reset");
+    convert(1, 1'b0, trip_code(1'b0) + 5, 31);
+    convert(1, 1'b0, trip_code(1'b0) - 10, 0);
+    settle(5);
+
     check(conversions == requests - aborted, "a conversion went missing");
+    check(pipeline_fast_count > 0, "no N' pipeline measured within the budget's sense periods");
+    check(pipeline_fast_worst <= BUDGET_CLK * CLK_PERIOD, "N' pipeline over its budget");
+    $display("N' pipeline from the K-th ref_clk edge to the sense domain, budget %0d clk:", BUDGET_CLK);
+    $display("  sense period up to %0d ps: worst %0.2f clk over %0d conversions", BUDGET_SENSE_PERIOD,
+             real'(pipeline_fast_worst) / real'(CLK_PERIOD), pipeline_fast_count);
+    $display("  sense period above %0d ps: worst %0.2f clk, at %0d ps, over %0d conversions", BUDGET_SENSE_PERIOD,
+             real'(pipeline_slow_worst) / real'(CLK_PERIOD), pipeline_slow_period, pipeline_slow_count);
 
     $display("failures = %0d", failures);
     running = 1'b0;
