@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test typical crossings lock-run starver-share fine-run model mismatch check clean
+.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test flow gate-test typical crossings lock-run starver-share fine-run model mismatch character free-check correction-corners check clean
 
 all: netlists core-views layout cosim benches
 
@@ -53,6 +53,8 @@ wire-loads: layout
 CTRL_RTL := rtl/tripsense_ctrl.sv
 LOGIC_DIR := $(BUILD)/logic
 N_FAST := $(shell sed -n 's/.*parameter int N_FAST *= *\([0-9][0-9]*\).*/\1/p' $(CTRL_RTL))
+K_FAST := $(shell sed -n 's/.*parameter int K_FAST *= *\([0-9][0-9]*\).*/\1/p' $(CTRL_RTL))
+CORRECTION_TABLE := tests/cases/correction_table.txt
 
 cosim: $(BUILD)/verilator/tripsense_ctrl.so
 
@@ -70,10 +72,10 @@ logic-test:
 	rm -rf $(LOGIC_DIR)/verilator && mkdir -p $(LOGIC_DIR)
 	verilator --binary --timing --no-sched-zero-delay -j 1 --timescale 1ps/1ps \
 		-MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
-		--top-module tripsense_ctrl_tb -GN_FAST=$(N_FAST) -Mdir $(LOGIC_DIR)/verilator -o tripsense_ctrl_tb \
+		--top-module tripsense_ctrl_tb -GN_FAST=$(N_FAST) -GK_FAST=$(K_FAST) -Mdir $(LOGIC_DIR)/verilator -o tripsense_ctrl_tb \
 		$(CTRL_RTL) tests/logic/tripsense_ctrl_tb.sv > $(LOGIC_DIR)/verilator.log 2>&1 \
 		|| { tail -40 $(LOGIC_DIR)/verilator.log; exit 1; }
-	$(LOGIC_DIR)/verilator/tripsense_ctrl_tb +verilator+seed+1 +verilator+quiet
+	$(LOGIC_DIR)/verilator/tripsense_ctrl_tb +verilator+seed+1 +verilator+quiet +correction_table=$(CORRECTION_TABLE)
 
 # the wrapper through d_cosim, with digital stand-in rings
 cosim-test: cosim
@@ -87,12 +89,18 @@ reset-test:
 		tests/logic/tripsense_ctrl_reset_tb.sv $(CTRL_RTL)
 	vvp -n $(LOGIC_DIR)/tripsense_ctrl_reset.vvp
 
+# the kit's ORFS flow on the control, then its routed netlist in Icarus and its energy at tt
+flow:
+	$(PYTHON) flow/run.py
+
+# the routed netlist of the last flow run in Icarus and its energy, without running the flow again
+gate-test:
+	$(PYTHON) flow/run.py --reuse
+
 # bench support
-$(BUILD)/spice/control_parameters.spice: rtl/tripsense_ctrl.sv
+$(BUILD)/spice/control_parameters.spice: benches/control_parameters.py rtl/tripsense_ctrl.sv model/correction.py model/design.py
 	@mkdir -p $(@D)
-	@echo "* made by make from $<" > $@
-	sed -n 's/.*parameter int N_FAST *= *\([0-9][0-9]*\).*/.param n_fast=\1/p' $< >> $@
-	@test $$(grep -c '^.param n_fast=' $@) = 1 || { echo "N_FAST not found once in $<"; rm -f $@; exit 1; }
+	$(PYTHON) benches/control_parameters.py $@
 
 # vlnggen names a library built from .sv sources only '.so', so each is built in its own folder
 # The host of every whole-circuit deck is built with the control into this one library.
@@ -137,16 +145,36 @@ model: all
 
 # the mismatch samples alone, with each sample's ratios
 mismatch: all
-	signoff sim signoff/tripsense.toml sweep comparator --corner tt --samples 8 --out $(BUILD)/mismatch
-	$(PYTHON) benches/mismatch_table.py $(BUILD)/mismatch/spec/sweep
+	signoff sim signoff/tripsense.toml model comparator --corner tt --samples 8 --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch_table.py $(BUILD)/mismatch/spec/model
+
+# the model's free-running ratio at 20 C against each ring alone and both together, at ff_cold and tt, outside CI
+free-check: all
+	signoff sim benches/free_running.toml free_running --corner ff_cold,tt --samples 0 --out $(BUILD)/free_running
+
+# the corrected trip shift on the extracted core at ss and ff, each with its capacitors at both extremes, outside CI
+correction-corners: all
+	signoff sim benches/correction_corners.toml supply_extracted --corner ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out $(BUILD)/correction_corners
+
+# characterisation of both rings over temperature and supply, outside CI
+character: all
+	signoff sim benches/character.toml character --samples 0 --out $(BUILD)/character
 
 # what CI runs: build, unit tests, every sign-off configuration, the mismatch spread, bench minutes, then the open items
+# The configurations run side by side, the smaller ones on two cores, and each log is printed whole once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out signoff/tripsense.toml,$(CONFIGS))
 
 check: all test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; mkdir -p $(BUILD)/logs; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j 2 > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/tripsense.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
 	echo "period ratio of each mismatch sample at tt:"; \
-	$(PYTHON) benches/mismatch_table.py $(BUILD)/signoff/tripsense/spec/sweep || status=1; \
+	$(PYTHON) benches/mismatch_table.py $(BUILD)/signoff/tripsense/spec/model || status=1; \
 	echo "minutes of each bench, from its run folders:"; \
 	$(PYTHON) benches/bench_minutes.py $(BUILD)/signoff/tripsense/spec || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -18,7 +18,7 @@ M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermos
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
 document Control logic.
 
-Figures below come from the sign-off run of this revision on 2026-12-23 (``signoff run
+Figures below come from the sign-off run in the CI of this revision on 2026-12-24 (``signoff run
 signoff/tripsense.toml``, signoff 1.6c) unless another run is named. Rows that the specification
 sets on transistors or on the extracted layout are simulated on the drawn tripsense_core,
 extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
@@ -77,6 +77,22 @@ Ports
      - out
      - 1
      - one clk pulse on the last STOP cycle, flag valid
+   * - c0_set, c0_release
+     - in
+     - 20 each
+     - the die's reference count at 1.8 V at the set and at the release point, 4 fraction bits, 0
+       turns the supply correction off; the pair is taken with start, the release pair while the
+       flag is set
+   * - gain_set, gain_release
+     - in
+     - 16 each
+     - the correction's exponent g at each mark, signed, 14 fraction bits; outside (-1, 1) the
+       correction is off
+   * - ref_count
+     - out
+     - 16
+     - clk cycles over the first 48 (fast) or 1536 (fine) reference periods of the last
+       conversion, valid with done
 
 Operation
 ---------
@@ -89,6 +105,136 @@ rails. The gate's pfet and the other pfets that hold the whole supply are 0.35 u
 the minimum-length pfet_01v8 leaks about 0.1 uA per um at ff and 100 C (design note "Idle current
 at fast and hot"). A reset in mid-conversion drops every enable at once and leaves the same rest
 state, so the next conversion starts cleanly.
+
+Supply correction
+-----------------
+
+The two rings follow the supply differently: at tt the reference period's dlnT/dVDD is about
+0.6 /V steeper than the sensing period's at 0 C and 0.3 /V at 100 C, which alone would move the
+trip by 53.2 C at 0 C and 35.0 C at 100 C over 1.62 to 1.98 V. The reference period is nearly a
+pure gauge of the supply at a given temperature, so the control measures it in every conversion
+and scales its sense count. It counts clk cycles over the first K reference periods of RUN
+(K = 48 in fast mode, 1536 in fine mode) into C, given on ref_count with done, and sets t_d at
+
+   N' = N·((1 - g)·C + (1 + g)·C0) / ((1 + g)·C + (1 - g)·C0)
+
+rather than at N, where C0 is the die's own count at 1.8 V and g the exponent that the host
+programs for the mark that decides the conversion (the set pair while the flag is clear, the
+release pair while it is set). The bilinear form stands for N·(C/C0)^(-g) within 0.082 % over the
+range of C/C0 in use. The sense counter counts both edges of sense_clk, so N' has half-count
+resolution, rounded to the nearest half count. C0 = 0 turns the correction off (N' = N exactly),
+as does g outside (-1, 1). The document Control logic gives the formats, the count's offset of
+two clk cycles and the pipeline, which takes at most 11 clk cycles and two sensing periods from
+the K-th reference edge to N' in the sense domain.
+
+Host procedure
+~~~~~~~~~~~~~~
+
+1. Trim at 0 C and 100 C at 1.8 V with C0 = 0. At each temperature the host finds the fine trip
+   code by bisection and reads ref_count, the fine count C, from the same conversions.
+2. At each trim temperature, two more fine bisections at 1.62 V and 1.98 V give the trip code and C
+   there. g is the slope of ln(trip code + 1/2) against ln C through the 1.8 V point, fitted to
+   the two other supplies.
+3. For a mark at temperature T the host programs the trim line's whole code, C0(T) from ln C
+   interpolated between the two trim counts with the design's quadratic term of 3.24e-6 /C2
+   (mode in use, with four fraction bits), and g interpolated linearly between the two trim
+   temperatures. Set and release marks each get their own pair.
+4. An untrimmed part runs with C0 = 0. A C0 that is not the die's own, the design's typical count
+   for example, reads the process spread of the reference period as supply and moves the trip by
+   several codes at the slow and fast corners.
+
+Results
+~~~~~~~
+
+The supply bench runs the schematic view at tt at 1.62, 1.71, 1.8, 1.89 and 1.98 V, at the row's
+temperature and 2 C above it, fits ln Td, ln Tc and the edge offsets over the supply, and takes
+the trip on a 1 mV grid with the control's integer arithmetic (the count's whole cycles, N' in
+half counts), against the die's own C0 and the host's g at 1.8 V. The figures are from the
+sign-off run of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt, schematic
+     - 0 C
+     - 100 C
+     - limit
+   * - trip shift over 1.62 to 1.98 V, corrected (C)
+     - 1.41
+     - 1.84
+     - 3
+   * - trip shift over 1.62 to 1.98 V, uncorrected (C)
+     - 53.2
+     - 35.0
+     - 
+   * - largest single jump on the 1 mV grid (C)
+     - 0.62
+     - 0.85
+     - 
+   * - C at 1.62, 1.8, 1.98 V (fast mode)
+     - 384, 282, 223
+     - 295, 239, 202
+     - 
+   * - host's g
+     - -0.424
+     - -0.277
+     - 
+
+.. figure:: plots/supply.png
+
+   Trip offset against the 1.8 V trip over the supply, corrected and uncorrected, tt, schematic.
+
+What is left is the count's own step (one count is 0.3 to 0.45 C of trip), the half count of N'
+and the bilinear form's departure from the power law between the pinned 1.8 V point and the two
+ends.
+
+At the process corners the shift is taken the same way on the extracted core, each die with its
+own C0 and the g that the host would measure on it, and with the capacitors at either extreme
+against the devices (``signoff sim benches/correction_corners.toml supply_extracted --corner
+ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out
+build/correction_corners`` of this revision, ``make correction-corners``). The model's arithmetic
+is the control's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, capacitors
+     - corrected shift at 0 C and 100 C (C)
+     - uncorrected (C)
+     - host's g at 0 C and 100 C
+   * - ss, high
+     - 1.57, 1.38
+     - 67.5, 43.0
+     - -0.476, -0.319
+   * - ss, low
+     - 1.67, 2.06
+     - 68.4, 50.3
+     - -0.498, -0.350
+   * - ff, low
+     - 1.39, 1.77
+     - 41.2, 25.7
+     - -0.360, -0.222
+   * - ff, high
+     - 1.21, 1.43
+     - 35.1, 19.1
+     - -0.329, -0.179
+
+g moves with process and with the capacitors, which is why the host measures it on each die rather
+than scaling one value by C0. Every case stays inside 3 C, at most 2.06 C at ss with low
+capacitors and 100 C.
+
+At the process corners the corrected trip follows each die's own line at 1.8 V, so the fast step
+with the correction on is that line's step, 2.68 C at tt and ss and 2.62 C at ff on the extracted
+core (model bench, row setpoint_step_corrected), against 2.39 to 2.81 C at each corner's own
+supply without it. The corrected latency is 7.76 us at ss_hot and 7.33 us at ss_cold (trip deck),
+because N' there is about 7 % above N. The model prints the lead of the count over t_d for a die
+3 sigma low in R (R spread 5.3 % at tt): at least 19.6 reference periods at the corners and
+17.2 over the mismatch samples, of which the pipeline takes two to three, and the row
+correction_lead holds it. The host's C0 line leaves 0.04 C of trip at tt, up to 0.34 C at ss and
+0.24 C at ff, and up to 0.22 C over the samples (row count_line_error), inside the 0.5 C past
+which the host would read the count at a third trim temperature. With it the fine trip error of
+a part in use, trimmed and with the correction on at 1.8 V, is at most 0.61 C over the eight
+samples (row fine_trip_error_corrected).
 
 Electrical characteristics
 --------------------------
@@ -104,23 +250,23 @@ The columns are corners, with the level of each figure in its row.
      - ss_cold
      - ff_cold
      - limit
-   * - start to valid flag, fast mode (us), extracted
+   * - start to valid flag, fast mode, correction on (us), extracted
      - 4.48
-     - 7.28
-     - 6.32
-     - 3.08
+     - 7.76
+     - 7.33
+     - 2.83
      - 8, stretch 4
    * - conversion energy, analog and comparator (nJ), extracted
      - 0.94
-     - 0.87
-     - 0.70
-     - 1.11
+     - 0.93
+     - 0.81
+     - 1.02
      - 2 at tt
    * - fast set-point step (C per code), extracted
      - 2.68
      - 2.39
      - 2.39
-     - 2.80
+     - 2.81
      - 1 to 3
    * - ratio nonlinearity after a linear fit (C), schematic
      - 0.07
@@ -129,17 +275,17 @@ The columns are corners, with the level of each figure in its row.
      - 0.26
      - 0.5
    * - ratio nonlinearity after a linear fit (C), extracted
-     - 0.10
-     - 0.11
+     - 0.09
+     - 0.15
      - 
-     - 0.39
+     - 0.27
      - reported
-   * - trip shift over 1.62 to 1.98 V (C), 0 C and 100 C, schematic
-     - 53.5, 35.1
+   * - trip shift over 1.62 to 1.98 V, corrected (C), 0 C and 100 C, schematic
+     - 1.41, 1.84
      - 
      - 
      - 
-     - 3 (unmet)
+     - 3
    * - sensing ring frequency, 0 C and 100 C (MHz), extracted
      - 50.8, 41.9
      - 33.8, 29.2
@@ -190,7 +336,8 @@ The columns are corners, with the level of each figure in its row.
      - 100
 
 Rows that sweep temperature (step, nonlinearity, ratio) set their own temperatures, so ss_cold gives
-the same sweep as ss_hot, and the core bench's rows at 0 C and 100 C put the slow process in the
+the same sweep as ss_hot. Their extracted figures take each ring's free-running period, as the
+model does (section Model), and the core bench's rows at 0 C and 100 C put the slow process in the
 ss_hot column. The sensing ring's first period is within 0.04 % of its steady one at every corner.
 At every corner the trip bench resets the control 2 us into a measuring conversion, and neither
 done nor t_d rises after the reset, nor does a ring clock from 100 ns after it until the next RUN.
@@ -203,7 +350,9 @@ Characterisation
 ----------------
 
 The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and
-1.98 V. The process of each column is that of the corner, and ss_cold repeats ss_hot.
+1.98 V. It gates nothing and runs outside CI (``make character``), and the figures below are from
+``signoff sim benches/character.toml character --samples 0 --out build/character`` of this
+revision. The process of each column is that of the corner, and ss_cold repeats ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -257,13 +406,14 @@ The ratio is linear when the curvature of ln R equals -s²/2, about -6 ppm/C2. A
 difference of the two rings' curvatures is -6.1 ppm/C2 at tt, so the compensation is centred. It
 moves to -9.2 ppm/C2 at 1.62 V and -4.2 ppm/C2 at 1.98 V, because the stack's overdrive changes with
 the supply. The sweep, run at each process corner with that corner's supply, leaves 0.18 C of
-nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.11 C and 0.39 C on the
+nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.15 C and 0.27 C on the
 extracted core.
 
 The supply laws do not match. The reference ring's dlnT/dVDD is 0.64 /V steeper than the sensing
 ring's at 0 C and 0.30 /V steeper at 100 C (tt), and that difference, not the curvature, is what
 moves the trip by 53.5 C over the supply range. The design note "Trip shift with supply" records the three
-attempts made against it.
+attempts made against it in the circuit, and the control's supply correction closes it (section Supply
+correction).
 
 Diode overdrives
 ----------------
@@ -486,7 +636,7 @@ Crossings
 ``make crossings`` runs the core bench (the extracted core) and the comparator bench (tspc_dff and
 time_comparator, schematic) at the two crossings of the specification's ranges, with the passives
 at the opposite extreme from the transistors. The figures are from that run of this revision on
-2026-12-23.
+2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -536,12 +686,13 @@ at fast and hot" mended. That case is kept as the row idle_current_fast_hot_low_
 Mismatch
 --------
 
-The sweep and the comparator bench run eight fixed-seed mismatch samples at tt. Eight is the
-sample count of the specification's fine trip error row, so the model sees as many dies as the
-sweep, and since every sample must hold, eight passing samples leave less than a 10 % chance that
-a quarter or more of dies would fail (0.75 to the eighth power is 0.10). The eight sweeps, each on both
-views, cost about 36 CPU minutes. ``make mismatch`` prints the table below, and CI prints it after the
-sign-off run.
+The model bench and the comparator bench run eight fixed-seed mismatch samples at tt. Eight is the
+sample count of the specification's fine trip error row, and since every sample must hold, eight
+passing samples leave less than a 10 % chance that a quarter or more of dies would fail (0.75 to
+the eighth power is 0.10). The model bench's runs of each sample give its free-running ratios on
+the extracted core, and the mismatch rows of the ratio nonlinearity and the fast step take them
+from there, so no die is simulated twice. ``make mismatch`` prints the table below, and CI prints
+it after the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -556,95 +707,93 @@ sign-off run.
      - nonlinearity (C)
      - fast step (C)
    * - 1
-     - 0.4438
-     - 0.4797
-     - 0.5157
-     - 0.5516
-     - 0.5877
-     - 0.6237
-     - 0.033
-     - 2.683
+     - 0.3941
+     - 0.4297
+     - 0.4654
+     - 0.5013
+     - 0.5372
+     - 0.5733
+     - 0.116
+     - 2.682
    * - 2
-     - 0.4447
-     - 0.4808
-     - 0.5169
-     - 0.5531
-     - 0.5893
-     - 0.6255
-     - 0.051
-     - 2.694
+     - 0.3943
+     - 0.4298
+     - 0.4653
+     - 0.5011
+     - 0.5369
+     - 0.5729
+     - 0.134
+     - 2.692
    * - 3
-     - 0.3957
-     - 0.4316
-     - 0.4677
-     - 0.5038
-     - 0.5401
-     - 0.5765
-     - 0.107
-     - 2.652
+     - 0.4274
+     - 0.4635
+     - 0.4996
+     - 0.5359
+     - 0.5722
+     - 0.6086
+     - 0.075
+     - 2.653
    * - 4
-     - 0.4143
-     - 0.4496
-     - 0.4851
-     - 0.5206
-     - 0.5563
-     - 0.5920
-     - 0.082
-     - 2.652
+     - 0.3868
+     - 0.4227
+     - 0.4589
+     - 0.4951
+     - 0.5315
+     - 0.5681
+     - 0.135
+     - 2.651
    * - 5
-     - 0.4271
-     - 0.4632
-     - 0.4993
-     - 0.5355
-     - 0.5718
-     - 0.6081
-     - 0.059
-     - 2.688
+     - 0.3970
+     - 0.4325
+     - 0.4682
+     - 0.5040
+     - 0.5399
+     - 0.5759
+     - 0.112
+     - 2.687
    * - 6
-     - 0.4329
-     - 0.4687
-     - 0.5046
-     - 0.5406
-     - 0.5766
-     - 0.6127
-     - 0.060
+     - 0.4235
+     - 0.4595
+     - 0.4955
+     - 0.5316
+     - 0.5678
+     - 0.6041
+     - 0.087
      - 2.663
    * - 7
-     - 0.4128
-     - 0.4483
-     - 0.4839
-     - 0.5196
-     - 0.5554
-     - 0.5912
-     - 0.089
-     - 2.697
+     - 0.4145
+     - 0.4499
+     - 0.4855
+     - 0.5212
+     - 0.5569
+     - 0.5927
+     - 0.092
+     - 2.698
    * - 8
-     - 0.3928
-     - 0.4287
-     - 0.4647
-     - 0.5008
-     - 0.5370
-     - 0.5734
-     - 0.114
-     - 2.664
+     - 0.4508
+     - 0.4869
+     - 0.5230
+     - 0.5591
+     - 0.5952
+     - 0.6313
+     - 0.031
+     - 2.663
    * - sigma
-     - 0.0200
-     - 0.0201
-     - 0.0202
-     - 0.0202
-     - 0.0202
-     - 0.0201
-     - 0.028
+     - 0.0220
+     - 0.0221
+     - 0.0222
+     - 0.0223
+     - 0.0224
+     - 0.0224
+     - 0.034
      - 0.018
 
-Every sample holds the nonlinearity and step rows. The ratios and the nonlinearity are from the
-schematic view and the step from the extracted core, which the sweep runs for each sample with
-the same mismatch draw. The offset of R spreads by 4.8 % of its mean, about 13 C of trip before
-trim, while the step spreads by 0.7 %. One P1, N1 and P3 stack sets the current of all fourteen
-starving devices, so its mismatch is common to every stage and does not average over the ring.
-The two-point trim at 0 C and 100 C takes out offset and slope, and what is left is the
-nonlinearity above. The comparator's decision point lies 13.0 to 19.6 ps from the t_d edge over
-the eight samples (17.1 ps without mismatch).
+Every sample holds the nonlinearity and step rows. The offset of R spreads by 5.3 % of its mean,
+about 12 C of trip before trim, while the step spreads by 0.7 %. One P1, N1 and P3 stack sets the
+current of all fourteen starving devices, so its mismatch is common to every stage and does not
+average over the ring. The two-point trim at 0 C and 100 C takes out offset and slope, and what is
+left is the nonlinearity above and the lock band (section Model). The comparator's decision point
+lies 13.0 to 19.6 ps from the t_d edge over the eight samples (17.1 ps without mismatch).
 
 Layout
 ------
@@ -714,9 +863,11 @@ The fast step is 1/(N·dR/dT). N_FAST = 208 was chosen on the schematic with the
 estimates, where dR/dT was 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff, which gave 2.04
 to 2.36 C per code and 5.99 us at ss_hot, leaving about a fifth of either limit for the extracted
 core and mismatch. On the extracted core dR/dT is 0.00179, 0.00201 and 0.00171 /C, so the step is
-2.39 to 2.80 C and the latency 7.28 us at ss_hot. Both still hold, with 7 % and 9 % of margin, and
+2.39 to 2.81 C and the latency 7.29 us at ss_hot. Both still hold, with 6 % and 9 % of margin, and
 no N meets both with more, because a 3 C step at ff needs N of at least 195 and 8 us at ss_hot
-allows N up to about 228. At tt the latency is 4.48 us, outside the 4 us stretch row. The fine mode
+allows N up to about 228. With the supply correction on, a slow die at 1.62 V counts about 7 % more
+sensing periods, and the latency at ss_hot is 7.76 us, 3 % inside the limit. At tt the latency is
+4.48 us, outside the 4 us stretch row. The fine mode
 counts 32·N_FAST = 6656 periods, which makes its step 0.075 to 0.088 C per code (sweep step over
 32).
 
@@ -729,33 +880,116 @@ two-point trim and the fast trip code from simulations of the drawn core, and th
 this section is from the model, with its parameters taken from the extracted core.
 
 The bench runs the extracted tripsense_core with its ring clock buffers and counter loads at 0, 20,
-40, 60, 80 and 100 C in one ngspice session, 1.3 us each, with both rings enabled together as in
-RUN. A straight line through each ring's rising clock edges from the third on gives its period
-and offset, so that the k-th edge after the enable lies at a + k·T. The counters close t_d on the
-N-th sensing edge and t_a on the M-th reference edge, so the flag is set for every code M below
+40, 60, 80 and 100 C. Each run gives each ring its free-running period, where the other ring
+cannot pull it (design note "Rings pulled in the model's runs"). The reference ring starts alone
+96 ns after bias_en, as in RUN, and runs for 14 rising clock edges. ref_en then falls, and the
+sensing ring starts 50 ns later and runs alone for 14 edges, with the bias still on. The 0 C run
+has windows long enough for ss at 1.62 V, and the other five are sized from it. A straight line
+through each ring's edges from the third on gives its period and offset, so that its k-th edge
+after its own enable lies at a + k·T. The counters close t_d on the N-th sensing edge and t_a on
+the M-th reference edge, so the flag is set for every code M below
 
    M* = N·Td/Tc + (a_sense - a_ref)/Tc
 
 and the trip code, the highest code whose flag is set, is the integer just below M*. The ratio
 Td/Tc, the reference period and the offset term are each read through a cubic that passes all six
 simulated points (not-a-knot ends, straight on outside 0 to 100 C), never through a fit that would
-smooth out each die's own bow. Where the ratio passes 1/2 it is held at 1/2 over 0.5 C, the band
-that the lock run found at tt and ff_cold. The fine step is 1/(N_FINE·dM*/dT) with
-N_FINE = 6656, taken as the widest step over 0 to 100 C outside that band.
+smooth out each die's own bow. Where the ratio passes 1/2 it is held at 1/2 over the band that the
+lock run measured at that corner, 0.5 C at tt and ff_cold and none at ss_hot, and a corner that
+the lock run did not reach (ss_cold) takes the widest measured band. This band is the model's only
+lock effect. The fine step is 1/(N_FINE·dM*/dT) with N_FINE = 6656, taken as the widest step over
+0 to 100 C outside the band. The same runs give each sample's fast step and ratio nonlinearity,
+which the mismatch rows hold.
+
+Time step
+~~~~~~~~~
+
+The drawn core's runs of the model, the sweep, the agreement bench and the trip deck take a
+largest step of 100 ps, and the whole-circuit decks keep ngspice's trtol of 7, which ngspice would
+otherwise lower to 1 for the XSPICE devices. Against 50 ps the ratio moves by 230 to 310 ppm at tt
+and 330 to 610 ppm at ff_cold, smoothly over temperature, and the model's figures move as below
+(model bench at tt and ff_cold, once with the step at 50 ps in a copy of this revision and once as
+committed). The trip deck's M* at tt moves from 95.034 to 95.059 codes and its latency and energy
+by less than 0.01 %. Both sides of the agreement take the same steps and the same trtol, so they
+share the step's own error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 50 ps
+     - tt, 100 ps
+     - ff_cold, 50 ps
+     - ff_cold, 100 ps
+   * - widest fine step (C)
+     - 0.0847
+     - 0.0846
+     - 0.0894
+     - 0.0890
+   * - error after trim (C)
+     - 0.36
+     - 0.37
+     - 0.53
+     - 0.57
+   * - ratio nonlinearity, extracted (C)
+     - 0.099
+     - 0.095
+     - 0.276
+     - 0.273
+   * - fast trip code
+     - 95
+     - 95
+     - 97
+     - 97
 
 Jitter estimate
 ~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, so the jitter is an estimate. A second deck opens each
 ring at its third node with a voltage source, finds the switching threshold of stage 4 by a DC
-sweep (the input at which its output equals its input), holds the input there and integrates
-stage 4's output noise from 10 kHz to 10 GHz with .noise. That noise, divided by the slope of the
-same node through the same threshold in the transient runs (rising and falling edges, their
-squares averaged), is the rms time error of one edge. A period has 14 edges and independent edges
-add in power, so t_d carries the edge error times the square root of 14·N and t_a that of the
-reference ring times the square root of 14·M. Their sum in power over Tc is the rms error of one
-conversion in codes, and divided by dM*/dT it is in C. Flicker noise below 10 kHz and the
-correlation of flicker noise between edges are left out.
+sweep (the input at which its output equals its input), holds the input there and writes the
+stage's input-referred noise density from 10 kHz to 100 GHz with .noise. An edge sees that noise
+up to about one over its own transition time, so the density is integrated from 10 kHz to one
+over the mean 10 to 90 % transition time of stage 4's input edges in the ring runs, and the result
+divided by the input's slope through the threshold is the rms time error of one edge (design note
+"Jitter estimate scaled by the stage's gain"). A period has 14 edges and independent edges add in
+power, so t_d carries the edge error times the square root of 14·N and t_a that of the reference
+ring times the square root of 14·M. Their sum in power over Tc is the rms error of one conversion
+in codes, and divided by dM*/dT it is in C. Flicker noise below 10 kHz and the correlation of
+flicker noise between edges are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sensing edge band (GHz)
+     - sensing edge (ps)
+     - reference edge band (GHz)
+     - reference edge (ps)
+     - largest bend (%)
+   * - tt, 1.8 V
+     - 0.44 to 0.57
+     - 0.35 to 0.47
+     - 0.17 to 0.20
+     - 1.72 to 1.76
+     - 0.8
+   * - ss, 1.62 V
+     - 0.32 to 0.40
+     - 0.61 to 0.75
+     - 0.10 to 0.13
+     - 2.64 to 3.03
+     - 0.4
+   * - ff, 1.98 V
+     - 0.57 to 0.76
+     - 0.22 to 0.33
+     - 0.26 to 0.27
+     - 1.16 to 1.19
+     - 1.1
+
+The band and the edge span 0 to 100 C in the sign-off run of this revision, and the bend is the
+largest distance of an inner temperature's edge from the straight line through its two neighbours,
+so each estimate moves smoothly with temperature at every corner. The jitter of one fine conversion
+is then 0.0007 to 0.0009 C rms, about a hundredth of a fine step.
 
 Trim
 ~~~~
@@ -764,23 +998,23 @@ The host trims each part at 0 C and 100 C at 1.8 V. At each point it finds the f
 bisection over the 16-bit code, one fine conversion a step, each conversion with its own jitter
 draw from a generator with a fixed seed. The search ends on the highest set code, half a code
 under M* on average, so the trim line passes through each trip code plus one half. For a set
-temperature T the host takes the line's code at T. The error at T is the temperature at which the
-die's M* (less one more jitter draw) rises through that code, less T, taken on a 1 C grid over
-0 to 100 C, and each die's figure is the error farthest from zero with its sign. The error before
-trim takes the typical die's line instead (tt without mismatch, 2743.5 + 11.92·T codes, typed into
-the model from the tt run of the bench) and is taken at 1.8 V only. The host rounds the line's
-code to a whole code, which adds up to half a fine step (at most 0.05 C) to the error and is
-not included.
+temperature T the host programs the line's code at T rounded to the nearest whole code. The error
+at T is the temperature at which the die's M* (less one more jitter draw) first reaches that code,
+less T, taken at every 0.01 C from 0 to 100 C so that it lands inside the lock band, and each
+die's figure is the error farthest from zero with its sign (design note "Trim error stepping over
+the lock band"). The error before trim takes the typical die's line instead (tt without mismatch,
+2744.5 + 11.92·T codes, typed into the model from the tt run of the bench) and is taken at 1.8 V
+only.
 
 Results
 ~~~~~~~
 
 The fine step and the trimmed error are taken at each corner's own supply for the resolution row
-and at 1.8 V for the error rows, where the trim is made. ss_cold gives the ss_hot figures, since
-the bench sets its own temperatures. The rows at each corner's own supply and the mismatch samples
-below come from the sign-off run of this revision. The error rows take their samples at tt alone,
-so the ss and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml model --corner
-ss_hot,ff_cold --at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of this revision.
+and at 1.8 V for the error rows, where the trim is made. The rows at each corner's own supply and
+the mismatch samples below come from the sign-off run of this revision. The error rows take their
+samples at tt alone, so the ss and ff rows at 1.8 V come from ``signoff sim
+signoff/tripsense.toml model --corner ss_hot,ff_cold --at vdd=1.8 --samples 0 --out
+build/model_work/corners_1v8`` of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -792,35 +1026,41 @@ ss_hot,ff_cold --at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of 
      - jitter estimate (C rms)
    * - tt, 1.8 V
      - 0.085
-     - 0.18
-     - 0.18
-     - 0.015
-   * - ss, 1.62 V
+     - 0.37
+     - 0.37
+     - 0.0009
+   * - ss, 1.62 V, no lock band (ss_hot)
      - 0.076
-     - -0.25
+     - -0.31
      - 
-     - 0.013
+     - 0.0007
+   * - ss, 1.62 V, widest band (ss_cold)
+     - 0.076
+     - -0.47
+     - 
+     - 0.0007
    * - ff, 1.98 V
-     - 0.095
-     - 0.64
+     - 0.089
+     - 0.57
      - 
-     - 0.013
+     - 0.0009
    * - ss, 1.8 V
-     - 0.086
-     - -0.18
+     - 0.084
+     - -0.10
      - 9.2
-     - 0.016
+     - 0.0008
    * - ff, 1.8 V
      - 0.083
-     - 0.46
-     - -12.8
-     - 0.020
+     - 0.56
+     - -12.9
+     - 0.0009
 
 The fine step is widest at ff with 1.98 V near 100 C, where the ratio is least steep, and stays
-under the specification's 0.1 C there by 5 %. The trimmed error is the nonlinearity that the
-two-point line leaves, plus up to a quarter of a degree in the lock band around the ratio of 1/2
-and the jitter draws. The jitter estimate is about a fifth of a fine step, and it reaches the
-plan's 0.02 C only at ff with 1.8 V.
+under the specification's 0.1 C there by 11 %. The trimmed error is the nonlinearity that the
+two-point line leaves, plus the lock band around the ratio of 1/2: at every corner with a band and
+on every sample, the worst set temperature lies within 0.3 C of the band. ss_hot and ss_cold run
+the same die, because the bench sets its own temperatures, and differ only in the band that each
+corner takes.
 
 The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
 
@@ -834,108 +1074,158 @@ The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
      - error after trim (C)
      - error before trim (C)
    * - 1
-     - 2622
-     - 3815
+     - 2623
+     - 3816
      - 0.085
-     - 0.46
+     - 0.44
      - 10.5
    * - 2
-     - 2623
-     - 3812
-     - 0.086
-     - 0.49
+     - 2624
+     - 3813
+     - 0.085
+     - 0.45
      - 10.7
    * - 3
-     - 2843
-     - 4049
+     - 2844
+     - 4050
      - 0.083
-     - 0.14
-     - -9.4
+     - 0.31
+     - -9.5
    * - 4
-     - 2573
-     - 3780
+     - 2574
+     - 3781
      - 0.084
-     - 0.28
-     - 14.2
+     - 0.45
+     - 14.3
    * - 5
-     - 2641
-     - 3831
+     - 2642
+     - 3833
      - 0.085
-     - 0.35
+     - 0.43
      - 9.0
    * - 6
-     - 2818
-     - 4019
-     - 0.085
-     - 0.19
+     - 2819
+     - 4020
+     - 0.084
+     - 0.36
      - -7.0
    * - 7
      - 2758
-     - 3943
+     - 3945
      - 0.085
-     - 0.20
-     - -1.2
+     - 0.35
+     - -1.3
    * - 8
-     - 2999
-     - 4201
+     - 3000
+     - 4202
      - 0.084
-     - 0.10
+     - -0.25
      - -22.1
 
 Every sample meets the specification's ±1.5 C after trim and the ±0.8 C stretch row. Before trim
 the offset of the ratio spreads the error over -22 to +14 C, so a part is trimmed before its
 fine mode is used. The trim takes out each die's offset and slope, and what is left is
-at most 0.49 C.
+at most 0.45 C.
+
+The model's repairs moved these figures. Before them the bench took both periods from one run
+with the rings started together, set the error on a 1 C grid from the line's fractional code,
+applied the band of tt at every corner and took its jitter from the output noise of each stage.
+The figures before are those of the previous revision's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - widest fine step at tt, ss_hot, ff_cold (C)
+     - 0.085, 0.076, 0.095
+     - 0.085, 0.076, 0.089
+   * - error after trim, worst of 8 samples (C)
+     - 0.49 (sample 2)
+     - 0.45 (sample 2)
+   * - error before trim over 8 samples (C)
+     - -22.1 to 14.2
+     - -22.1 to 14.3
+   * - jitter estimate, worst of 8 samples (C rms)
+     - 0.017
+     - 0.0009
+   * - ratio nonlinearity, extracted, tt, ss_hot, ff_cold (C)
+     - 0.10, 0.11, 0.39
+     - 0.09, 0.15, 0.27
+   * - model's M* at tt, ss_hot, ss_cold, ff_cold
+     - 95.03, 110.98, 69.26, 97.15
+     - 95.06, 111.00, 69.22, 97.21
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench (``benches/agree.py``) holds the model against the whole circuit on the fast trip
-code at each corner's own supply and temperature. It runs the extracted core at that corner
-alone, takes the model's M* and its trip code m from those edges, and then runs the whole circuit
-(tripsense_ctrl through d_cosim, the kit buffers between logic and IP, the comparator and the
-extracted core) for fast conversions with H = 0: first at m, then at m + 1 if the flag was set or
+code at each corner's own supply and temperature, with the supply correction on. It runs the
+extracted core free-running, as the model bench does, at the corner's supply and at 1.8 V and the
+corner's temperature. C0 is the count at 1.8 V averaged over the ring's phase, as a deck computes it
+from the period it measures, g the typical gain at that temperature, and C the count at the
+corner's supply as the control takes it, from the clk edge that enters RUN (1.34 ns before the
+enables cross). The control's arithmetic then gives N' in half counts, and M* follows from the edge
+at which t_d closes. The bench runs the whole circuit (tripsense_ctrl through d_cosim, the kit
+buffers between logic and IP, the comparator and the extracted core) with the same C0 and g for
+fast conversions with H = 0: first at the model's trip code m, then at m + 1 if the flag was set or
 m - 1 if it was clear, and at m + 2 only after m + 1 was set. The difference of the transistors'
-trip code from m is exact within one code, and a miss beyond prints -2 or 2. These conversions run
-without supply correction. The figures are from the sign-off run of this revision.
+trip code from m is exact within one code, and a miss beyond prints -2 or 2. The figures are from
+the sign-off run of this revision.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - model's M*
+     - model's M*, uncorrected
+     - C and C0
+     - N' (half counts)
+     - model's M*, corrected
      - m
      - flags at m and m + 1
      - difference (codes)
      - latency (us)
    * - tt
-     - 95.03
+     - 95.06
+     - 274, 274.5
+     - 416
+     - 95.06
      - 95
      - 1, 0
      - 0
      - 4.48
    * - ss_hot
-     - 110.98
-     - 110
+     - 111.00
+     - 387, 305.4
+     - 444
+     - 118.47
+     - 118
      - 1, 0
      - 0
-     - 7.28
+     - 7.76
    * - ss_cold
-     - 69.26
-     - 69
+     - 69.22
+     - 536, 373.3
+     - 484
+     - 80.53
+     - 80
      - 1, 0
      - 0
-     - 6.32
+     - 7.33
    * - ff_cold
-     - 97.15
-     - 97
+     - 97.21
+     - 182, 224.6
+     - 381
+     - 89.03
+     - 89
      - 1, 0
      - 0
-     - 3.08
+     - 2.83
 
-At tt the model's M* lies 0.03 codes above a whole code, so that corner decides the code by a
-small margin. The trip deck's measuring conversion takes 95.034 from the whole circuit's own ring
-periods, 0.007 codes from the model.
+The trip deck measures each die's M* at 1.8 V before it steps the supply: 95.06 at tt, 119.70 at
+ss_hot, 82.39 at ss_cold and 89.91 at ff_cold. The corrected codes lie within 1.9 codes of those,
+because the typical gain stands in for each die's own.
 
 Curves
 ------
@@ -943,7 +1233,8 @@ Curves
 .. figure:: plots/ratio.png
 
    Period ratio over temperature at three corners on the schematic view and the extracted core,
-   and at tt the residues after a linear fit, against the sensing period's own.
+   each ring free-running on the latter, and at tt the residues after a linear fit, against the
+   sensing period's own.
 
 .. figure:: plots/frequency.png
 
@@ -959,12 +1250,13 @@ picture from build/layout.
 Fine mode on transistors
 ------------------------
 
-``make fine-run`` runs two fine conversions (mode 1, H = 0) of the whole circuit at tt, 1.8 V and
-25 C, outside CI: tripsense_ctrl through d_cosim, the kit buffers between logic and IP, the
-comparator (schematic) and the extracted core. The model's fine trip code comes from its own run
-of the extracted core at 1.8 V and 25 C, as in the agree bench but with N_FINE = 6656, which gives
-M* = 3039.85 and the trip code 3039. The two conversions are set two codes below and two codes
-above that code, each in its own ngspice with a 50 ps maximum step, and run side by side.
+``make fine-run`` runs two fine conversions (mode 1, H = 0, correction off) of the whole circuit at
+tt, 1.8 V and 25 C, outside CI: tripsense_ctrl through d_cosim, the kit buffers between logic and
+IP, the comparator (schematic) and the extracted core. The model's fine trip code comes from its
+own free-running run of the extracted core at 1.8 V and 25 C, as in the agree bench but with
+N_FINE = 6656, which gives M* = 3040.92 and the trip code 3040. The two conversions are set two
+codes below and two codes above that code, each in its own ngspice with the same 100 ps steps,
+and run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -973,25 +1265,98 @@ above that code, each in its own ngspice with a 50 ps maximum step, and run side
      - expected flag
      - flag
      - latency (us)
-   * - 3037
+   * - 3038
      - set
      - set
-     - 138.47
-   * - 3041
+     - 138.50
+   * - 3042
      - clear
      - clear
-     - 138.47
+     - 138.50
 
-Both flags are right, so the transistors' fine trip code lies between 3037 and 3040. The latency
-is 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE, against the 100 us that
-the plan estimated at tt before the core was drawn. The figures are from
-``signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` of this
-revision, which took 103.5 minutes of wall time beside other runs (0.5 minutes for the core run,
-the rest for the two conversions).
+Both flags are right, so the transistors' fine trip code lies between 3038 and 3041. The latency
+is 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE. The figures are from
+``signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` with
+the model's repairs in place and the control before its supply correction, which with C0 = 0
+counts exactly as it does now. That run took 63.6 minutes of wall time beside other runs, about
+17 of them held while a CI run used the machine.
+
+Control logic, routed
+---------------------
+
+tripsense_ctrl goes through the kit's stock OpenROAD flow for sky130hd by ``flow/run.py``, with
+every clock (clk, sense_clk, ref_clk) at 8 ns, a 5 % derate and the clock crossings declared at
+their synchronisers (document Control logic, section Logic flow). The script times the routed
+logic at the slow and fast Liberty, runs the routed netlist in Icarus on the kit's cell models
+beside the RTL, and takes the energy of one fast conversion from OpenROAD's power report under
+that simulation's activity at the typical Liberty. The figures are from the sign-off run of this
+revision (routed netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (ss, 1.60 V, 100 C)
+     - fast (ff, 1.95 V, -40 C)
+     - limit
+   * - setup slack (ns)
+     - 0.282
+     - 3.306
+     - 0 or more
+   * - hold slack (ns)
+     - 0.363
+     - 0.158
+     - 0 or more
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - router violations
+     - 0
+   * - die area, cell area with taps
+     - 102 429 um2 (320 by 320 um), 62 377 um2
+   * - flip-flops
+     - 435
+   * - power at tt during a fast conversion
+     - 5.62 mW
+   * - energy per fast conversion at tt
+     - 20.0 nJ
+   * - reset test on the routed netlist, unknown outputs after 3.5 ns
+     - 0
+   * - fast conversions, correction off and on, routed netlist against RTL
+     - same flag, done cycle and ref_count
+
+.. figure:: plots/logic_layout.png
+
+   The routed control logic, 320 um by 320 um, against the drawn core's 237.5 um by 42.7 um.
+
+A fast conversion at tt therefore takes 0.94 nJ in the analog blocks and the comparator and 20.0 nJ
+in the logic, 21 nJ in all. The logic's share comes from its clock: clk runs all 435 flip-flops at
+125 MHz through the whole conversion with no clock gating, and the supply correction's two wide
+sums take a step on every clk cycle until the K-th reference edge. The logic's die is ten times,
+and its cells six times, the 0.01 mm2 that the plan gave the logic, and the drawn core is a tenth
+of the logic's area. Gating the correction's registers and summing the count once at the K-th
+edge would cut both, but the second needs more clk cycles than the correction's pipeline has at
+the sensing periods of the fast corners (design note "Logic energy and area").
+
+Design review
+-------------
+
+The plan was reviewed before design work and again after the first cut, the supply correction,
+the drawn core and the model, each time by reviewers who had no part in what they read, working
+by reading and arithmetic on the requirements, the plan and the recorded runs. The document Design
+review lists the 39 findings (11 high, 21 medium, 7 low) with the failing case, the fix and the
+bench or row that covers it. Each has its fix in the design. Two fixes leave a figure that is only
+reported: the rings hold each other at a ratio of 1/2 over about 0.5 C at tt and ff_cold (DR13),
+which the model carries as a band and the pending list keeps open, and the correction's pipeline
+passes its budget of 16 clk cycles for sensing periods above 20 ns (DR26), where the model's lead
+row holds the margin that the budget stood for.
 
 Open items
 ----------
 
-The supply row is unmet until the supply correction in the control is built. The rings hold each
-other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the model carries as a
-band of the ratio. The logic flow is not built yet. Each open item is listed with its figure or reason in ``signoff/pending``.
+The rings hold each other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the
+model carries as a band of the ratio. The logic flow is not built yet. Each open item is listed
+with its figure or reason in ``signoff/pending``.

@@ -10,10 +10,13 @@ DR17. The supply correction that DR11 calls for was reviewed the same way as an 
 change and gave DR18 to DR22. After the core was drawn, its layout, logs and sign-off run were
 read again, and the revised sections on the model, the agreement search, the supply correction
 and the logic flow went to one more reviewer, working by reading and arithmetic, which gave DR23
-to DR27. Each row gives the failing case, its severity, the fix taken into
-the design or decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it
-now or will. The figures quoted are from the sign-off run named in the tripsense datasheet, on
-the schematic.
+to DR27. The model, its bench and the agreement bench were then read again with the sign-off run
+of a clean clone and runs at conditions that CI does not use, and the model's code and the supply
+correction that extends it went to one more reviewer, working by reading and arithmetic, which
+gave DR28 to DR34. Each row gives the failing case, its severity, the fix taken into the design or
+decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it now or will.
+The figures quoted are from the sign-off run named in the tripsense datasheet, on the schematic
+unless the row names the extracted core or the model.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +41,9 @@ the schematic.
      - Degeneration resistor in the stack and the supply law recorded for each ring. At tt the
        reference ring's dlnT/dVDD is -1.50 /V at 0 C and -1.05 /V at 100 C against the sensing
        ring's -0.86 and -0.76 /V, so the trip moves 53.5 C and 35.1 C. Unmet after three attempts,
-       see the design note "Trip shift with supply".
-     - supply bench, ``supply_trip_shift`` at 0 C and 100 C (pending)
+       see the design note "Trip shift with supply". Closed in the control by the supply
+       correction (DR11).
+     - supply bench, ``supply_trip_shift`` at 0 C and 100 C, 1.41 C and 1.84 C corrected
    * - DR3
      - The stack's overdrive changes from ss 1.62 V to ff 1.98 V, so curvature cancelled at
        typical alone leaves about 2 to 4 C of nonlinearity at the process corners.
@@ -151,8 +155,8 @@ the schematic.
      - Closed in the control by the supply correction: the reference period is counted against
        clk in RUN, compared with the die's trimmed count at nominal supply, and the sense count is
        scaled before it is reached. It comes with the drawn core and the model.
-     - supply bench, ``supply_trip_shift`` at 0 C and 100 C on the schematic (pending with its
-       figure, the correction listed as not built)
+     - supply bench, ``supply_trip_shift`` at 0 C and 100 C on the schematic: 1.41 C and 1.84 C
+       corrected, 53.2 C and 35.0 C with the correction off
    * - DR12
      - Settled idle is 117 nA at ff, 1.62 V, 100 C and 168 nA at 1.98 V, against the 100 nA
        budget, and the row was held at four corners, none fast and hot.
@@ -218,37 +222,40 @@ the schematic.
      - high
      - The power law is computed with one divide, N' = N·((1 - g)·C + (1 + g)·C0)/((1 + g)·C +
        (1 - g)·C0), within 0.08 % of it.
-     - logic bench against the model's arithmetic and supply bench, with the correction (not
-       built yet)
+     - logic bench against the model's arithmetic on the table that the model generates, and the
+       supply bench. The bilinear form lies 0.082 % from the power law at the case given, a
+       listed miss of the model's unit test against the 0.08 % stated
    * - DR19
      - A correction in whole codes jumps a fast step of 2.1 to 2.4 C at a time, and five supply
        points under-report it.
      - high
      - The correction resolves finer than a count of N', and the row is judged with the integer
        arithmetic on a 1 mV grid from fitted periods.
-     - supply bench, ``supply_trip_shift``, with the correction (not built yet)
+     - supply bench, ``supply_trip_shift``, largest single jump 0.62 C at 0 C and 0.85 C at
+       100 C on the 1 mV grid
    * - DR20
      - Reference marks moved while the counter runs are raced or missed, which clears the flag
        70 C late at small codes and large windows.
      - high
      - The sense count is scaled instead, loaded by a synchronised one-bit request and compared
        with greater-or-equal.
-     - logic bench at the smallest codes and largest windows and the trip deck, with the
-       correction (not built yet)
+     - logic bench at the smallest codes and largest windows, codes below K and N' arriving late,
+       and the trip deck with the correction on at every corner
    * - DR21
      - Trim conversions would be corrected themselves, C0 of 0 divides by zero, and a straight
        line between the trim counts is 2.6 counts off at 50 C.
      - medium
      - C0 of 0 turns the correction off for the trim, C0 has fraction bits, the host interpolates
        ln C0 with the design's quadratic term, and fine mode counts over 32·K periods.
-     - logic bench (C0 of 0 and out of range) and the model's trim procedure (not built yet)
+     - logic bench (C0 of 0, g out of range) and the model's host (``CountLine``, rows
+       count_line_error and count_line_error_samples)
    * - DR22
      - The release mark corrected with the set point's count releases 13 C low at nominal supply
        for a set point of 100 C and H = 31.
      - medium
      - Each mark has its own count from the host (c0_set, c0_release), and only the mark that
        decides the conversion is used.
-     - logic bench and the model's hysteresis check (not built yet)
+     - logic bench, both pairs chosen by the flag on the table's rows
    * - DR23
      - With the supply correction a conversion at ss_hot takes about 7.7 us, and reading the
        reference count at 1.8 V through the control would put the trip deck's third done past
@@ -257,8 +264,8 @@ the schematic.
      - The trip deck and the agreement bench compute C0 from the reference period that they
        measure at 1.8 V, step the supply through a real source to the corner's, and end late
        enough for their corrected conversions.
-     - trip deck and agree bench at every corner with the correction (the correction is not
-       built yet, and both run uncorrected)
+     - trip deck and agree bench at every corner with the correction on: the trip deck's last
+       done at ss_hot comes at 25.6 us of a 30 us run, and its latency there is 7.76 us
    * - DR24
      - An ss die given the design's typical C0 reads the process as low supply, and its latency
        at ss_hot passes 8 us.
@@ -273,20 +280,82 @@ the schematic.
      - medium
      - The sense counter counts both edges of sense_clk, so N' has half-count resolution, and the
        pair is dropped.
-     - supply bench on the 1 mV grid with the correction (not built yet)
+     - supply bench on the 1 mV grid, 1.41 C and 1.84 C
    * - DR26
      - The reference count C can end after the sensing ring passes N, so a die low in R would
        trip uncorrected, about 19 C low.
      - medium
      - The sense-side N' register resets to all ones and takes N at START only with C0 = 0,
        K = 48, and the pipeline to N' is held to 16 clk.
-     - logic bench (pipeline length, late N') and the model's lead time for a die 3 sigma low
-       in R at every corner and supply (not built yet)
+     - logic bench (pipeline length, late N'): at most 11 clk cycles and two sensing periods,
+       which passes 16 clk cycles for sensing periods above 20 ns (design note "Correction
+       pipeline past its budget"); the model's lead for a die 3 sigma low in R at every corner,
+       at its supply and 1.8 V, row correction_lead, at least 19.6 reference periods
    * - DR27
      - g scaled by the trimmed C0 reads the MIM capacitors' spread as process, which costs about
        2 C of trip at 0 C for a tt die with its capacitors 17 % high.
      - medium
      - g is measured on each die at trim by one more fine bisection at a second supply at each
        trim temperature, and interpolated over the code.
-     - the model's trim procedure, which the correction extends from the host's fine bisection
-       of the model bench, and the supply bench (not built yet)
+     - the supply bench, which measures g as the host does (``pinned_gain``): -0.424 at 0 C
+       and -0.277 at 100 C at tt
+   * - DR28
+     - Both rings started together pull each other toward a period ratio of 1/2 over the model's
+       window, 1164 ppm at ff_cold and 20 C, which widened ff_cold's fine step to 0.0951 C and its
+       extracted nonlinearity to 0.39 C, and the model's lock band counted the effect twice.
+     - medium
+     - The model and the sweep's extracted view take each ring's free-running period: the
+       reference ring runs alone from a start as in RUN, then the sensing ring alone, each offset
+       from its own enable. The lock run's band is the model's only lock effect (design note
+       "Rings pulled in the model's runs").
+     - model bench and sweep at every corner and sample; ``make free-check``, whose ratio at 20 C
+       lies 0.8 ppm from each ring run alone at ff_cold and 3.4 ppm at tt, against 834 ppm and
+       29 ppm with both rings together; fine step now 0.089 C at ff_cold and extracted
+       nonlinearity 0.27 C
+   * - DR29
+     - The host programs whole codes, but the error rows took the line's fractional code and left
+       out up to half a fine step.
+     - low
+     - The line's code is rounded to the nearest whole code, as the host rounds it.
+     - model unit test of the rounding in both directions; ``fine_trip_error``
+   * - DR30
+     - The jitter estimate divided a stage's output noise by the output slope, so it followed the
+       stage's DC gain, 42.8 ps at 0 C and 30.1 ps at 20 C on the reference stage at tt.
+     - low
+     - Input-referred noise at the threshold, integrated up to one over the edge's transition
+       time, over the input slope (design note "Jitter estimate scaled by the stage's gain").
+     - model bench's edge estimates at each temperature and corner, each within 1.1 % of the line
+       through its neighbours; unit tests of the band integral
+   * - DR31
+     - With the supply correction on, the agreement's model code would still come from N_FAST at
+       the corner's supply while the transistors trip near the die's 1.8 V code, 7 to 11 codes
+       apart at three corners.
+     - high
+     - m becomes the corrected trip code: the model's own core runs at the corner's supply and at
+       1.8 V give C and C0, and the control's arithmetic with the deck's own C0 and g gives N'
+       and M*.
+     - agree bench at every corner with the correction on, a difference of 0 codes at each
+   * - DR32
+     - The error rows stepped over the lock band on a 1 C grid, 0.16 C against 0.41 C at tt on a
+       0.01 C grid, and tt's band was applied at ss_hot, where the lock run found none.
+     - medium
+     - The error is taken at every 0.01 C, and each corner holds the band that the lock run
+       measured there, the widest measured band where it did not run (design note "Trim error
+       stepping over the lock band").
+     - model unit test with a band between 1 C grid points; ``fine_trip_error`` and its stretch
+       row, 0.45 C worst over the eight samples
+   * - DR33
+     - g taken from one second supply is a secant, which leaves -0.82 C at 1.98 V at tt and 100 C
+       where a slope pinned at 1.8 V through both ends leaves 0.53 C.
+     - medium
+     - Two more fine bisections at each trim temperature, at 1.62 V and 1.98 V, and g as the slope
+       through the 1.8 V point.
+     - supply bench with the host's pinned g, 1.41 C and 1.84 C
+   * - DR34
+     - Each die's own curvature of ln Tc differs from the design's quadratic term that the host
+       uses to interpolate ln C0, which misses C0 by up to 0.28 % near 50 C, about 0.27 C of trip.
+     - low
+     - The model carries each die's own term in its corrected error at every corner and sample,
+       and a corner past 0.5 C makes the host read C at a third trim temperature.
+     - model bench, rows count_line_error and count_line_error_samples (0.04 C at tt, at most
+       0.34 C at ss, 0.22 C over the samples) and fine_trip_error_corrected (0.61 C at worst)

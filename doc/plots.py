@@ -80,7 +80,7 @@ def frequency_plot(swept, output):
     plt.close(fig)
 
 
-def layout_plot(gds, output):
+def layout_plot(gds, output, width=1600):
     import klayout.db as db
     import klayout.lay as lay
 
@@ -91,24 +91,70 @@ def layout_plot(gds, output):
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     view.load_layer_props(str(properties))
     box = view.active_cellview().cell.dbbox()
-    width = 1600
     view.zoom_box(db.DBox(box.left - 1, box.bottom - 1, box.right + 1, box.top + 1))
     view.save_image(str(output), width, int(width * (box.height() + 2) / (box.width() + 2)))
 
 
 def supply_plot(run, output):
     fig, axis = plt.subplots(figsize=(6, 4))
-    for temperature in (0, 100):
+    keys = [str(supply).replace(".", "v") for supply in SUPPLIES]
+    for index, temperature in enumerate((0, 100)):
         log = run / "spec" / "supply" / f"tt_temp_{temperature}" / "command.log"
-        keys = [str(supply).replace(".", "v") for supply in SUPPLIES]
-        offset = columns(log, {"offset": "trip_offset_{}_c"}, keys)["offset"]
-        axis.plot(SUPPLIES, offset, marker="o", label=f"{temperature} C")
+        found = columns(log, {"corrected": "trip_offset_{}_c", "uncorrected": "trip_offset_uncorrected_{}_c"}, keys)
+        colour = f"C{index}"
+        axis.plot(SUPPLIES, found["corrected"], marker="o", color=colour, label=f"{temperature} C, corrected")
+        axis.plot(SUPPLIES, found["uncorrected"], marker="s", linestyle="--", color=colour,
+                  label=f"{temperature} C, uncorrected")
     axis.axhspan(-1.5, 1.5, color="0.85", label="a 3 C span, centred")
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("trip offset against 1.8 V (C)")
     axis.set_title("trip shift with supply, schematic, tt")
     axis.grid(True)
-    axis.legend()
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(output, dpi=90, metadata=STAMP)
+    plt.close(fig)
+
+
+def trim_plot(run, output):
+    # each mismatch sample's worst fine trip error before and after trim, and with the correction on
+    logs = sorted((run / "spec" / "model").glob("*_sample_*/command.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not logs:
+        raise measure.MeasureError(f"no model samples under {run}")
+    names = ["fine_err_untrimmed_c", "fine_err_c", "fine_err_corrected_c"]
+    values = np.array([[measure.read_printed(log, names)[name] for name in names] for log in logs])
+    samples = np.arange(1, len(logs) + 1)
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.4), sharex=True)
+    upper.bar(samples, values[:, 0], color="C0")
+    upper.set_ylabel("before trim (C)")
+    upper.grid(True, axis="y")
+    lower.bar(samples - 0.2, values[:, 1], width=0.4, color="C1", label="after trim")
+    lower.bar(samples + 0.2, values[:, 2], width=0.4, color="C2", label="after trim, correction on")
+    lower.axhspan(-1.5, 1.5, color="0.9", zorder=0, label="±1.5 C")
+    lower.set_ylim(-1.6, 1.6)
+    lower.set_xlabel("mismatch sample, tt, 1.8 V")
+    lower.set_ylabel("after trim (C)")
+    lower.legend(fontsize=7)
+    lower.grid(True, axis="y")
+    fig.suptitle("fine trip error, worst over 0 to 100 C (model)")
+    fig.tight_layout()
+    fig.savefig(output, dpi=90, metadata=STAMP)
+    plt.close(fig)
+
+
+def latency_plot(run, output):
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    latency = [measure.read_printed(run / "spec" / "trip" / corner / "run.log", ["latency_us"])["latency_us"]
+               for corner in corners]
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    axis.bar(corners, latency, color="C0")
+    axis.axhline(8, color="C3", label="8 us")
+    axis.axhline(4, color="C1", linestyle="--", label="4 us, stretch")
+    axis.set_ylabel("start to valid flag (us)")
+    axis.set_title("fast-mode latency with the supply correction, extracted core")
+    axis.legend(fontsize=7)
+    axis.grid(True, axis="y")
     fig.tight_layout()
     fig.savefig(output, dpi=90, metadata=STAMP)
     plt.close(fig)
@@ -123,7 +169,13 @@ def main():
     ratio_plot(swept, output / "ratio.png")
     frequency_plot(swept, output / "frequency.png")
     supply_plot(run, output / "supply.png")
+    trim_plot(run, output / "trim.png")
+    latency_plot(run, output / "latency.png")
     layout_plot(HERE.parent / "build" / "layout" / "tripsense_core.gds", output / "layout.png")
+    routed = HERE.parent / "build" / "flow" / "orfs" / "results" / "sky130hd" / "tripsense_ctrl" / "base" / "6_final.gds"
+    if not routed.is_file():
+        raise measure.MeasureError(f"{routed}: no routed control logic")
+    layout_plot(routed, output / "logic_layout.png", width=800)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,34 @@
+export DESIGN_NAME = tripsense_ctrl
+export DESIGN_NICKNAME = tripsense_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/tripsense_ctrl.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/tripsense_ctrl.sdc
+
+# synthesis
+# Yosys reads the RTL with its own Verilog reader, because its SystemVerilog
+# reader takes no flop with both an asynchronous clear and preset, which
+# t_a_hi and t_a_lo are.
+# The adders are wrapped as operators and mapped as Kogge-Stone. Mapped
+# through the kit's full-adder cells, the Horner and count sums missed 8 ns
+# at the slow corner by 0.7 ns after the clock tree. Wrapped operators need
+# the hierarchical mode of OpenROAD.
+export SYNTH_ARGS = -noabc
+export SYNTH_WRAPPED_OPERATORS = 1
+export SYNTH_WRAPPED_ADDERS = KOGGE_STONE
+export SYNTH_WRAPPED_MULTIPLIERS = BASE
+export OPENROAD_HIERARCHICAL = 1
+
+# corners
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.68
+
+# repair
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1

@@ -1,6 +1,6 @@
 # tripsense
 
-tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The control also counts the reference period against its own clock in every conversion and scales its sense count by it, so that the trip stays on the die's own line at 1.8 V over a supply of 1.62 to 1.98 V (the host programs each die's count and gain at 1.8 V, as the datasheet's Supply correction section describes). The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
 
 ```
        bias_en             sense_en          ref_en
@@ -28,21 +28,22 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) on this revision, 2026-12-23. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run of this revision on a clean clone, 2026-12-24. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
 | trip_typical, wrong flags | 0 | 0 of 3 judged conversions | tt | trip | extracted |
 | trip_corners, wrong flags | 0 | 0 at every corner | all four | trip | extracted |
-| flag_latency | 8 us | 4.48 us, worst 7.28 us | tt, ss_hot | trip | extracted |
-| flag_latency_stretch | 4 us | met at ff_cold only (3.08 us), 4.48 us at tt | | trip | extracted |
+| flag_latency | 8 us | 4.48 us, worst 7.76 us with the correction on | tt, ss_hot | trip | extracted |
+| flag_latency_stretch | 4 us | met at ff_cold only (2.83 us), 4.48 us at tt | | trip | extracted |
 | conversion_energy | 2 nJ | 0.94 nJ | tt | trip | extracted |
-| setpoint_step | 1 to 3 C | 2.39 to 2.80 C | all four | sweep | extracted |
+| setpoint_step | 1 to 3 C | 2.39 to 2.81 C | all four | sweep | extracted |
 | ratio_nonlinearity | 0.5 C | 0.07 C, worst 0.26 C | tt, ff_cold | sweep | schematic |
-| ratio_nonlinearity, reported | | 0.10 C, worst 0.39 C | tt, ff_cold | sweep | extracted |
-| mismatch_nonlinearity | 0.5 C | 0.11 C, worst of 8 samples | tt | sweep | schematic |
-| mismatch_step | 1 to 3 C | 2.65 to 2.70 C over 8 samples | tt | sweep | extracted |
-| supply_trip_shift | 3 C | 53.5 C (unmet) | tt, 0 C | supply | schematic |
+| ratio_nonlinearity, reported | | 0.09 C, worst 0.27 C | tt, ff_cold | sweep | extracted |
+| mismatch_nonlinearity | 0.5 C | 0.13 C, worst of 8 samples | tt | model | extracted |
+| mismatch_step | 1 to 3 C | 2.65 to 2.70 C over 8 samples | tt | model | extracted |
+| supply_trip_shift | 3 C | 1.41 C at 0 C, worst 1.84 C at 100 C, corrected | tt | supply | schematic |
+| supply_trip_shift_uncorrected, reported | | 53.2 C at 0 C, 35.0 C at 100 C | tt | supply | schematic |
 | sense_fmax | 125 MHz | 71.3 MHz | ff_cold, 0 C | core | extracted |
 | ref_fmax | 125 MHz | 36.3 MHz | ff_cold, 100 C | core | extracted |
 | sense_startup | 10 % | -0.04 % | ff_cold | core | extracted |
@@ -57,17 +58,27 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | core_area, reported | | 10195 um2 | | layout | drawn |
 | logic_bench, failures | 0 | 0 | | logic | RTL |
 | logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
-| fine_resolution | 0.1 C | 0.095 C, widest step | ff_cold | model | model |
-| fine_trip_error, after trim | ±1.5 C | 0.49 C, worst of 8 samples | tt, 1.8 V, sample 2 | model | model |
+| fine_resolution | 0.1 C | 0.089 C, widest step | ff_cold | model | model |
+| fine_trip_error, after trim | ±1.5 C | 0.45 C, worst of 8 samples | tt, 1.8 V, sample 2 | model | model |
 | fine_trip_error_stretch | ±0.8 C | met | | model | model |
-| fine_trip_error_untrimmed, reported | | -22.1 to 14.2 C over 8 samples | tt, 1.8 V | model | model |
-| fine_jitter_estimate, reported | | 0.017 C rms, an estimate, worst of 8 samples | tt, 1.8 V | model | model |
-| model_agreement | ±1 LSB | 0 at every corner | all four | agree | model against extracted |
-| logic slack and routing | | not built | | flow | routed netlist |
+| fine_trip_error_untrimmed, reported | | -22.1 to 14.3 C over 8 samples | tt, 1.8 V | model | model |
+| fine_jitter_estimate, reported | | 0.0009 C rms, an estimate, worst of 8 samples | tt, 1.8 V | model | model |
+| model_agreement | ±1 LSB | 0 at every corner, correction on | all four | agree | model against extracted |
+| setpoint_step_corrected, reported | | 2.62 to 2.68 C | all four | model | extracted |
+| correction_lead | 0 periods | 19.6 periods, least | ss_hot, ss_cold | model | model |
+| count_line_error, reported | | 0.04 C, worst 0.34 C | tt, ss | model | model |
+| fine_trip_error_corrected, reported | | 0.61 C, worst of 8 samples | tt, 1.8 V, sample 4 | model | model |
+| logic_setup_slack | 0 ns | 0.282 ns, worst | slow Liberty, 5 % derate | flow | routed netlist |
+| logic_hold_slack | 0 ns | 0.158 ns, worst | fast Liberty, 5 % derate | flow | routed netlist |
+| logic_route, router violations | 0 | 0 | | flow | routed netlist |
+| logic_area, reported | | 102 429 um2 die, 62 377 um2 of cells | | flow | routed netlist |
+| logic_energy, reported | | 20.0 nJ per fast conversion | typical Liberty | flow | routed netlist |
 
 signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran.
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
+
+The extracted figures of the sweep and every figure of the model take each ring's free-running period from runs in which the reference ring runs alone and then the sensing ring, so that neither pulls the other (`make free-check` compares that ratio at 20 C with each ring run alone: 0.8 ppm apart at ff_cold and 3.4 ppm at tt, where both rings started together read 834 ppm and 29 ppm low).
 
 The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt, ff_cold and ss_hot, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock, nor at 1/2 at ss_hot (83.4 C, build/lock_run_ss_hot), where the steps beside the crossing still slip. At 1/2 they lock over 0.5 C at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. The model holds the ratio at 1/2 over that band. That band stays open in `signoff/pending`.
 
@@ -76,7 +87,7 @@ The planted faults are patches that the sign-off applies to a copy of the projec
 | fault | slip | row that catches it | figure with the fault |
 |---|---|---|---|
 | p3_diode_link | P3 drawn as a plain diode, so its power-down link never opens | idle_current_schematic | 170 uA against 100 nA |
-| ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution | 0.112 C at ff_cold and 0.104 C at tt against 0.1 C (model) |
+| ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution_widest (fine_resolution at ff_cold) | 0.110 C at ff_cold against 0.1 C (model) |
 | start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 35 failures against 0 |
 | resistor_via | via2 left out of the bias resistor's head stacks | lvs of tripsense_core | layout and schematic do not match |
 
@@ -95,28 +106,32 @@ make lock-run   # the rings on the extracted core at the period ratios 1/2, 3/5,
 make model      # the model bench at tt with its eight mismatch samples
 make fine-run   # one fine conversion of the whole circuit on each side of the model's fine trip code, outside CI
 make starver-share  # the share of the reference ring's fall that its NMOS starvers set, outside CI
+make character  # the characterisation of both rings over temperature and supply on the schematic view, outside CI
+make free-check # the model's free-running ratio at 20 C against each ring run alone, outside CI
+make flow      # tripsense_ctrl through the kit's OpenROAD flow, its routed netlist simulated and its energy taken
+make gate-test # the routed netlist's simulations and energy again, on the last routed design
+make correction-corners  # the corrected trip shift on the extracted core at ss and ff with the capacitors at both extremes, outside CI
 ```
 
-`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings are recorded in the datasheet and are not part of CI.
+`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI.
 
-`.ci/run` on a clean clone of this revision spent 36 min 2 s in `make check` on 8 cores on 2026-12-23, of which the sign-off's spec group took 28.6 minutes, its planted faults 5.6 minutes and the drawn core's own configuration about 1.6 minutes. That is over the 30 minutes that CI aims at, and the item is open in `signoff/pending`. The model and agree benches add 74 minutes of run time, and with every core busy each run takes longer than in the last revision's CI (the sweep's same twelve runs took 37.0 minutes then and 50.1 now). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 17 min 37 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 12.7 minutes and its planted faults 4.6 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps and the whole-circuit decks keep ngspice's trtol at 7 (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 16.38 | 50.8 |
-| agree | 4 | 11.57 | 35.9 |
-| model | 12 | 3.30 | 38.0 |
-| character | 4 | 4.74 | 18.4 |
-| sweep | 12 | 4.52 | 50.1 |
-| supply | 2 | 2.03 | 4.1 |
-| core | 11 | 1.26 | 12.9 |
-| comparator | 12 | 0.33 | 3.5 |
-| powerdown | 1 | 0.10 | 0.1 |
-| logic | 1 | 0.38 | 0.4 |
+| trip | 4 | 7.09 | 23.4 |
+| model | 12 | 2.28 | 20.7 |
+| sweep | 4 | 4.04 | 14.5 |
+| agree | 4 | 4.50 | 14.0 |
+| core | 11 | 0.96 | 10.0 |
+| supply | 2 | 1.57 | 3.1 |
+| comparator | 12 | 0.23 | 2.7 |
+| logic | 1 | 0.37 | 0.4 |
+| powerdown | 1 | 0.09 | 0.1 |
 | reset | 1 | 0.00 | 0.0 |
-| all | 64 | 28.60 wall | 214.2 |
+| all | 52 | 12.69 wall | 88.8 |
 
-The trip deck at ss_hot on the extracted core is the longest run, and the agree search at ss_hot the next, with two conversions to about 15 us. The trip deck's measuring conversion ends with a reset 2 us in, and that deck reaches its last done at 24.0 us of simulated time. The sweep runs both the schematic view and the extracted core at each corner and sample.
+The trip deck at ss_hot on the extracted core is the longest run, and it reaches its last done at 24.0 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this revision.
 

@@ -1,6 +1,8 @@
 # Control logic
 
-tripsense_ctrl runs one conversion per accepted start. It counts N rising edges of the sensing ring (sense_clk) to make t_d and counts reference ring edges (ref_clk) against the set-point M and the release code M - H' to make t_a_hi and t_a_lo. The two TSPC flip-flops of the time comparator sample t_a_lo and t_a_hi on the rising edge of t_d, and the control reads their outputs q_lo and q_hi into the flag once t_d has been synchronised into clk. The method is that of "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+tripsense_ctrl runs one conversion per accepted start. It counts N periods of the sensing ring (sense_clk) to make t_d and counts reference ring edges (ref_clk) against the set-point M and the release code M - H' to make t_a_hi and t_a_lo. The two TSPC flip-flops of the time comparator sample t_a_lo and t_a_hi on the rising edge of t_d, and the control reads their outputs q_lo and q_hi into the flag once t_d has been synchronised into clk. The method is that of "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+
+The control also corrects the trip for the supply. It counts clk cycles over the first K reference periods of every conversion, reports that count C on ref_count, and replaces N by N' = N·((1 - g)·C + (1 + g)·C0)/((1 + g)·C + (1 - g)·C0), where C0 and g come from the host for the mark that decides the conversion. The sense side counts both edges of sense_clk, so N' has half-period resolution. With C0 = 0 the correction is off and t_d comes after exactly N periods, as before the correction. The correction follows the tripsense architecture, section Supply correction.
 
 ## Parameters
 
@@ -8,6 +10,8 @@ tripsense_ctrl runs one conversion per accepted start. It counts N rising edges 
 |---|---|---|
 | N_FAST | 208 | sensing periods per fast conversion |
 | N_FINE | 32·N_FAST | sensing periods per fine conversion |
+| K_FAST | 48 | reference periods of the supply count in fast mode |
+| K_FINE | 32·K_FAST | reference periods of the supply count in fine mode |
 
 ## Ports
 
@@ -19,9 +23,14 @@ tripsense_ctrl runs one conversion per accepted start. It counts N rising edges 
 | mode | in | 1 | clk | 0 counts N_FAST, 1 counts N_FINE, taken with start |
 | setpoint | in | 16 | clk | trip code M, taken with start |
 | hyst | in | 5 | clk | window H in codes, taken with start and clamped to M |
+| c0_set | in | 20 | clk | C0 at the set point, unsigned with 4 fraction bits, taken with start while the flag is clear |
+| c0_release | in | 20 | clk | C0 at the release point, unsigned with 4 fraction bits, taken with start while the flag is set |
+| gain_set | in | 16 | clk | g at the set point, signed with 14 fraction bits, taken with c0_set |
+| gain_release | in | 16 | clk | g at the release point, signed with 14 fraction bits, taken with c0_release |
 | flag | out | 1 | clk | over-temperature, updated at DONE, 0 after reset |
 | busy | out | 1 | clk | high from the first START cycle to the last STOP cycle |
 | done | out | 1 | clk | one-cycle pulse on the last STOP cycle, flag valid |
+| ref_count | out | 16 | clk | C of the last conversion, updated at DONE with the flag, 65535 if the K-th reference edge did not come in time, 0 after reset |
 | sense_clk | in | 1 | | sensing ring output, at most 125 MHz |
 | ref_clk | in | 1 | | reference ring output, at most 125 MHz |
 | q_lo | in | 1 | | comparator state of t_a_lo at the t_d edge |
@@ -29,11 +38,11 @@ tripsense_ctrl runs one conversion per accepted start. It counts N rising edges 
 | bias_en | out | 1 | clk | enables tc_bias |
 | sense_en | out | 1 | | enables the sensing ring, ref_en gated by t_d |
 | ref_en | out | 1 | clk | enables the reference ring |
-| t_d | out | 1 | sense_clk | set on the N-th sense_clk edge of RUN |
+| t_d | out | 1 | sense_clk | set on the sense_clk edge, rising or falling, that completes N' in half periods |
 | t_a_lo | out | 1 | ref_clk | set on the (M - H')-th ref_clk edge of RUN |
 | t_a_hi | out | 1 | ref_clk | set on the M-th ref_clk edge of RUN |
 
-t_d, t_a_lo and t_a_hi drive the comparator, so each is a flip-flop output with no logic after it. sense_en is the AND of ref_en and the inverse of t_d. Both inputs come from flip-flops and never change together, so sense_en has no glitch.
+t_a_lo and t_a_hi drive the comparator, so each is a flip-flop output with no logic after it. t_d is the OR of two set-only flip-flops, one clocked by each edge of sense_clk. Both are cleared together in START and only set in RUN, so t_d rises once and has no glitch. sense_en is the AND of ref_en and the inverse of t_d. Both inputs change at most once in RUN and never together, so sense_en has no glitch.
 
 ## Conversion
 
@@ -42,11 +51,11 @@ t_d, t_a_lo and t_a_hi drive the comparator, so each is a flip-flop output with 
 | IDLE | | busy low, flag held, counters in reset |
 | START | 2 | request registered at entry, t_d, t_a_lo and t_a_hi cleared, busy high |
 | ARM | 12 | bias_en high at entry, counters released at the start of the last cycle |
-| RUN | N·Td | sense_en and ref_en rise at entry, sense_en falls with t_d |
+| RUN | N'·Td | sense_en and ref_en rise at entry, sense_en falls with t_d |
 | DONE | 3 | two synchroniser cycles on t_d, then one cycle that begins with ref_en falling and the flag updated |
 | STOP | 2 | bias_en falls and done pulses at the start of the second cycle |
 
-The three DONE cycles begin on the first clk edge after t_d. The state register stays in RUN through the first two, while t_d passes the synchroniser, so the DONE state itself lasts one clk cycle. ref_en falls as the DONE state is entered and bias_en two clk cycles later, so the reference ring stops with its bias still on. done rises N·Td plus 18 to 19 clk cycles after the edge that accepted start, which for a fast conversion at tt (Td = 16.8 ns) is 3.50 us plus about 150 ns.
+The three DONE cycles begin on the first clk edge after t_d. The state register stays in RUN through the first two, while t_d passes the synchroniser, so the DONE state itself lasts one clk cycle. ref_en falls as the DONE state is entered and bias_en two clk cycles later, so the reference ring stops with its bias still on. done rises N'·Td plus 18 to 19 clk cycles after the edge that accepted start, which for a fast conversion at tt (Td = 16.8 ns) with the correction off is 3.50 us plus about 150 ns.
 
 At DONE entry the flag is updated as follows.
 
@@ -60,15 +69,71 @@ With H = 0 the flag equals q_hi.
 
 ### Start handling
 
-A rising edge of start is accepted in IDLE and starts the conversion on that edge. An edge that arrives in STOP is kept and starts the next conversion as soon as STOP ends, with busy held high, so a host that answers done in the done cycle or on any later clock never loses its start. An edge in START, ARM, RUN or DONE is ignored, and a start held high from then until after done is not a new edge. mode, setpoint and hyst are registered on the edge that accepts start. start is ignored during reset and for two clk cycles after rst_n rises.
+A rising edge of start is accepted in IDLE and starts the conversion on that edge. An edge that arrives in STOP is kept and starts the next conversion as soon as STOP ends, with busy held high, so a host that answers done in the done cycle or on any later clock never loses its start. An edge in START, ARM, RUN or DONE is ignored, and a start held high from then until after done is not a new edge. mode, setpoint and hyst are registered on the edge that accepts start, and so is one pair of c0 and gain. The flag is final by then, so the pair is that of the mark that decides the conversion, c0_set and gain_set while the flag is clear and c0_release and gain_release while it is set. start is ignored during reset and for two clk cycles after rst_n rises.
 
 ### Counters
 
-The sense counter holds at N once t_d is set, so a runt or an extra sense_clk edge after the N-th changes nothing. The reference counter is an up-counter. The edge that takes it from M - 1 to M sets t_a_hi, the edge that takes it from M - H' - 1 to M - H' sets t_a_lo, and the counter stops at M. A code of zero cannot be reached by an edge, so M = 0 presets t_a_hi, and M - H' = 0 presets t_a_lo, at the start of the last ARM cycle, and the flag is set without any ref_clk edge. M = 65535 never wraps because the counter stops at M. An asynchronous reset cannot load a variable code, which is why an up-counter compared with M replaces the down-counter loaded with M of the tripsense architecture (section Conversion).
+The sensing ring rests high, so its first edge after sense_en rises is a fall. A rising-edge counter and a falling-edge counter count its periods, and after the r-th rise the half count is 2r and after the f-th fall it is 2f - 1. Each counter is therefore compared with its own threshold, derived from N' in half counts, and sets its own flip-flop of t_d, and no sum crosses between the edges. Each counter holds once its own flip-flop is set, and both flip-flops only set, so a runt or an extra sense_clk edge after t_d changes nothing. With the correction off N' is 2N and t_d is set by the N-th rise, as before the correction. The reference counter is an up-counter. The edge that takes it from M - 1 to M sets t_a_hi, the edge that takes it from M - H' - 1 to M - H' sets t_a_lo, and the counter stops at M. A code of zero cannot be reached by an edge, so M = 0 presets t_a_hi, and M - H' = 0 presets t_a_lo, at the start of the last ARM cycle, and the flag is set without any ref_clk edge. M = 65535 never wraps because the counter stops at M. An asynchronous reset cannot load a variable code, which is why an up-counter compared with M replaces the down-counter loaded with M of the tripsense architecture (section Conversion).
 
-Both counters are held in asynchronous reset by ring_hold everywhere except the last ARM cycle and RUN. The rings are stopped when ring_hold falls, so no edge races the release. An edge in that last ARM cycle would count, and the rings are stopped then by design. ring_live, a separate flop equal to the inverse of ring_hold, qualifies the set terms of t_d, t_a_lo and t_a_hi, so an edge while the counters are held sets no mark.
+A separate gauge counter counts ref_clk rising edges up to K and sets gauge_full at the K-th. It does not stop at M, so C is the same for every set point, including codes below K.
 
-If the sensing ring never reaches N, RUN does not end, and only rst_n recovers the control.
+All ring counters are held in asynchronous reset by ring_hold everywhere except the last ARM cycle and RUN. The rings are stopped when ring_hold falls, so no edge races the release. An edge in that last ARM cycle would count, and the rings are stopped then by design. ring_live, a separate flop equal to the inverse of ring_hold, qualifies the set terms of t_d, t_a_lo, t_a_hi and gauge_full, so an edge while the counters are held sets no mark.
+
+If the sensing ring never reaches N', RUN does not end, and only rst_n recovers the control.
+
+## Supply correction
+
+### Formats
+
+| quantity | port or register | format |
+|---|---|---|
+| C | ref_count | clk cycles, unsigned 16 bits, 65535 means no count |
+| C0 | c0_set, c0_release | unsigned 20 bits, 4 fraction bits, the port holds 16·C0 |
+| g | gain_set, gain_release | two's complement 16 bits, 14 fraction bits, the port holds 16384·g |
+| 1 - g, 1 + g | factor_a, factor_b | unsigned 15 bits, 14 fraction bits, a and b below |
+| N' | target_half | half periods of the sensing ring, unsigned 15 bits, 1 to 32767 |
+
+### The count C
+
+The clk counter starts on the clk edge that enters RUN, where ref_en rises, and counts every clk cycle until gauge_full has passed its two-flop synchroniser. The K-th reference edge at a time t after that edge therefore gives C = floor(t/Tclk) + 2. The fixed offset of the control is two clk cycles, and averaged over the phase of the ring against clk the count is K·Tc/Tclk + 1.5 when the ring's first rise comes one period after ref_en. A host that computes C0 from a measured reference period uses that mean. The count saturates at 65535. If the K-th edge has not passed the synchroniser by the clk edge that synchronises t_d, ref_count reads 65535.
+
+### Arithmetic
+
+With G the port value 16384·g, c0 the port value 16·C0, a = 16384 - G and b = 16384 + G, the control forms
+
+numerator = 16·C·a + c0·b and denominator = 16·C·b + c0·a
+
+and gives N' in half counts as
+
+N2 = floor((4·N·numerator + denominator)/(2·denominator)),
+
+which is 2·N·numerator/denominator rounded to the nearest half count, with an exact half rounded up. N2 is limited to 1 to 32767. The correction is off, and N2 = 2·N, when the deciding c0 is 0 or when g lies outside (-1, 1), that is below -16383 or above 16383 in the port's units. The denominator is then never below 1, so the divide cannot fail. An N2 above 32767 gives 32767, and t_d then waits 16384 sensing periods. The same arithmetic in integers is n_prime_half in model/correction.py, which the logic bench holds equal to the control.
+
+### Schedule
+
+| step | clk cycles | action |
+|---|---|---|
+| accepted start | | c0, a and b of the deciding pair registered, the correction turned on or off, the first Booth digit of c0 decoded |
+| START, first cycle | 1 | the count, the divide and the request cleared |
+| START, second cycle | 1 | target_half set to 2·N with the correction off or to all ones with it on, N_FAST·b formed |
+| ARM, first cycle | 1 | the multiplicand 4·N·b + a formed, dividend and denominator cleared |
+| ARM, cycles 2 to 12 | 11 | the C0 terms c0·(4·N·b + a) and c0·a by radix-4 Booth Horner steps over c0, N_FAST·a formed in the first and the multiplicand set to each count's step 4·N·a + b in the last |
+| RUN, count | C | each cycle adds 16 times the step to the dividend and 16·b to the denominator |
+| RUN, divide | 8 | restoring division of the dividend by V = 2·denominator, one quotient bit and 3·V in the first cycle, two bits in each of the next seven |
+| RUN, request | 1 | target_request rises one cycle after target_half takes N2 |
+
+The dividend is accumulated as 4·N·numerator + denominator, so the quotient is N2 with no rounding step after the divide. The Booth digits run from -2 to 2, so the Horner steps need no three-times multiple, and the two-bit divide steps compare against V, 2·V and 3·V side by side. Each clk cycle therefore holds one wide add or subtract after an operand selection, and the deepest short path is the constant multiply by N_FAST, two adds of 23 bits. One adder each serves the Horner steps and the count. The divide does not start until C is final, because the count stops on the synchronised K-th edge. Fine mode uses N_FAST's product shifted, so N_FINE must be N_FAST times a power of two, which elaboration checks.
+
+### N' in the sense domain
+
+target_half is a clk register that resets to all ones. It takes 2·N in START when the correction is off and otherwise stays at all ones until the divide writes N2. The sense side compares with target_half when the correction is off or once target_request has passed the two-flop synchroniser target_sync, and with all ones before, so t_d always waits for N'. Both edge flip-flops compare with greater-or-equal, so an N' that arrives after its half count sets t_d on the next edge.
+
+C leads t_d by M* at 1.8 V less K reference periods. The pipeline from the K-th reference edge to N' in the sense domain takes one to two clk cycles of synchroniser, eight divide cycles and the request cycle, then one to two sensing periods of synchroniser, at most 11 clk cycles and two sensing periods. That meets the budget of 16 clk cycles for sensing periods up to 20 ns. Above that it does not, and the design's bound at the logic bench's slowest sensing period of 30 ns is 18.5 clk cycles, because the sense-side synchroniser alone takes up to two sensing periods. The lead at K = 48 is about 18 reference periods for a die 3 sigma low in R, far above either figure.
+
+| sensing period | measured in the logic bench | design bound |
+|---|---|---|
+| up to 20 ns | 15.32 clk cycles, worst of 27 corrected conversions | 16 clk cycles |
+| 20 to 30 ns | 16.20 clk cycles at 22.7 ns, worst of 8 corrected conversions | 18.5 clk cycles at 30 ns |
 
 ## Registers
 
@@ -79,32 +144,53 @@ If the sensing ring never reaches N, RUN does not end, and only rst_n recovers t
 | start_last | clk | 1 | start one cycle earlier, for edge detection |
 | start_pending | clk | 0 | start edge seen in STOP |
 | mode_q, setpoint_q, hyst_q | clk | 0 | registered request |
-| sense_last | clk | 0 | N - 1, written in START |
 | hi_last, lo_last | clk | 0 | M - 1 and M - H' - 1, written in START |
+| gauge_last | clk | 0 | K - 1, written in START |
 | hi_zero, lo_zero | clk | 0 | M = 0 and M - H' = 0, written in START |
 | ring_hold | clk | 1 | asynchronous reset of both counters |
 | ring_live | clk | 0 | inverse of ring_hold for the set terms |
 | clear_marks | clk | 1 | asynchronous clear of t_d, t_a_lo and t_a_hi, high in START |
 | preset_hi, preset_lo | clk | 0 | asynchronous set of t_a_hi and t_a_lo for zero codes |
 | t_d_sync | clk | 0 | two-flop synchroniser of t_d |
-| flag, busy, done, bias_en, ref_en | clk | 0 | outputs |
-| sense_count | sense_clk | 0 by ring_hold | sensing edges, stops at N |
-| t_d | sense_clk | 0 by clear_marks | end of count |
-| ref_count | ref_clk | 0 by ring_hold | reference edges, stops at M |
+| gauge_sync | clk | 0 | two-flop synchroniser of gauge_full |
+| correction_on | clk | 0 | deciding c0 not 0 and g inside (-1, 1), written at the accepted start |
+| c0_q | clk | none | c0 of the deciding pair with a zero below, shifted out two bits a Horner step |
+| digit_one, digit_two, digit_negative | clk | none | the next Booth digit of c0 |
+| factor_a, factor_b | clk | none | a = 1 - g and b = 1 + g of the deciding pair, written at the accepted start |
+| scaled, multiplicand | clk | none | N_FAST times a factor, then the Horner multiplicand and each count's step |
+| horner | clk | none | a Horner step in this cycle, a flop of its own as it selects both adders' operands |
+| dividend, denominator | clk | none | 4·N·numerator + denominator and the denominator, then the divide's remainder and quotient |
+| divisor_triple | clk | none | 3·V for the two-bit divide steps |
+| clock_count | clk | 0 | C while it counts |
+| divide_step, divide_over | clk | 0 | divide sequence, quotient above 32767 |
+| target_half | clk | all ones | N2 in half counts |
+| target_request | clk | 0 | N2 written, cleared in START |
+| flag, busy, done, bias_en, ref_en, ref_count | clk | 0 | outputs |
+| rise_count, fall_count | sense_clk, both edges | 0 by ring_hold | sensing rises and falls, held once t_d is set |
+| t_d_rise, t_d_fall | sense_clk, both edges | 0 by clear_marks | end of count at a rise or a fall, t_d is their OR |
+| target_sync | sense_clk | 0 by ring_hold | two-flop synchroniser of target_request |
+| mark_count | ref_clk | 0 by ring_hold | reference edges, stops at M |
 | t_a_hi, t_a_lo | ref_clk | 0 by clear_marks, 1 by preset | marks for the comparator |
+| gauge_count | ref_clk | 0 by ring_hold | reference edges, stops at K |
+| gauge_full | ref_clk | 0 by clear_marks | K-th reference edge |
 
 ## Clock domains
 
 clk, sense_clk and ref_clk are asynchronous to one another and each is timed at 8 ns. The crossings are these:
 
-- t_d into clk goes through t_d_sync.
+- t_d into clk goes through t_d_sync, and gauge_full into clk through gauge_sync.
+- target_request into sense_clk goes through target_sync. target_half is written one clk cycle before target_request rises and is held until the next START, so the path from target_half into the sense_clk flops is a false path once target_sync has passed the request.
 - q_lo and q_hi are read into flag without a synchroniser. They settle within the comparator's aperture of the t_d edge, at least two clk cycles before DONE reads them.
-- sense_last, hi_last, lo_last and ring_live are static in the ring domains. They are written in START or change while the rings are stopped or after t_d, so the paths from them into sense_clk and ref_clk flops are false paths.
+- hi_last, lo_last, gauge_last, correction_on, target_half with the correction off, and ring_live are static in the ring domains. They are written in START or change while the rings are stopped or after t_d, so the paths from them into sense_clk and ref_clk flops are false paths.
 - ring_hold, clear_marks, preset_hi and preset_lo are flop outputs used only as asynchronous resets and sets, so they carry no glitch.
+
+Inside the sense_clk domain the only path between the two edges is the rising-edge flop target_sync, which selects between two finished compares in front of t_d_fall. It is half a sense period long and passes one gate.
+
+The registers marked none in the reset column hold the correction's arithmetic. Each is written before it is used in every conversion, so it has no reset.
 
 ## Cosimulation
 
-rtl/tripsense_ctrl_cosim.sv wraps the control with one input vector and one output vector, because vlnggen reorders separate ports. d_cosim takes the first node of each bracket as the most significant bit, so the nodes are listed in the order below.
+rtl/tripsense_ctrl_cosim.sv wraps the control for d_cosim. The ngspice shim takes no port wider than 32 bits, and vlnggen orders ports by width class (up to 8, 16, 32 or 64 bits) and keeps the declaration order only inside a class. The wrapper therefore has four inputs of 17 to 32 bits (inputs, c0_set, c0_release and gains, in that order) and two outputs of 9 to 16 bits (outputs, then ref_count). d_cosim takes the ports in that order and the most significant bit of each first, so the nodes are listed in the order below.
 
 | node | input bit | signal |
 |---|---|---|
@@ -118,6 +204,10 @@ rtl/tripsense_ctrl_cosim.sv wraps the control with one input vector and one outp
 | 27 | 2 | ref_clk |
 | 28 | 1 | q_lo |
 | 29 | 0 | q_hi |
+| 30 to 49 | c0_set 19 to 0 | c0_set[19] to c0_set[0] |
+| 50 to 69 | c0_release 19 to 0 | c0_release[19] to c0_release[0] |
+| 70 to 85 | gains 31 to 16 | gain_set[15] to gain_set[0] |
+| 86 to 101 | gains 15 to 0 | gain_release[15] to gain_release[0] |
 
 | node | output bit | signal |
 |---|---|---|
@@ -130,23 +220,100 @@ rtl/tripsense_ctrl_cosim.sv wraps the control with one input vector and one outp
 | 7 | 2 | t_d |
 | 8 | 1 | t_a_lo |
 | 9 | 0 | t_a_hi |
+| 10 to 25 | ref_count 15 to 0 | ref_count[15] to ref_count[0] |
 
 `make cosim` builds build/verilator/tripsense_ctrl.so. A deck run from the project root loads it with
 
 ```
 .model ctrl d_cosim simulation="./build/verilator/tripsense_ctrl.so" delay=10p
-acontrol [clk rst_n start mode sp15 ... sp0 h4 ... h0 sense_clk ref_clk q_lo q_hi]
-+ [flag busy done bias_en sense_en ref_en t_d t_a_lo t_a_hi] ctrl
+acontrol [clk rst_n start mode sp15 ... sp0 h4 ... h0 sense_clk ref_clk q_lo q_hi
++ cs19 ... cs0 cr19 ... cr0 gs15 ... gs0 gr15 ... gr0]
++ [flag busy done bias_en sense_en ref_en t_d t_a_lo t_a_hi rc15 ... rc0] ctrl
 ```
 
-Verilator is two-state, so an unknown digital input keeps the previous value. The library takes N_FAST from the RTL.
+Verilator is two-state, so an unknown digital input keeps the previous value. The library takes N_FAST and K_FAST from the RTL. The whole-circuit decks build the control into their host's library instead, and that host ties c0_set, c0_release, gain_set and gain_release to 0, so those decks run with the correction off.
 
 ## Verification
 
 | command | what it runs | result line |
 |---|---|---|
-| make logic-test | Verilator testbench with ring and comparator models, fixed seed | failures = 0 |
+| make logic-test | Verilator testbench with ring and comparator models and the correction table, fixed seed | failures = 0 |
 | make reset-test | Icarus reset test with every input at x or random during reset | unknown_outputs = 0 |
-| ngspice -b tests/logic/tripsense_ctrl_cosim.cir | one fast conversion through d_cosim with digital stand-in rings, after make cosim | flag = 1 and expected 1 |
+| make cosim cosim-test | one corrected fast conversion through d_cosim with digital stand-in rings | flag = 1 and expected 1 |
+| python3 -m unittest tests.test_correction | the model's correction arithmetic on known values and the committed table against its generator | OK, with the power-law bound at 1.358 as a listed miss |
 
-The testbench models each ring as a gated oscillator that starts from rest and gives its first rising edge one period after its enable rises, and the comparator as two flip-flops clocked by t_d. With this model the flag is set when M·Tc < N·Td, cleared when (M - H')·Tc > N·Td, and held otherwise. An exact tie accepts either result. Ring periods are odd numbers of picoseconds that are not multiples of 5, so no ring edge falls on a clk edge. Every conversion is checked for the flag, the clk cycle of each state change, the edge that sets t_d, t_a_lo and t_a_hi, a single t_d edge, bias_en falling two cycles after ref_en, a one-cycle done and the latency. The directed cases cover both modes, set, clear and hold in both directions, set-point 0 with no ref_clk edge before t_d, set-point 65535, codes 1 and 2, hysteresis above the code, start while busy, a start held across done, a one-cycle start in the first STOP cycle, in the done cycle and on each of the first three clocks after done, a runt and an extra sense_clk edge after the N-th, edges on both ring inputs in every cycle outside RUN, and reset in RUN and in ARM. Then 300 fast and 4 fine conversions follow with random periods (Td 8.7 to 30 ns, Td/Tc 0.7 to 1.4), codes mostly within 40 of the trip code, random hysteresis and random start timing. At least 30 each of set, clear and hold are required.
+The testbench models each ring as a gated oscillator that rests high like the drawn rings, starts 1 ps after its enable rises, falls half a period and rises one period after the start, and finishes a low half period when its enable falls. The comparator is two flip-flops clocked by t_d. With this model the flag is set when M·Tc is before the t_d edge, cleared when (M - H')·Tc is after it, and held otherwise. An exact tie accepts either result. Ring periods are multiples of 4 ps, so every ring edge lies on an odd picosecond and none on a clk edge. Every conversion is checked for the flag, the clk cycle of each state change, the edge that sets t_d (the edge of N' in half periods), t_a_lo and t_a_hi, a single t_d edge, bias_en falling two cycles after ref_en, a one-cycle done, the latency, ref_count against the ring periods and target_half against the expected N'. ref_count may change only at DONE and must be 0 during and after reset. The directed cases cover both modes, set, clear and hold in both directions, set-point 0 with no ref_clk edge before t_d, set-point 65535, codes 1 and 2, hysteresis above the code, start while busy, a start held across done, a one-cycle start in the first STOP cycle, in the done cycle and on each of the first three clocks after done, a runt and an extra sense_clk edge after the N-th, edges on both ring inputs in every cycle outside RUN, and reset in RUN and in ARM. Then 300 fast and 4 fine conversions follow with random periods (Td 8.7 to 30 ns, Td/Tc 0.7 to 1.4), codes mostly within 40 of the trip code, random hysteresis and random start timing, all with the correction off and random values on the correction inputs outside the start cycle. At least 30 each of set, clear and hold are required.
+
+The corrected conversions come from tests/cases/correction_table.txt, which tests/cases/correction_table.py writes from the model's arithmetic. Each row gives the mode, the flag before it, the code, the window, both pairs of C0 and g, the two ring periods, and the expected C, N' in half counts and flag. The bench first brings the flag to the row's with a plain conversion when it differs, then runs the row and checks ref_count, the half count of the t_d edge, target_half and the flag. The rows cover the correction off by C0 = 0, C equal to C0, low and high supply at both ends of g, both pairs chosen by the flag, g of -1, 1, -2 and just inside (-1, 1), rounding at and beside a half count, the smallest and largest C of both modes, the widest and saturated N', codes 0, below K and 65535, a window above the code, a lead of 18 reference periods and a lead at the pipeline's budget. Two rows have N' arrive after its half count. There t_d must rise on the first edge after target_sync passes the request, one of them with N' clamped to one half count. A last directed case resets the control in the middle of the divide and checks that the next conversions run with the correction off.
+
+The bench prints the pipeline from the K-th reference edge to target_sync for every corrected conversion, split at a sensing period of 20 ns. It fails a conversion whose pipeline exceeds 11 clk cycles and two sensing periods, and fails the run if the worst pipeline at sensing periods up to 20 ns exceeds 16 clk cycles or if none was measured.
+
+## Logic flow
+
+`make flow` takes the control from its RTL to a routed and filled layout through the kit's stock OpenROAD-flow-scripts flow for sky130hd. One script, flow/run.py, runs the flow with flow/config.mk and the constraints in flow/tripsense_ctrl.sdc, times the routed logic at the slow and the fast corner with the flow's own extraction, simulates the routed netlist in Icarus beside the RTL, and takes the energy of one fast conversion from that simulation. It prints every figure as a "name = number" line and exits non-zero when a step fails, a report is missing or unreadable, a slack has no constrained path, or the routed netlist behaves otherwise than the RTL. The sign-off bench flow runs it, and `make gate-test` repeats everything after the flow on the last routed design.
+
+### Settings
+
+| setting | value | reason |
+|---|---|---|
+| reader | Yosys's own Verilog reader, SYNTH_ARGS = -noabc | its SystemVerilog reader takes no flop with both an asynchronous clear and preset, such as t_a_hi and t_a_lo |
+| adders | wrapped operators mapped as Kogge-Stone, OpenROAD in its hierarchical mode | mapped through the kit's full-adder cells, the Horner and count sums missed 8 ns at the slow corner by 0.7 ns after the clock tree |
+| slow corner | sky130_fd_sc_hd__ss_100C_1v60 | tripsense architecture, section Corners |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95 | tripsense architecture, section Corners |
+| clocks | clk, sense_clk and ref_clk at 8 ns, propagated after the tree | |
+| derate | 0.95 early and 1.05 late on cells and nets | |
+| host ports | input and output delay of 2 ns on clk, inputs driven by buf_2, outputs loaded with 10 fF | a quarter of the period for the host |
+| analog outputs | 5 fF each, no output delay | each drives a kit buffer ahead of the analog pins |
+| floorplan | CORE_UTILIZATION 50 %, PLACE_DENSITY 0.68 | |
+| repair margins | 0.05 ns setup, 0.1 ns hold | |
+| cores | NUM_CORES = 8 | the flow comes last in the sign-off, when most of its other runs have ended |
+| energy | sky130_fd_sc_hd__tt_025C_1v80 with the flow's extraction | |
+
+The flow's own seeds are left at their defaults. Two runs of the same configuration gave the same database at every step. The flow's LVS target fails as installed and is not run.
+
+### Crossings
+
+No false path covers a pair of clocks as a whole. Each crossing is declared at the registers that make it safe.
+
+| from | to | constraint | why it is safe |
+|---|---|---|---|
+| t_d_rise, t_d_fall | t_d_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into clk |
+| gauge_full | gauge_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into clk |
+| target_request | target_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into sense_clk |
+| hi_last, lo_last, gauge_last, correction_on, target_half, ring_live | sense_clk and ref_clk flops | false path | written in START, or before target_request for target_half, and held while the ring counters run |
+| ring_hold, clear_marks, preset_hi, preset_lo | sense_clk and ref_clk flops | false path | asynchronous clears and presets that change only while the rings are stopped |
+| q_lo, q_hi | flag | false path | settled at the t_d edge, two clk cycles before DONE reads them |
+| rst_n | reset_sync | false path | asserts asynchronously and is released through reset_sync |
+
+In the routed design the only timed paths between two clocks are the three synchronisers' first stages. bias_en, sense_en, ref_en, t_d, t_a_lo and t_a_hi have no output delay, as none of them is read by a clock of the host.
+
+### Gate-level benches
+
+The routed netlist runs on the kit's cell models with FUNCTIONAL and UNIT_DELAY = #1, so each flop switches 1 ns after its clock and every gate in no time.
+
+tests/logic/tripsense_ctrl_gate_tb.sv runs two fast conversions with the rings of the logic bench (Td of 16.004 ns, Tc of 14.004 ns) and a code of 238, first with the correction off, which clears the flag, then with C0 of 80 counts and g of -0.3, which sets it. It runs on the RTL and on the routed netlist, and the script requires the same flag, clk cycles from the start edge to done and ref_count from both. The bench fails a conversion whose t_d or K-th reference edge comes less than 1 ns before the clk edge that takes it, so that the netlist's later edges cannot move a synchroniser by a cycle unseen.
+
+The reset test runs on the netlist unchanged inside tests/logic/tripsense_ctrl_gate_reset_tb.sv, which clears its count of unknown outputs at 3.5 ns. rst_n reaches t_d, t_a_lo and t_a_hi through three flops of 1 ns each (reset_sync, clear_marks and the marks), so every output is unknown for the first 2 to 3 ns, and the test alone counts all 25 outputs at its 2 ns sample. Any output unknown after 3.5 ns still counts, and none is.
+
+The energy is the power that OpenROAD's report_power gives at the typical Liberty under read_vcd of the corrected conversion, times the span of that dump, from the start edge to 5 ns after done. The script fails if any pin is left without simulated activity. OpenSTA reads a backslash in a VCD scope as an escape, so the script doubles those in the escaped instance names of the wrapped operators before it reads the dump. Gates switch in no time in the cell models, so the dump holds no glitches and their power is not counted.
+
+### Results
+
+The figures come from `signoff sim signoff/tripsense.toml flow` on 2026-12-24 at revision 9c00e27, which took 13 min 26 s of wall time. The flow itself took 12.8 minutes, 8.6 of them in detailed routing and 2.4 in global routing, and each of the two computes the pins' access points on its own in about 100 s.
+
+| figure | slow corner | fast corner | worst |
+|---|---|---|---|
+| setup slack | 0.282 ns | 3.306 ns | 0.282 ns |
+| hold slack | 0.363 ns | 0.158 ns | 0.158 ns |
+
+| figure | value |
+|---|---|
+| router violations | 0 |
+| die area | 102 429 um2, 320.0 by 320.0 um |
+| cell area, with taps and without fill | 62 377 um2 |
+| flip-flops | 435 |
+| fast conversion simulated, start to 5 ns after done | 3557 ns |
+| power at tt during the conversion | 5.63 mW |
+| energy per fast conversion at tt | 20.0 nJ |
+
+The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it, as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about three times the 3 to 5 minutes of the architecture's bench table.
