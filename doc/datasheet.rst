@@ -18,8 +18,10 @@ M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermos
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
 document Control logic.
 
-Figures below come from the sign-off run in the CI of this revision on 2026-12-24 (``signoff run
-signoff/tripsense.toml``, signoff 1.6c) unless another run is named. Rows that the specification
+Figures below come from the sign-off run in the CI on a clean clone of revision 37fb95c on
+2026-12-24, 06:09 to 06:35 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
+another run is named. The revision after it changes only the documents, the plots and their
+generator, so "this revision" below names both. Rows that the specification
 sets on transistors or on the extracted layout are simulated on the drawn tripsense_core,
 extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
 ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are simulated
@@ -1242,10 +1244,21 @@ Curves
 
 .. figure:: plots/supply.png
 
-   Trip offset against the 1.8 V trip over the supply range at tt, schematic view.
+   Trip offset against the 1.8 V trip over the supply range at tt, corrected and uncorrected,
+   schematic view.
 
-The plots are made by doc/plots.py from the logs of the sign-off run named above, and the layout
-picture from build/layout.
+.. figure:: plots/trim.png
+
+   Each mismatch sample's worst fine trip error over 0 to 100 C at tt and 1.8 V, before trim, after
+   trim, and after trim with the supply correction on, model.
+
+.. figure:: plots/latency.png
+
+   Fast-mode latency from the start edge to a valid flag at each corner with the supply correction
+   on, extracted core.
+
+The plots are made by doc/plots.py from the logs of the sign-off run named above, the core's
+picture from build/layout and the logic's from the flow's routed GDS in build/flow.
 
 Fine mode on transistors
 ------------------------
@@ -1330,7 +1343,8 @@ revision (routed netlist).
 
 .. figure:: plots/logic_layout.png
 
-   The routed control logic, 320 um by 320 um, against the drawn core's 237.5 um by 42.7 um.
+   The routed control logic, metals 1 to 5 only, 320 um by 320 um, against the drawn core's 237.5 um
+   by 42.7 um.
 
 A fast conversion at tt therefore takes 0.94 nJ in the analog blocks and the comparator and 20.0 nJ
 in the logic, 21 nJ in all. The logic's share comes from its clock: clk runs all 435 flip-flops at
@@ -1358,5 +1372,10 @@ Open items
 ----------
 
 The rings hold each other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the
-model carries as a band of the ratio. The logic flow is not built yet. Each open item is listed
-with its figure or reason in ``signoff/pending``.
+model carries as a band of the ratio. That band is the one item listed in ``signoff/pending``, and
+the release check (``signoff run signoff/tripsense.toml --release`` on a clean clone of revision
+37fb95c, 2026-12-24) ended SIGNOFF PASS, as the band is no row of the specification. Two budgets
+of the plan are missed and only reported, as no row of the specification sets them: the routed
+logic's area and its energy per fast conversion (design note "Logic energy and area"), and the
+correction's pipeline above sensing periods of 20 ns (design note "Correction pipeline past its
+budget").

@@ -85,7 +85,8 @@ unless the row names the extracted core or the model.
      - Each conversion starts on the clock after the last done. The deck measures both periods
        in a first conversion, computes the codes and expected flags, ends that conversion with a
        reset of the control and resumes the same transient for the set, hold and clear
-       conversions (ss_hot, the slowest, reaches its last done at 24.0 us of 26 us on the extracted core).
+       conversions (ss_hot, the slowest, reaches its last done at 25.6 us of 30 us on the extracted
+       core with the supply correction on).
      - trip bench at every corner, ``trip_corners`` and ``flag_latency``
    * - DR8
      - Bridges from the cosimulated logic would drive the comparator with ideal edges and leave
@@ -197,10 +198,12 @@ unless the row names the extracted core or the model.
      - medium
      - The trip deck ends its measuring conversion with a reset of the control and checks that
        the logic survives it. Every bench's minutes are printed in the README, the agreement
-       bench runs two conversions and the model's fault aims at fine_resolution. On the extracted
+       bench runs two conversions and the model's fault aims at fine_resolution_widest. On the extracted
        core the trip deck at ss_hot took 12.1 minutes and ``make check`` in ``.ci/run`` 15 min 34 s.
-       With the model and agree benches it takes 36 min 2 s, over the 30-minute aim (open in
-       signoff/pending).
+       With the model and agree benches it took 36 min 2 s, over the 30-minute aim, and with the
+       supply correction and the flow 32 min 14 s (design note "CI time over its aim"). With 100 ps
+       steps on the drawn core, the model's fault at ff_cold alone and the flow on eight cores it
+       takes 25 min 50 s on a clean clone of this revision, the trip deck at ss_hot 9.5 minutes.
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16
      - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they

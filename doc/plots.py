@@ -17,6 +17,8 @@ from sweep import TEMPERATURES  # noqa: E402
 # ss_cold sweeps exactly as ss_hot does, because the sweep sets its own temperatures
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 STAMP = {"Software": "doc/plots.py"}
+# met1 to met5 drawn
+ROUTING = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
 
 
 def columns(log, patterns, keys):
@@ -80,7 +82,7 @@ def frequency_plot(swept, output):
     plt.close(fig)
 
 
-def layout_plot(gds, output, width=1600):
+def layout_plot(gds, output, width=1600, shown=None):
     import klayout.db as db
     import klayout.lay as lay
 
@@ -90,6 +92,14 @@ def layout_plot(gds, output, width=1600):
     view.max_hier()
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     view.load_layer_props(str(properties))
+    if shown is not None:
+        # only the given (layer, datatype) pairs
+        layers = view.begin_layers()
+        while not layers.at_end():
+            node = layers.current().dup()
+            node.visible = (node.source_layer, node.source_datatype) in shown
+            view.set_layer_properties(layers, node)
+            layers.next()
     box = view.active_cellview().cell.dbbox()
     view.zoom_box(db.DBox(box.left - 1, box.bottom - 1, box.right + 1, box.top + 1))
     view.save_image(str(output), width, int(width * (box.height() + 2) / (box.width() + 2)))
@@ -175,7 +185,8 @@ def main():
     routed = HERE.parent / "build" / "flow" / "orfs" / "results" / "sky130hd" / "tripsense_ctrl" / "base" / "6_final.gds"
     if not routed.is_file():
         raise measure.MeasureError(f"{routed}: no routed control logic")
-    layout_plot(routed, output / "logic_layout.png", width=800)
+    # routing metals only, as the cells' own layers hide the routing at this scale
+    layout_plot(routed, output / "logic_layout.png", width=640, shown=ROUTING)
 
 
 if __name__ == "__main__":

@@ -31,3 +31,21 @@ rows of the nonlinearity and the step take the model bench's own sample runs, th
 the corners only, the characterisation is a make target outside CI, and the drawn core's
 configuration runs beside the main one on two cores. ``make check`` in ``.ci/run`` on a clean
 clone then took 17 min 37 s, 12.7 minutes of it in the spec group and 4.6 in the faults.
+
+Second failure
+--------------
+
+With the supply correction's longer trip and agree decks and the flow bench added, an earlier
+clean-clone run of ``.ci/run`` took 32 min 14 s in ``make check``. The flow started about 12.5
+minutes into the spec group and took 10.5 minutes, and the planted faults took 8.5 minutes after
+it, as the model's fault reran the model bench at all four corners to reach fine_resolution.
+
+Second fix
+----------
+
+The model's fault aims at ``fine_resolution_widest``, the fine step at ff_cold, where the step is
+widest and where the fault's longer switch moves it past 0.1 C, so it reruns one model run. The
+flow runs its steps on all eight cores. ``make check`` in ``.ci/run`` on a clean clone of this
+revision on 2026-12-24 then took 25 min 50 s, 22.5 minutes of it in the spec group, with the flow
+bench's 11.2 minutes inside it, and 2.9 in the faults, which still caught the fault at 0.110 C
+against 0.1 C.

@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run of this revision on a clean clone, 2026-12-24. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision 37fb95c on 2026-12-24, 06:09 to 06:35 UTC. The revision after it changes only the documents, the plots and their generator, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
@@ -73,10 +73,14 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | logic_route, router violations | 0 | 0 | | flow | routed netlist |
 | logic_area, reported | | 102 429 um2 die, 62 377 um2 of cells | | flow | routed netlist |
 | logic_energy, reported | | 20.0 nJ per fast conversion | typical Liberty | flow | routed netlist |
+| reset test, unknown outputs after 3.5 ns | 0 | 0 | | flow | routed netlist |
+| fast conversions against the RTL, differences | 0 | 0, correction off and on | | flow | routed netlist |
 
-signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran.
+signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran. In that run `signoff run signoff/tripsense.toml` met all 33 rows, caught all three of its planted faults and ended `SIGNOFF PASS`.
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
+
+The release check, `signoff run signoff/tripsense.toml --release`, ran on its own clean clone of revision 37fb95c after the CI run on 2026-12-24, 06:38 to 07:02 UTC, in 23 min 13 s. It met all 33 rows, caught all three planted faults and ended `SIGNOFF PASS` with its release bars on. The rings' lock band stays open in `signoff/pending` all the same: it is an item of the design review (DR13) and not a row of the specification, so the release check does not read it.
 
 The extracted figures of the sweep and every figure of the model take each ring's free-running period from runs in which the reference ring runs alone and then the sensing ring, so that neither pulls the other (`make free-check` compares that ratio at 20 C with each ring run alone: 0.8 ppm apart at ff_cold and 3.4 ppm at tt, where both rings started together read 834 ppm and 29 ppm low).
 
@@ -88,7 +92,7 @@ The planted faults are patches that the sign-off applies to a copy of the projec
 |---|---|---|---|
 | p3_diode_link | P3 drawn as a plain diode, so its power-down link never opens | idle_current_schematic | 170 uA against 100 nA |
 | ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution_widest (fine_resolution at ff_cold) | 0.110 C at ff_cold against 0.1 C (model) |
-| start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 35 failures against 0 |
+| start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 65 failures against 0 |
 | resistor_via | via2 left out of the bias resistor's head stacks | lvs of tripsense_core | layout and schematic do not match |
 
 The open rows, each with its figure or reason, are listed in `signoff/pending`. The tripsense datasheet gives the characterisation at all four corners and the curves.
@@ -113,27 +117,28 @@ make gate-test # the routed netlist's simulations and energy again, on the last 
 make correction-corners  # the corrected trip shift on the extracted core at ss and ff with the capacitors at both extremes, outside CI
 ```
 
-`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI.
+`make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI. The unit tests end with one expected failure, kept as a listed miss: the supply correction's bilinear form lies 0.082 % from the power law it stands for at C/C0 = 1.358 and g = -0.424, against the 0.08 % that the tripsense architecture gives it (section Supply correction).
 
-`.ci/run` on a clean clone of this revision spent 17 min 37 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 12.7 minutes and its planted faults 4.6 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps and the whole-circuit decks keep ngspice's trtol at 7 (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 25 min 50 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 22.5 minutes and its planted faults 2.9 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps, the whole-circuit decks keep ngspice's trtol at 7, and the model's fault reruns the model bench at ff_cold alone (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 7.09 | 23.4 |
-| model | 12 | 2.28 | 20.7 |
-| sweep | 4 | 4.04 | 14.5 |
-| agree | 4 | 4.50 | 14.0 |
-| core | 11 | 0.96 | 10.0 |
-| supply | 2 | 1.57 | 3.1 |
-| comparator | 12 | 0.23 | 2.7 |
-| logic | 1 | 0.37 | 0.4 |
+| trip | 4 | 9.50 | 29.8 |
+| model | 12 | 3.85 | 26.8 |
+| agree | 4 | 7.63 | 23.8 |
+| sweep | 4 | 4.50 | 16.2 |
+| core | 11 | 1.25 | 12.0 |
+| flow | 1 | 11.22 | 11.2 |
+| comparator | 12 | 0.60 | 5.0 |
+| supply | 2 | 1.90 | 3.8 |
+| logic | 1 | 0.41 | 0.4 |
 | powerdown | 1 | 0.09 | 0.1 |
-| reset | 1 | 0.00 | 0.0 |
-| all | 52 | 12.69 wall | 88.8 |
+| reset | 1 | 0.01 | 0.0 |
+| all | 53 | 22.44 wall | 129.1 |
 
-The trip deck at ss_hot on the extracted core is the longest run, and it reaches its last done at 24.0 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
+The flow bench is the longest run, and in it the stock flow spent 4.2 minutes in detailed routing and 2.8 in global placement. The trip deck at ss_hot on the extracted core is the longest of the simulations, and it reaches its last done at 25.6 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list, which is the state of this revision.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. Both configurations end `SIGNOFF PASS` in the CI run of this revision, and the pending list holds one open item of the design that is no row of the specification, the rings' lock band (design review, DR13).
 
 ## Layout of the project
 
@@ -145,6 +150,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | rtl | tripsense_ctrl and its cosimulation wrapper |
 | benches | ngspice decks, the shared whole-circuit netlist and host, and the command benches with their measurement code |
 | model | the Python model of errors, noise and the host's trim |
+| flow | the stock OpenROAD flow's configuration, SDC and run script for tripsense_ctrl |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, logic benches and planted faults |
-| doc | datasheet, control logic, design review and design notes |
+| doc | datasheet, control logic, design review, design notes and the plots with their generator doc/plots.py |

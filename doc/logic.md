@@ -299,7 +299,7 @@ The energy is the power that OpenROAD's report_power gives at the typical Libert
 
 ### Results
 
-The figures come from `signoff sim signoff/tripsense.toml flow` on 2026-12-24 at revision 9c00e27, which took 13 min 26 s of wall time. The flow itself took 12.8 minutes, 8.6 of them in detailed routing and 2.4 in global routing, and each of the two computes the pins' access points on its own in about 100 s.
+The figures come from the flow bench of the sign-off run in the clean-clone CI run of this revision on 2026-12-24, which took 11.2 minutes of wall time with its NUM_CORES at 8. The flow's steps took 10.9 minutes, 4.2 of them in detailed routing, 2.8 in global placement and 1.4 in global routing, and global and detailed routing each compute the pins' access points on their own in about 40 s.
 
 | figure | slow corner | fast corner | worst |
 |---|---|---|---|
@@ -313,7 +313,7 @@ The figures come from `signoff sim signoff/tripsense.toml flow` on 2026-12-24 at
 | cell area, with taps and without fill | 62 377 um2 |
 | flip-flops | 435 |
 | fast conversion simulated, start to 5 ns after done | 3557 ns |
-| power at tt during the conversion | 5.63 mW |
+| power at tt during the conversion | 5.62 mW |
 | energy per fast conversion at tt | 20.0 nJ |
 
-The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it, as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about three times the 3 to 5 minutes of the architecture's bench table.
+The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it in report_power's groups on this run's routed design (42.9 % and 44.7 %), as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about twice the 3 to 5 minutes of the architecture's bench table.
