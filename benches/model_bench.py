@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
-from core_runs import LOADS, environment, print_figures, sense_falls, simulate_free  # noqa: E402
+from core_runs import LOADS, environment, print_figures, run_session, sense_falls, simulate_free  # noqa: E402
 from model.correction import CLK_PS, K_FAST, PIPELINE_CLK, PIPELINE_SENSE_PERIODS  # noqa: E402
 from model.design import N_FAST, N_FINE, R_SIGMA, RANGE_C, TRIM_C, lock_band_c, typical_gain  # noqa: E402
 from model.die import Die, ring_line, trip_code  # noqa: E402
@@ -95,17 +94,12 @@ def noise_runs(env, supply):
                                       sense_input=INPUT["sense"], sense_output=OUTPUT["sense"],
                                       ref_input=INPUT["ref"], ref_output=OUTPUT["ref"])
                      for temperature in TEMPERATURES)
-    deck = folder / "model_noise.sp"
-    deck.write_text(NOISE_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], supply=supply,
-                                      half=supply / 2, sense_input=INPUT["sense"], ref_input=INPUT["ref"],
-                                      loads=LOADS.format(core="tripsense_core", vss=0), runs=runs))
-    for temperature in TEMPERATURES:
-        for name in ("noise", "sense_spectrum", "ref_spectrum"):
-            (folder / f"t{temperature}_{name}.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_noise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed ({result.returncode}), see model_noise.log")
+    deck = NOISE_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], supply=supply,
+                             half=supply / 2, sense_input=INPUT["sense"], ref_input=INPUT["ref"],
+                             loads=LOADS.format(core="tripsense_core", vss=0), runs=runs)
+    outputs = [f"t{temperature}_{name}" for temperature in TEMPERATURES
+               for name in ("noise", "sense_spectrum", "ref_spectrum")]
+    run_session(deck, "model_noise", folder, outputs)
     return read_noise(folder, supply)
 
 

@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 from core_runs import CLOCKS, ENABLE_NS, environment, print_figures, simulate_core  # noqa: E402
-from model.correction import K_FAST, K_FINE, N_FAST, N_FINE, c0_code, gain_code, n_prime_half  # noqa: E402
+from model.correction import K_FAST, K_FINE, N_FAST, N_FINE, c0_code, gain_code, n_prime_halves  # noqa: E402
+from model.curves import first_rises  # noqa: E402
 from model.design import RUN_TO_ENABLE_NS  # noqa: E402
 from model.die import Rings, ring_line, trip_code  # noqa: E402
 from model.host import pinned_gain  # noqa: E402
@@ -77,12 +78,6 @@ def blend(low, high, share):
     return Rings(**values, run_edge=low.run_edge)
 
 
-def halves(counts, c0_q4, g_q14):
-    # N' for each count through the control's arithmetic, once for each distinct count
-    table = {int(count): n_prime_half(N_FAST, int(count), c0_q4, g_q14) for count in np.unique(counts)}
-    return np.array([table[int(count)] for count in counts])
-
-
 def host_gain(rings_at):
     """g as the host measures it at this temperature: fine trip codes and fine counts at three supplies."""
     counts = {supply: rings_at(supply).count(K_FINE) for supply in (SUPPLIES[0], NOMINAL, SUPPLIES[-1])}
@@ -101,13 +96,11 @@ def trip_over_supply(low, high, temperature, c0_q4, g_q14, supplies=GRID_V):
     trips = []
     for supply in supplies:
         rings = blend(low(supply), high(supply), offsets / RISE)
-        points = rings.trip_point(halves(rings.count(K_FAST), c0_q4, g_q14))
-        above = np.nonzero(points >= target)[0]
-        if above.size == 0 or above[0] == 0:
+        points = rings.trip_point(n_prime_halves(N_FAST, rings.count(K_FAST), c0_q4, g_q14))
+        found = first_rises(offsets, points, target)[0]
+        if np.isnan(found):
             raise measure.MeasureError(f"the trip at {supply} V lies beyond {SEARCH_C} C of {temperature} C")
-        first = above[0]
-        share = (target - points[first - 1]) / (points[first] - points[first - 1])
-        trips.append(temperature + offsets[first - 1] + share * SEARCH_STEP_C)
+        trips.append(temperature + found)
     return np.array(trips)
 
 

@@ -6,14 +6,15 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/tripsense_ctrl.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/tripsense_ctrl.sdc
 
 # synthesis
-# Yosys reads the RTL with its own Verilog reader, because its SystemVerilog
-# reader takes no flop with both an asynchronous clear and preset, which
-# t_a_hi and t_a_lo are.
+# No SYNTH_HDL_FRONTEND, so Yosys reads the RTL with its own Verilog reader,
+# because its SystemVerilog reader takes no flop with both an asynchronous
+# clear and preset, which t_a_hi and t_a_lo are.
+# The generic synth skips its abc pass, and the flow maps through abc_new.
+export SYNTH_ARGS = -noabc
 # The adders are wrapped as operators and mapped as Kogge-Stone. Mapped
 # through the kit's full-adder cells, the Horner and count sums missed 8 ns
 # at the slow corner by 0.7 ns after the clock tree. Wrapped operators need
 # the hierarchical mode of OpenROAD.
-export SYNTH_ARGS = -noabc
 export SYNTH_WRAPPED_OPERATORS = 1
 export SYNTH_WRAPPED_ADDERS = KOGGE_STONE
 export SYNTH_WRAPPED_MULTIPLIERS = BASE

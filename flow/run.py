@@ -150,7 +150,7 @@ def simulate(name, sources, arguments=()):
 # steps
 
 def orfs():
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES="8", PDK_ROOT=str(PDK_ROOT))
+    env = dict(os.environ, TMPDIR="/tmp", PDK_ROOT=str(PDK_ROOT))
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")

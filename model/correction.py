@@ -1,3 +1,5 @@
+import numpy as np
+
 from model.design import N_FAST, N_FINE, rtl_parameter
 
 K_FAST = rtl_parameter("K_FAST")
@@ -83,6 +85,13 @@ def n_prime_half(count_n, c, c0_q4, g_q14):
 
     half = (4 * count_n * numerator + denominator) // (2 * denominator)
     return min(max(half, 1), HALF_MAX)
+
+
+def n_prime_halves(count_n, counts, c0_q4, g_q14):
+    """n_prime_half for each count of an array, worked once for each distinct count."""
+    counts = np.asarray(counts)
+    table = {int(c): n_prime_half(count_n, int(c), c0_q4, g_q14) for c in np.unique(counts)}
+    return np.array([table[int(c)] for c in counts.ravel()]).reshape(counts.shape)
 
 
 def half_count(fine, c, flag, c0_set, c0_release, g_set, g_release):

@@ -57,14 +57,25 @@ class Spline:
         return self._inside(np.clip(np.asarray(at, dtype=float), self.x[0], self.x[-1]))[1]
 
 
-def first_rise(x, y, level):
-    """Where y first rises through level, between grid points by a straight line; None if never."""
+def first_rises(x, y, levels):
+    """Where y first rises through each level, between grid points by a straight line; NaN where y
+    starts at or above the level or never reaches it."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    above = y >= level
-    if not above.any():
-        return None
-    first = int(np.argmax(above))
-    if first == 0:
-        return None if y[0] > level else float(x[0])
-    return float(x[first - 1] + (level - y[first - 1]) * (x[first] - x[first - 1]) / (y[first] - y[first - 1]))
+    levels = np.atleast_1d(np.asarray(levels, dtype=float))
+    # the first point at or above a level is where the running highest value first reaches it
+    index = np.searchsorted(np.maximum.accumulate(y), levels, side="left")
+    inside = (index > 0) & (index < x.size)
+    after = np.clip(index, 1, x.size - 1)
+    before = after - 1
+    found = x[before] + (levels - y[before]) * (x[after] - x[before]) / (y[after] - y[before])
+    return np.where(inside, found, np.nan)
+
+
+def first_rise(x, y, level):
+    """Where y first rises through level, between grid points by a straight line; None if never."""
+    y = np.asarray(y, dtype=float)
+    if y[0] == level:
+        return float(np.asarray(x, dtype=float)[0])
+    found = first_rises(x, y, level)[0]
+    return None if np.isnan(found) else float(found)

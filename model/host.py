@@ -1,6 +1,7 @@
 import numpy as np
 
-from .correction import K_FINE, c0_code, gain_code, mean_ref_count, n_prime_half
+from .correction import K_FINE, c0_code, gain_code, mean_ref_count, n_prime_halves
+from .curves import first_rises
 from .design import C0_CURVATURE, CODES, N_FINE, RANGE_C, SET_STEP_C, TRIM_C
 from .jitter import trip_jitter_codes
 
@@ -74,15 +75,10 @@ class Host:
     def trip_temperatures(self, die, codes):
         """Where M* first rises through each code, on a grid fine against the lock band."""
         grid = np.arange(SEARCH_C[0], SEARCH_C[1] + SEARCH_STEP_C / 2, SEARCH_STEP_C)
-        points = np.asarray(die.trip_point(grid, self.count), dtype=float)
-        # The first grid point at or above a code is where the running highest value first reaches it.
-        highest = np.maximum.accumulate(points)
-        codes = np.atleast_1d(np.asarray(codes, dtype=float))
-        index = np.searchsorted(highest, codes, side="left")
-        if np.any(index == 0) or np.any(index == grid.size):
+        found = first_rises(grid, die.trip_point(grid, self.count), codes)
+        if np.any(np.isnan(found)):
             raise ValueError(f"a code is not crossed between {SEARCH_C[0]} and {SEARCH_C[1]} C")
-        below, above = points[index - 1], points[index]
-        return grid[index - 1] + (codes - below) * SEARCH_STEP_C / (above - below)
+        return found
 
     def errors(self, die, line, temperatures):
         # trip temperature for the whole code that the host programs at each set temperature, one draw each
@@ -130,14 +126,11 @@ def c0_errors(die, line, gain_at, temperatures, span_c=2.0, step_c=0.005):
         target = float(die.corrected_trip_point(temperature, 2 * N_FINE, held=False))
         around = temperature + offsets
         counts = fine_count(die, around)
-        table = {int(c): n_prime_half(N_FINE, int(c), c0_q4, g_q14) for c in np.unique(counts)}
-        points = die.corrected_trip_point(around, np.array([table[int(c)] for c in counts]), held=False)
-        above = np.nonzero(points >= target)[0]
-        if above.size == 0 or above[0] == 0:
+        points = die.corrected_trip_point(around, n_prime_halves(N_FINE, counts, c0_q4, g_q14), held=False)
+        found = first_rises(offsets, points, target)[0]
+        if np.isnan(found):
             raise ValueError(f"the corrected trip at {temperature} C lies beyond {span_c} C")
-        first = above[0]
-        share = (target - points[first - 1]) / (points[first] - points[first - 1])
-        errors.append(offsets[first - 1] + share * step_c)
+        errors.append(found)
     return np.array(errors)
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
-from model.curves import Spline  # noqa: E402
+from model.curves import Spline, first_rise, first_rises  # noqa: E402
 from model.design import N_FINE  # noqa: E402
 from model.die import Die, ring_line, trip_code  # noqa: E402
 from model.design import lock_band_c  # noqa: E402
@@ -27,6 +27,26 @@ def die_of(trip_points, **extra):
     ratio = np.array([trip_points(t) for t in TEMPERATURES]) / N_FINE
     zeros = np.zeros_like(TEMPERATURES)
     return Die(TEMPERATURES, ratio * REF_PERIOD, zeros + REF_PERIOD, zeros, zeros, **extra)
+
+
+class FirstRise(unittest.TestCase):
+    # rises to 3, dips back to 1, then rises to 5
+    X = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    Y = np.array([0.0, 3.0, 1.0, 4.0, 5.0])
+
+    def test_first_crossing_before_a_dip(self):
+        self.assertTrue(np.allclose(first_rises(self.X, self.Y, [1.5, 2.0]), [0.5, 2.0 / 3.0]))
+
+    def test_level_above_the_dip_takes_the_later_rise(self):
+        self.assertTrue(np.allclose(first_rises(self.X, self.Y, [3.5]), [2.0 + 2.5 / 3.0]))
+
+    def test_level_never_reached_or_already_passed(self):
+        self.assertTrue(np.all(np.isnan(first_rises(self.X, self.Y, [6.0, -1.0]))))
+        self.assertIsNone(first_rise(self.X, self.Y, 6.0))
+        self.assertIsNone(first_rise(self.X, self.Y, -1.0))
+
+    def test_level_at_the_first_point(self):
+        self.assertEqual(first_rise(self.X, self.Y, 0.0), 0.0)
 
 
 class Trim(unittest.TestCase):

@@ -34,32 +34,7 @@ module tripsense_ctrl_gate_tb;
   wire         flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi;
   wire  [15:0] ref_count;
 
-  tripsense_ctrl dut (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .start        (start),
-    .mode         (mode),
-    .setpoint     (setpoint),
-    .hyst         (hyst),
-    .c0_set       (c0_set),
-    .c0_release   (c0_release),
-    .gain_set     (gain_set),
-    .gain_release (gain_release),
-    .flag         (flag),
-    .busy         (busy),
-    .done         (done),
-    .ref_count    (ref_count),
-    .sense_clk    (sense_clk),
-    .ref_clk      (ref_clk),
-    .q_lo         (q_lo),
-    .q_hi         (q_hi),
-    .bias_en      (bias_en),
-    .sense_en     (sense_en),
-    .ref_en       (ref_en),
-    .t_d          (t_d),
-    .t_a_lo       (t_a_lo),
-    .t_a_hi       (t_a_hi)
-  );
+  tripsense_ctrl dut (.*);
 
   bit running = 1'b1;
 

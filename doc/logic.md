@@ -256,7 +256,8 @@ The bench prints the pipeline from the K-th reference edge to target_sync for ev
 
 | setting | value | reason |
 |---|---|---|
-| reader | Yosys's own Verilog reader, SYNTH_ARGS = -noabc | its SystemVerilog reader takes no flop with both an asynchronous clear and preset, such as t_a_hi and t_a_lo |
+| reader | Yosys's own Verilog reader | its SystemVerilog reader takes no flop with both an asynchronous clear and preset, such as t_a_hi and t_a_lo |
+| mapping | SYNTH_ARGS = -noabc | the generic synth skips its own abc pass, and the flow maps through its abc_new pass after it, as the tool notes give for sky130hd (Tool notes, section Flow) |
 | adders | wrapped operators mapped as Kogge-Stone, OpenROAD in its hierarchical mode | mapped through the kit's full-adder cells, the Horner and count sums missed 8 ns at the slow corner by 0.7 ns after the clock tree |
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 | tripsense architecture, section Corners |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 | tripsense architecture, section Corners |
@@ -266,10 +267,12 @@ The bench prints the pipeline from the K-th reference edge to target_sync for ev
 | analog outputs | 5 fF each, no output delay | each drives a kit buffer ahead of the analog pins |
 | floorplan | CORE_UTILIZATION 50 %, PLACE_DENSITY 0.68 | |
 | repair margins | 0.05 ns setup, 0.1 ns hold | |
-| cores | NUM_CORES = 8 | the flow comes last in the sign-off, when most of its other runs have ended |
+| cores | NUM_CORES = 8 | in the CI run the flow started 11.7 minutes into the spec group, beside the agree bench's last runs and the comparator's, and its placement and routing use all eight threads |
 | energy | sky130_fd_sc_hd__tt_025C_1v80 with the flow's extraction | |
 
-The flow's own seeds are left at their defaults. Two runs of the same configuration gave the same database at every step. The flow's LVS target fails as installed and is not run.
+The flow's own seeds are left at their defaults. The CI run and the release check of this revision ran the flow in two clones and gave the same routed netlist, byte for byte, and the same figures. The flow's LVS target fails as installed and is not run.
+
+In synthesis, ABC aborts with an assertion (giaTim.c, in Gia_ManDupCollapse_rec) in 14 of its 18 abc_new runs of the CI run, the top module's among them. Four of those runs, the top module's included, rerun by hand from the folders that the aborted runs leave behind, abort in their `&verify` step, after `&write` has written the mapped result, and Yosys reads that result and goes on with a warning. So the mapping stands, but ABC's own check of it does not run. The gate-level benches below, two conversions against the RTL and the reset test, are the check of the mapped and routed netlist, and no formal equivalence check of it is run.
 
 ### Crossings
 
