@@ -18,10 +18,10 @@ M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermos
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
 document Control logic.
 
-Figures below come from the sign-off run in the CI on a clean clone of revision 37fb95c on
-2026-12-24, 06:09 to 06:35 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
-another run is named. The revision after it changes only the documents, the plots and their
-generator, so "this revision" below names both. Rows that the specification
+Figures below come from the sign-off run in the CI on a clean clone of revision fb1813b on
+2026-12-24, 07:15 to 07:38 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
+another run is named. The revision after it changes only the documents, so "this revision" below
+names both. Rows that the specification
 sets on transistors or on the extracted layout are simulated on the drawn tripsense_core,
 extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
 ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are simulated
@@ -1374,7 +1374,7 @@ Open items
 The rings hold each other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the
 model carries as a band of the ratio. That band is the one item listed in ``signoff/pending``, and
 the release check (``signoff run signoff/tripsense.toml --release`` on a clean clone of revision
-37fb95c, 2026-12-24) ended SIGNOFF PASS, as the band is no row of the specification. Two budgets
+fb1813b, 2026-12-24) ended SIGNOFF PASS, as the band is no row of the specification. Two budgets
 of the plan are missed and only reported, as no row of the specification sets them: the routed
 logic's area and its energy per fast conversion (design note "Logic energy and area"), and the
 correction's pipeline above sensing periods of 20 ns (design note "Correction pipeline past its

@@ -203,7 +203,7 @@ unless the row names the extracted core or the model.
        With the model and agree benches it took 36 min 2 s, over the 30-minute aim, and with the
        supply correction and the flow 32 min 14 s (design note "CI time over its aim"). With 100 ps
        steps on the drawn core, the model's fault at ff_cold alone and the flow on eight cores it
-       takes 25 min 50 s on a clean clone of this revision, the trip deck at ss_hot 9.5 minutes.
+       takes 22 min 30 s on a clean clone of this revision, the trip deck at ss_hot 8.4 minutes.
      - trip bench, ``reset_survival``; CI wall time at every landing, at most 30 minutes
    * - DR16
      - The R and s budgets quoted the 1.8 V characterisation, so at each corner's own supply they

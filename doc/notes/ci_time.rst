@@ -45,7 +45,7 @@ Second fix
 
 The model's fault aims at ``fine_resolution_widest``, the fine step at ff_cold, where the step is
 widest and where the fault's longer switch moves it past 0.1 C, so it reruns one model run. The
-flow runs its steps on all eight cores. ``make check`` in ``.ci/run`` on a clean clone of this
-revision on 2026-12-24 then took 25 min 50 s, 22.5 minutes of it in the spec group, with the flow
-bench's 11.2 minutes inside it, and 2.9 in the faults, which still caught the fault at 0.110 C
-against 0.1 C.
+flow runs its steps on all eight cores. ``make check`` in ``.ci/run`` on a clean clone of
+revision 37fb95c on 2026-12-24 then took 25 min 50 s, and on one of this revision 22 min 30 s,
+19.5 minutes of it in the spec group, with the flow bench's 9.3 minutes inside it, and 2.5 in the
+faults, which still caught the fault at 0.110 C against 0.1 C.

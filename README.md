@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision 37fb95c on 2026-12-24, 06:09 to 06:35 UTC. The revision after it changes only the documents, the plots and their generator, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision fb1813b on 2026-12-24, 07:15 to 07:38 UTC. The revision after it changes only the documents, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ signoff words every row of this kind of configuration as met or missed "on the s
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
 
-The release check, `signoff run signoff/tripsense.toml --release`, ran on its own clean clone of revision 37fb95c after the CI run on 2026-12-24, 06:38 to 07:02 UTC, in 23 min 13 s. It met all 33 rows, caught all three planted faults and ended `SIGNOFF PASS` with its release bars on. The rings' lock band stays open in `signoff/pending` all the same: it is an item of the design review (DR13) and not a row of the specification, so the release check does not read it.
+The release check, `signoff run signoff/tripsense.toml --release`, ran on its own clean clone of revision fb1813b after the CI run on 2026-12-24, 07:42 to 08:03 UTC, in 20 min 10 s of sign-off after the build. It met all 33 rows, caught all three planted faults and ended `SIGNOFF PASS` with its release bars on. The rings' lock band stays open in `signoff/pending` all the same: it is an item of the design review (DR13) and not a row of the specification, so the release check does not read it.
 
 The extracted figures of the sweep and every figure of the model take each ring's free-running period from runs in which the reference ring runs alone and then the sensing ring, so that neither pulls the other (`make free-check` compares that ratio at 20 C with each ring run alone: 0.8 ppm apart at ff_cold and 3.4 ppm at tt, where both rings started together read 834 ppm and 29 ppm low).
 
@@ -119,24 +119,24 @@ make correction-corners  # the corrected trip shift on the extracted core at ss 
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI. The unit tests end with one expected failure, kept as a listed miss: the supply correction's bilinear form lies 0.082 % from the power law it stands for at C/C0 = 1.358 and g = -0.424, against the 0.08 % that the tripsense architecture gives it (section Supply correction).
 
-`.ci/run` on a clean clone of this revision spent 25 min 50 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 22.5 minutes and its planted faults 2.9 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps, the whole-circuit decks keep ngspice's trtol at 7, and the model's fault reruns the model bench at ff_cold alone (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 22 min 30 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 19.5 minutes and its planted faults 2.5 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps, the whole-circuit decks keep ngspice's trtol at 7, and the model's fault reruns the model bench at ff_cold alone (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 9.50 | 29.8 |
-| model | 12 | 3.85 | 26.8 |
-| agree | 4 | 7.63 | 23.8 |
-| sweep | 4 | 4.50 | 16.2 |
-| core | 11 | 1.25 | 12.0 |
-| flow | 1 | 11.22 | 11.2 |
-| comparator | 12 | 0.60 | 5.0 |
-| supply | 2 | 1.90 | 3.8 |
-| logic | 1 | 0.41 | 0.4 |
-| powerdown | 1 | 0.09 | 0.1 |
+| trip | 4 | 8.43 | 26.5 |
+| model | 12 | 3.79 | 26.2 |
+| agree | 4 | 6.41 | 20.4 |
+| sweep | 4 | 4.02 | 14.2 |
+| core | 11 | 1.12 | 10.5 |
+| flow | 1 | 9.30 | 9.3 |
+| comparator | 12 | 0.41 | 3.9 |
+| supply | 2 | 1.64 | 3.2 |
+| logic | 1 | 0.35 | 0.4 |
+| powerdown | 1 | 0.08 | 0.1 |
 | reset | 1 | 0.01 | 0.0 |
-| all | 53 | 22.44 wall | 129.1 |
+| all | 53 | 19.50 wall | 114.7 |
 
-The flow bench is the longest run, and in it the stock flow spent 4.2 minutes in detailed routing and 2.8 in global placement. The trip deck at ss_hot on the extracted core is the longest of the simulations, and it reaches its last done at 25.6 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
+The flow bench is the longest run, and in it the stock flow spent 3.0 minutes in detailed routing and 2.8 in global placement. The trip deck at ss_hot on the extracted core is the longest of the simulations, and it reaches its last done at 25.6 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. Both configurations end `SIGNOFF PASS` in the CI run of this revision, and the pending list holds one open item of the design that is no row of the specification, the rings' lock band (design review, DR13).
 

@@ -267,12 +267,12 @@ The bench prints the pipeline from the K-th reference edge to target_sync for ev
 | analog outputs | 5 fF each, no output delay | each drives a kit buffer ahead of the analog pins |
 | floorplan | CORE_UTILIZATION 50 %, PLACE_DENSITY 0.68 | |
 | repair margins | 0.05 ns setup, 0.1 ns hold | |
-| cores | NUM_CORES = 8 | in the CI run the flow started 11.7 minutes into the spec group, beside the agree bench's last runs and the comparator's, and its placement and routing use all eight threads |
+| cores | NUM_CORES = 8 | in the CI run the flow started 10.2 minutes into the spec group, beside the agree bench's four runs and the comparator's, and its placement and routing use all eight threads |
 | energy | sky130_fd_sc_hd__tt_025C_1v80 with the flow's extraction | |
 
 The flow's own seeds are left at their defaults. The CI run and the release check of this revision ran the flow in two clones and gave the same routed netlist, byte for byte, and the same figures. The flow's LVS target fails as installed and is not run.
 
-In synthesis, ABC aborts with an assertion (giaTim.c, in Gia_ManDupCollapse_rec) in 14 of its 18 abc_new runs of the CI run, the top module's among them. Four of those runs, the top module's included, rerun by hand from the folders that the aborted runs leave behind, abort in their `&verify` step, after `&write` has written the mapped result, and Yosys reads that result and goes on with a warning. So the mapping stands, but ABC's own check of it does not run. The gate-level benches below, two conversions against the RTL and the reset test, are the check of the mapped and routed netlist, and no formal equivalence check of it is run.
+In synthesis, ABC aborts with an assertion (giaTim.c, in Gia_ManDupCollapse_rec) in 14 of its 18 abc_new runs, the top module's among them, in the CI runs of revisions 37fb95c and fb1813b alike. Four of those runs of the first, the top module's included, rerun by hand from the folders that the aborted runs leave behind, abort in their `&verify` step, after `&write` has written the mapped result, and Yosys reads that result and goes on with a warning. So the mapping stands, but ABC's own check of it does not run. The gate-level benches below, two conversions against the RTL and the reset test, are the check of the mapped and routed netlist, and no formal equivalence check of it is run.
 
 ### Crossings
 
@@ -302,7 +302,7 @@ The energy is the power that OpenROAD's report_power gives at the typical Libert
 
 ### Results
 
-The figures come from the flow bench of the sign-off run in the clean-clone CI run of this revision on 2026-12-24, which took 11.2 minutes of wall time with its NUM_CORES at 8. The flow's steps took 10.9 minutes, 4.2 of them in detailed routing, 2.8 in global placement and 1.4 in global routing, and global and detailed routing each compute the pins' access points on their own in about 40 s.
+The figures come from the flow bench of the sign-off run in the clean-clone CI run of this revision on 2026-12-24, which took 9.3 minutes of wall time with its NUM_CORES at 8. The flow's steps took 8.8 minutes, 3.0 of them in detailed routing, 2.8 in global placement and 1.2 in global routing, and global and detailed routing each compute the pins' access points on their own in about 30 s.
 
 | figure | slow corner | fast corner | worst |
 |---|---|---|---|
@@ -319,4 +319,4 @@ The figures come from the flow bench of the sign-off run in the clean-clone CI r
 | power at tt during the conversion | 5.62 mW |
 | energy per fast conversion at tt | 20.0 nJ |
 
-The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it in report_power's groups on this run's routed design (42.9 % and 44.7 %), as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about twice the 3 to 5 minutes of the architecture's bench table.
+The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it in report_power's groups on this run's routed design (42.9 % and 44.7 %, read from the routed design of the CI run of revision 37fb95c, whose flow gave the same netlist and energy), as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about twice the 3 to 5 minutes of the architecture's bench table.
