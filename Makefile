@@ -56,14 +56,21 @@ N_FAST := $(shell sed -n 's/.*parameter int N_FAST *= *\([0-9][0-9]*\).*/\1/p' $
 K_FAST := $(shell sed -n 's/.*parameter int K_FAST *= *\([0-9][0-9]*\).*/\1/p' $(CTRL_RTL))
 CORRECTION_TABLE := tests/cases/correction_table.txt
 
+# the kit's clock gate, simulated from its own model
+# UNIT_DELAY is left empty because only the gate is taken from the library and
+# its functional model has no delay of its own.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+KIT_CELLS_ICARUS := -DFUNCTIONAL -DUNIT_DELAY= $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 cosim: $(BUILD)/verilator/tripsense_ctrl.so
 
-# vlnggen names its library after the first .v argument and there is none,
+# vlnggen names its library after the first .v argument, here one of the kit's,
 # so it works in its own emptied folder and the one library left there is moved
 $(BUILD)/verilator/tripsense_ctrl.so: rtl/tripsense_ctrl_cosim.sv $(CTRL_RTL)
 	rm -rf $(BUILD)/verilator/tripsense_ctrl && mkdir -p $(BUILD)/verilator/tripsense_ctrl
-	cd $(BUILD)/verilator/tripsense_ctrl && ngspice -- vlnggen -j 1 --top-module tripsense_ctrl_cosim \
-		$(abspath rtl/tripsense_ctrl_cosim.sv) $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1
+	cd $(BUILD)/verilator/tripsense_ctrl && ngspice -- vlnggen -j 1 -Wno-TIMESCALEMOD --top-module tripsense_ctrl_cosim \
+		$(KIT_CELLS) $(abspath rtl/tripsense_ctrl_cosim.sv) $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1
 	library=$$(find $(BUILD)/verilator/tripsense_ctrl -maxdepth 1 -name '*.so'); \
 	[ $$(echo "$$library" | grep -c .) -eq 1 ] || { tail -20 $(BUILD)/verilator/tripsense_ctrl/vlnggen.log; exit 1; }; \
 	mv "$$library" $@
@@ -73,7 +80,7 @@ logic-test:
 	verilator --binary --timing --no-sched-zero-delay -j 1 --timescale 1ps/1ps \
 		-MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
 		--top-module tripsense_ctrl_tb -GN_FAST=$(N_FAST) -GK_FAST=$(K_FAST) -Mdir $(LOGIC_DIR)/verilator -o tripsense_ctrl_tb \
-		$(CTRL_RTL) tests/logic/tripsense_ctrl_tb.sv > $(LOGIC_DIR)/verilator.log 2>&1 \
+		$(KIT_CELLS) $(CTRL_RTL) tests/logic/tripsense_ctrl_tb.sv > $(LOGIC_DIR)/verilator.log 2>&1 \
 		|| { tail -40 $(LOGIC_DIR)/verilator.log; exit 1; }
 	$(LOGIC_DIR)/verilator/tripsense_ctrl_tb +verilator+seed+1 +verilator+quiet +correction_table=$(CORRECTION_TABLE)
 
@@ -86,7 +93,7 @@ cosim-test: cosim
 reset-test:
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/tripsense_ctrl_reset.vvp \
-		tests/logic/tripsense_ctrl_reset_tb.sv $(CTRL_RTL)
+		$(KIT_CELLS_ICARUS) tests/logic/tripsense_ctrl_reset_tb.sv $(CTRL_RTL)
 	vvp -n $(LOGIC_DIR)/tripsense_ctrl_reset.vvp
 
 # the kit's ORFS flow on the control, then its routed netlist in Icarus and its energy at tt
@@ -102,12 +109,14 @@ $(BUILD)/spice/control_parameters.spice: benches/control_parameters.py rtl/trips
 	@mkdir -p $(@D)
 	$(PYTHON) benches/control_parameters.py $@
 
-# vlnggen names a library built from .sv sources only '.so', so each is built in its own folder
-# The host of every whole-circuit deck is built with the control into this one library.
+# The host of every whole-circuit deck is built with the control into this one library, in its own
+# folder, as vlnggen names the library after the first of the kit's .v files.
 $(BUILD)/verilator/conversion_host.so: benches/conversion_host.sv rtl/tripsense_ctrl.sv
 	@rm -rf $(BUILD)/verilator/conversion_host && mkdir -p $(BUILD)/verilator/conversion_host
-	cd $(BUILD)/verilator/conversion_host && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 && test -s .so || { cat vlnggen.log; exit 1; }
-	mv $(BUILD)/verilator/conversion_host/.so $@
+	cd $(BUILD)/verilator/conversion_host && ngspice -- vlnggen -Wno-TIMESCALEMOD $(KIT_CELLS) $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	library=$$(find $(BUILD)/verilator/conversion_host -maxdepth 1 -name '*.so'); \
+	[ $$(echo "$$library" | grep -c .) -eq 1 ] || { tail -20 $(BUILD)/verilator/conversion_host/vlnggen.log; exit 1; }; \
+	mv "$$library" $@
 
 benches: $(BUILD)/spice/control_parameters.spice $(BUILD)/verilator/conversion_host.so
 
@@ -121,23 +130,23 @@ typical: all
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: all
-	signoff sim benches/crossings.toml core comparator --corner ff_hot_1v62 --at temp=100 --samples 0 --out $(BUILD)/crossings/ff_hot_1v62
-	signoff sim benches/crossings.toml core comparator --corner ss_cold_low_passives --at temp=0 --samples 0 --out $(BUILD)/crossings/ss_cold_low_passives
+	signoff sim studies/crossings.toml core comparator --corner ff_hot_1v62 --at temp=100 --samples 0 --out $(BUILD)/crossings/ff_hot_1v62
+	signoff sim studies/crossings.toml core comparator --corner ss_cold_low_passives --at temp=0 --samples 0 --out $(BUILD)/crossings/ss_cold_low_passives
 
 # injection locking of the rings where the period ratio passes 1/2, 3/5, 2/3 and 3/4, with estimated rail resistance, outside CI
 # On the schematic 3/4 passes inside 0 to 100 C only at ff_cold (about 118 C at tt). One corner at a time, as the bench runs four ngspice itself.
 lock-run: all
-	signoff sim benches/lock_run.toml lock_run --corner tt,ff_cold,ss_hot -j 1 --samples 0 --out $(BUILD)/lock_run
+	signoff sim studies/lock_run.toml lock_run --corner tt,ff_cold,ss_hot -j 1 --samples 0 --out $(BUILD)/lock_run
 
 # share of the reference ring's fall delay that its NMOS starvers set, on the schematic view at 0 C and 100 C, outside CI
 # One corner at a time, as the bench runs four ngspice itself.
 starver-share: all
-	signoff sim benches/starver.toml starver --corner tt,ss_hot,ff_cold -j 1 --samples 0 --out $(BUILD)/starver_share
+	signoff sim studies/starver.toml starver --corner tt,ss_hot,ff_cold -j 1 --samples 0 --out $(BUILD)/starver_share
 
 # one fine conversion of the whole circuit at tt on each side of the model's fine trip code, outside CI
 # The bench runs its two conversions as two ngspice side by side, each about 140 us of simulated time.
 fine-run: all
-	signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out $(BUILD)/fine_run
+	signoff sim studies/fine_run.toml fine_run --corner tt --samples 0 --out $(BUILD)/fine_run
 
 # the model at tt with its eight mismatch samples
 model: all
@@ -150,15 +159,15 @@ mismatch: all
 
 # the model's free-running ratio at 20 C against each ring alone and both together, at ff_cold and tt, outside CI
 free-check: all
-	signoff sim benches/free_running.toml free_running --corner ff_cold,tt --samples 0 --out $(BUILD)/free_running
+	signoff sim studies/free_running.toml free_running --corner ff_cold,tt --samples 0 --out $(BUILD)/free_running
 
 # the corrected trip shift on the extracted core at ss and ff, each with its capacitors at both extremes, outside CI
 correction-corners: all
-	signoff sim benches/correction_corners.toml supply_extracted --corner ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out $(BUILD)/correction_corners
+	signoff sim studies/correction_corners.toml supply_extracted --corner ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out $(BUILD)/correction_corners
 
 # characterisation of both rings over temperature and supply, outside CI
 character: all
-	signoff sim benches/character.toml character --samples 0 --out $(BUILD)/character
+	signoff sim studies/character.toml character --samples 0 --out $(BUILD)/character
 
 # what CI runs: build, unit tests, every sign-off configuration, the mismatch spread, bench minutes, then the open items
 # The configurations run side by side, the smaller ones on two cores, and each log is printed whole once all have ended.

@@ -192,7 +192,7 @@ ends.
 
 At the process corners the shift is taken the same way on the extracted core, each die with its
 own C0 and the g that the host would measure on it, and with the capacitors at either extreme
-against the devices (``signoff sim benches/correction_corners.toml supply_extracted --corner
+against the devices (``signoff sim studies/correction_corners.toml supply_extracted --corner
 ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out
 build/correction_corners`` of this revision, ``make correction-corners``). The model's arithmetic
 is the control's.
@@ -353,7 +353,7 @@ Characterisation
 
 The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and
 1.98 V. It gates nothing and runs outside CI (``make character``), and the figures below are from
-``signoff sim benches/character.toml character --samples 0 --out build/character`` of this
+``signoff sim studies/character.toml character --samples 0 --out build/character`` of this
 revision. The process of each column is that of the corner, and ss_cold repeats ss_hot.
 
 .. list-table::
@@ -527,7 +527,7 @@ when its phase stops slipping.
 
 At tt and ff_cold the two steps next to the 1/2 crossing stop slipping, so the code holds still over
 about 0.5 C there, a fifth of a fast step and about six fine codes. A run at ff_cold with 1 mohm in
-each rail (``signoff sim benches/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``)
+each rail (``signoff sim studies/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``)
 holds the same 0.5 C at 19.5 C, so the pull comes through the core's own wiring, the remaining
 couplings of under 0.6 fF between the rings and the bias lines, and not through the rails. At
 ss_hot no step holds. The steps 0.25 C below and above 83.4 C slip 1.8 and 2.3 beats of the three
@@ -539,7 +539,7 @@ The tt and ff_cold rows come from a run that took 46 minutes of wall time beside
 (build/lock_run of this revision). Every coarse step of that run held ten edges in 1000 ns, or it
 would have stopped as ss_hot did, so the resized coarse window leaves its coarse runs and fine steps
 as they were, and those corners were not run again. The ss_hot row comes from ``signoff sim
-benches/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out build/lock_run_ss_hot``, which
+studies/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out build/lock_run_ss_hot``, which
 took 37 minutes beside other runs and whose coarse window came to 1620 ns at -10 C. The band at 1/2
 is open in ``signoff/pending``.
 
@@ -548,7 +548,7 @@ Fall starvers of the reference ring
 
 Every reference stage pulls down through an NMOS starver (nfet_01v8_lvt, W 22.19 um, L 1.78 um, four
 fingers, gate on vbn) with 3.7 times the W/L of N1, the diode it copies. The rise starvers have 1.03
-times the W/L of P3. ``make starver-share`` (``signoff sim benches/starver.toml starver --corner
+times the W/L of P3. ``make starver-share`` (``signoff sim studies/starver.toml starver --corner
 tt,ss_hot,ff_cold -j 1 --samples 0 --out build/starver_share``) measures how much of the fall the
 starvers set, on the core's schematic view at 0 C and 100 C with each corner's process and supply.
 The bench runs the ring as designed and again with a copy of ref_osc in which only the starvers'
@@ -1289,7 +1289,7 @@ and run side by side.
 
 Both flags are right, so the transistors' fine trip code lies between 3038 and 3041. The latency
 is 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE. The figures are from
-``signoff sim benches/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` with
+``signoff sim studies/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` with
 the model's repairs in place and the control before its supply correction, which with C0 = 0
 counts exactly as it does now. That run took 63.6 minutes of wall time beside other runs, about
 17 of them held while a CI run used the machine.

@@ -11,12 +11,11 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/tripsense_ctrl.sdc
 # clear and preset, which t_a_hi and t_a_lo are.
 # The generic synth skips its abc pass, and the flow maps through abc_new.
 export SYNTH_ARGS = -noabc
-# The adders are wrapped as operators and mapped as Kogge-Stone. Mapped
-# through the kit's full-adder cells, the Horner and count sums missed 8 ns
-# at the slow corner by 0.7 ns after the clock tree. Wrapped operators need
-# the hierarchical mode of OpenROAD.
+# The adders are wrapped as operators and mapped as Sklansky trees. As
+# Brent-Kung trees, the product's 37-bit sum missed 8 ns at the slow corner
+# by 2.8 ns. Wrapped operators need the hierarchical mode of OpenROAD.
 export SYNTH_WRAPPED_OPERATORS = 1
-export SYNTH_WRAPPED_ADDERS = KOGGE_STONE
+export SYNTH_WRAPPED_ADDERS = SKLANSKY
 export SYNTH_WRAPPED_MULTIPLIERS = BASE
 export OPENROAD_HIERARCHICAL = 1
 
@@ -27,8 +26,16 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
+# Every port of the control meets a kit buffer on the analog side or the
+# host's own flop, so the flow's buffer on each port is left out.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.68
+
+# clock trees
+# Eighteen gated clock nets each get a tree, so the trees take the kit's
+# smaller clock buffers.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # repair
 export SETUP_SLACK_MARGIN = 0.05

@@ -38,9 +38,10 @@ foreach {sources stages} $synchronisers {
   set_false_path -hold -from [get_cells $sources] -to [get_cells $stages]
 }
 
-# Settings written in START, or before target_request for target_half, and
-# held while the ring counters run, so they are static in the ring domains.
-set ring_settings [get_cells {hi_last* lo_last* gauge_last* correction_on* target_half* ring_live*}]
+# Settings taken at an accepted start, target_half written in START or before
+# target_request, and ring_live, all held while the ring counters run, so they
+# are static in the ring domains.
+set ring_settings [get_cells {mode_q* setpoint_q* hyst_q* correction_on* target_half* ring_live*}]
 set_false_path -from $ring_settings -to [get_clocks {sense_clk ref_clk}]
 
 # Asynchronous clears and presets of the ring flops, which change only while

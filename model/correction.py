@@ -18,9 +18,10 @@ GAIN_HIGH = (1 << 15) - 1
 COUNT_OFFSET = 2
 COUNT_MAX = (1 << 16) - 1
 
-# From the K-th reference edge to N' in the sense domain: at most 11 clk cycles of synchroniser, divide
-# and request, then at most two sensing periods of the sense-side synchroniser (logic bench).
-PIPELINE_CLK = 11
+# From the K-th reference edge to N' in the sense domain: two clk cycles of synchroniser and the burst's
+# budget of 40 to the request (31 in the control, logic bench), then at most two sensing periods of the
+# sense-side synchroniser.
+PIPELINE_CLK = 2 + 40
 PIPELINE_SENSE_PERIODS = 2
 
 # N' in half counts saturates at the width of the sense-side compare

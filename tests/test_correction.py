@@ -137,7 +137,7 @@ class Table(unittest.TestCase):
         names = [line.split("#", 1)[1].strip() for line in table_generator().table_text().splitlines()
                  if not line.startswith("#")]
         for part in ("C0 of 0", "C equal to C0", "g of -0.5", "g of -0.2", "is off", "smallest C", "largest C",
-                     "widest N'", "saturated", "lead of 18", "lead of 16 clk", "after its half count",
+                     "widest N'", "saturated", "lead of 18", "lead of the budget", "after its half count",
                      "release pair", "exact half", "fine"):
             self.assertTrue(any(part in name for name in names), part)
 

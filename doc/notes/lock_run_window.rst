@@ -7,7 +7,7 @@ Failure
 The lock run stopped at ss_hot before its fine steps with "6 edges in the window, need 10". Its
 coarse run simulated the extracted core for a fixed 1000 ns at each of -10, 15, 40, 65, 90 and
 115 C, and measured both periods between 444 ns, when the rings have settled, and the end. The
-first pass of ``signoff sim benches/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out
+first pass of ``signoff sim studies/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out
 build/lock_run_ss_hot`` found 6, 7, 8, 8, 8 and 9 reference edges in that window.
 
 Cause

@@ -18,9 +18,9 @@ SENSE_PERIODS_PS = (8700, 30000)
 REF_PERIOD_MIN_PS = 8700
 
 # on-time rows keep t_d this far behind the K-th reference edge
-LEAD_MIN_CLK = 40
-BUDGET_CLK = 16
-LATE_SPAN_CLK = 40
+LEAD_MIN_CLK = 48
+BUDGET_CLK = 40
+LATE_SPAN_CLK = 48
 
 COLUMNS = ("fine", "flag_before", "setpoint", "hyst", "c0_set", "c0_release", "gain_set", "gain_release",
            "ref_period_ps", "sense_period_ps", "ref_count", "half", "flag", "late", "corrected")
@@ -147,9 +147,9 @@ def rows():
     # lead: a die 3 sigma low in R (18 reference periods), then the pipeline's budget
     yield row("fast lead of 18 reference periods", 0, 240, 230.0, 230.0, -0.42, -0.42,
               lead_clk=18 * 240 / 48, code="clear")
-    yield row("fast lead of 16 clk and one sense period at 16.8 ns", 0, 420, 421.5, 421.5, -0.3, -0.3,
+    yield row("fast lead of the budget and 2.1 clk", 0, 420, 421.5, 421.5, -0.3, -0.3,
               lead_clk=BUDGET_CLK + 2.1)
-    yield row("fast lead of 16 clk and one sense period at 8.7 ns", 0, 212, 210.0, 210.0, -0.3, -0.3,
+    yield row("fast lead of the budget and 1.1 clk", 0, 212, 210.0, 210.0, -0.3, -0.3,
               lead_clk=BUDGET_CLK + 1.1, code="clear")
 
     # N' later than t_d would be: t_d waits for it and rises on the next edge
@@ -168,7 +168,7 @@ def rows():
     yield row("fine smallest C", 1, 6000, 6100.0, 6100.0, -0.2, -0.2, code="clear", ratio=0.50)
     yield row("fine largest C, widest N'", 1, 19000, 6000.0, 6000.0, -0.5, -0.5, ratio=0.16)
     yield row("fine N' saturated", 1, 19000, 8, 8, -12000, -12000, ratio=0.10)
-    yield row("fine lead of 16 clk and one sense period at 16.8 ns", 1, 13958, 13900.0, 13900.0, -0.3, -0.3,
+    yield row("fine lead of the budget and 2.1 clk", 1, 13958, 13900.0, 13900.0, -0.3, -0.3,
               lead_clk=BUDGET_CLK + 2.1)
 
 

@@ -19,12 +19,11 @@ module tripsense_ctrl_tb #(
   localparam int COUNT_NONE = 65535;
   localparam int TABLE_FIELDS = 15;
 
-  // N' pipeline: its budget, and the design's worst case of up to two clk
-  // cycles of synchroniser, eight divide cycles and the request cycle, then up
-  // to two sense periods
-  localparam longint BUDGET_CLK = 16;
-  localparam longint BUDGET_SENSE_PERIOD = 20000;
-  localparam longint PIPELINE_CLK = 11;
+  // N' pipeline: its budget from the synchronised K-th reference edge to the
+  // request, and the design's worst case from the K-th edge itself, up to two
+  // clk cycles of synchroniser and 33 of burst, then up to two sense periods
+  localparam longint BUDGET_CLK = 40;
+  localparam longint PIPELINE_CLK = 35;
 
   // done rises between 18 and 19 clk cycles plus N periods after START entry
   localparam longint LATENCY_MIN = (START_CYCLES + ARM_CYCLES + 4) * CLK_PERIOD;
@@ -201,11 +200,10 @@ module tripsense_ctrl_tb #(
   int          aborted = 0;
   int          outcomes [3] = '{0, 0, 0};
   bit          count_outcomes = 1'b0;
-  int          pipeline_fast_count = 0;
-  int          pipeline_slow_count = 0;
-  longint      pipeline_fast_worst = 0;
-  longint      pipeline_slow_worst = 0;
-  longint      pipeline_slow_period = 0;
+  int          pipeline_count = 0;
+  longint      pipeline_worst = 0;
+  longint      request_worst = 0;
+  longint      gauge_sync_time;
 
   localparam int OUTCOME_SET = 0;
   localparam int OUTCOME_CLEAR = 1;
@@ -381,16 +379,8 @@ module tripsense_ctrl_tb #(
       check(ref_edges >= conversion_k, "N' before the K-th reference edge");
       pipeline = $time - gauge_time;
       check(pipeline <= PIPELINE_CLK * CLK_PERIOD + 2 * sense_period, "N' pipeline longer than its design");
-      if (sense_period <= BUDGET_SENSE_PERIOD) begin
-        pipeline_fast_count++;
-        if (pipeline > pipeline_fast_worst) pipeline_fast_worst = pipeline;
-      end else begin
-        pipeline_slow_count++;
-        if (pipeline > pipeline_slow_worst) begin
-          pipeline_slow_worst = pipeline;
-          pipeline_slow_period = sense_period;
-        end
-      end
+      pipeline_count++;
+      if (pipeline > pipeline_worst) pipeline_worst = pipeline;
       if (conversion_late) begin
         if (sense_edges + 1 > conversion_half) conversion_half = sense_edges + 1;
         conversion_d_time = sense_edge_time(conversion_half, sense_period);
@@ -399,6 +389,26 @@ module tripsense_ctrl_tb #(
       end
     end
   end
+
+  // the burst, from the synchronised K-th reference edge to the request
+  always @(posedge dut.gauge_sync[1]) gauge_sync_time = $time;
+
+  always @(posedge dut.target_request) begin
+    longint span;
+    span = $time - gauge_sync_time;
+    if (conversion_active && window) begin
+      check(span <= BUDGET_CLK * CLK_PERIOD, {"N' request over its budget: ", conversion_name});
+      if (span > request_worst) request_worst = span;
+    end
+  end
+
+  // register groups resting: none in idle but at an accepted start, and the
+  // state group not in RUN before t_d is synchronised
+  always @(posedge dut.clk_state or posedge dut.clk_count or posedge dut.clk_burst or posedge dut.clk_settings)
+    if (rst_n && dut.reset_n) check(busy || dut.accept, "a register group clocked in idle");
+
+  always @(posedge dut.clk_state)
+    if (rst_n && dut.reset_n) check(dut.state != dut.RUN || dut.t_d_sync[1], "state group clocked in RUN before t_d");
 
   always @(posedge sense_en) sense_en_rise_time = $time;
   always @(negedge sense_en) sense_en_fall_time = $time;
@@ -882,8 +892,11 @@ module tripsense_ctrl_tb #(
       tick();
       probes++;
     end
-    repeat (5) tick();
-    check(dut.divide_step != '0 && !dut.target_request, "reset not placed in the divide");
+    while (int'(dut.burst_step) < dut.STEP_DIVIDE + 2 && probes < wait_limit()) begin
+      tick();
+      probes++;
+    end
+    check(int'(dut.burst_step) < dut.STEP_RESULT && !dut.target_request, "reset not placed in the divide");
     #1000 rst_n = 1'b0;
     repeat (3) tick();
     #3000 rst_n = 1'b1;
@@ -896,13 +909,10 @@ module tripsense_ctrl_tb #(
     settle(5);
 
     check(conversions == requests - aborted, "a conversion went missing");
-    check(pipeline_fast_count > 0, "no N' pipeline measured within the budget's sense periods");
-    check(pipeline_fast_worst <= BUDGET_CLK * CLK_PERIOD, "N' pipeline over its budget");
-    $display("N' pipeline from the K-th ref_clk edge to the sense domain, budget %0d clk:", BUDGET_CLK);
-    $display("  sense period up to %0d ps: worst %0.2f clk over %0d conversions", BUDGET_SENSE_PERIOD,
-             real'(pipeline_fast_worst) / real'(CLK_PERIOD), pipeline_fast_count);
-    $display("  sense period above %0d ps: worst %0.2f clk, at %0d ps, over %0d conversions", BUDGET_SENSE_PERIOD,
-             real'(pipeline_slow_worst) / real'(CLK_PERIOD), pipeline_slow_period, pipeline_slow_count);
+    check(pipeline_count > 0, "no N' pipeline measured");
+    $display("N' request from the synchronised K-th ref_clk edge: worst %0.2f clk of %0d over %0d conversions",
+             real'(request_worst) / real'(CLK_PERIOD), BUDGET_CLK, pipeline_count);
+    $display("N' in the sense domain from the K-th ref_clk edge: worst %0.2f clk", real'(pipeline_worst) / real'(CLK_PERIOD));
 
     $display("failures = %0d", failures);
     running = 1'b0;

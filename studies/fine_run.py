@@ -2,7 +2,7 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 from conversion_runs import FINE, model_trip, read_conversions, run_side_by_side, stop_ns, whole_deck  # noqa: E402
 from core_runs import environment  # noqa: E402

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 from core_runs import (CLOCKS, ENABLE_NS, FREE_STEP_PS, LOADS, environment, free_drive, print_figures,  # noqa: E402

@@ -148,7 +148,8 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | spice | tripsense_core and tripsense_analog, hand-written, and the core's wire loads from its extraction |
 | layout | the Magic script that draws tripsense_core and the wire-load generator |
 | rtl | tripsense_ctrl and its cosimulation wrapper |
-| benches | ngspice decks, the shared whole-circuit netlist and host, and the command benches with their measurement code |
+| benches | the ngspice decks and command benches that CI runs, the shared whole-circuit netlist and host, and their measurement code |
+| studies | the configurations of the studies that gate nothing and run outside CI by their make targets, and the command benches that only they run |
 | model | the Python model of errors, noise and the host's trim |
 | flow | the stock OpenROAD flow's configuration, SDC and run script for tripsense_ctrl |
 | signoff | the sign-off configuration, the locked limits and the pending list |

@@ -73,7 +73,9 @@ A rising edge of start is accepted in IDLE and starts the conversion on that edg
 
 ### Counters
 
-The sensing ring rests high, so its first edge after sense_en rises is a fall. A rising-edge counter and a falling-edge counter count its periods, and after the r-th rise the half count is 2r and after the f-th fall it is 2f - 1. Each counter is therefore compared with its own threshold, derived from N' in half counts, and sets its own flip-flop of t_d, and no sum crosses between the edges. Each counter holds once its own flip-flop is set, and both flip-flops only set, so a runt or an extra sense_clk edge after t_d changes nothing. With the correction off N' is 2N and t_d is set by the N-th rise, as before the correction. The reference counter is an up-counter. The edge that takes it from M - 1 to M sets t_a_hi, the edge that takes it from M - H' - 1 to M - H' sets t_a_lo, and the counter stops at M. A code of zero cannot be reached by an edge, so M = 0 presets t_a_hi, and M - H' = 0 presets t_a_lo, at the start of the last ARM cycle, and the flag is set without any ref_clk edge. M = 65535 never wraps because the counter stops at M. An asynchronous reset cannot load a variable code, which is why an up-counter compared with M replaces the down-counter loaded with M of the tripsense architecture (section Conversion).
+The sensing ring rests high, so its first edge after sense_en rises is a fall, the f-th fall is half count 2f - 1 and the r-th rise half count 2r. A rising-edge counter, which starts at 1, and a falling-edge counter, which starts at 0, count its periods, so before its own edge the rise counter reads r and the fall counter f - 1. The rise flip-flop of t_d sets where twice its count reaches N' in half counts, and the fall flip-flop where twice its count plus one does, so each edge compares its own counter with N' directly and no sum crosses between the edges. Each counter holds once its own flip-flop is set, and both flip-flops only set, so a runt or an extra sense_clk edge after t_d changes nothing. With the correction off N' is 2N and t_d is set by the N-th rise, as before the correction. The reference counter is an up-counter that starts at 1, so before its k-th edge it reads k. The edge at which it reads M sets t_a_hi, the edge at which it reads M - H' sets t_a_lo, and the counter stops there. A code of zero cannot be reached by an edge, so M = 0 presets t_a_hi, and M - H' = 0 presets t_a_lo, at the start of the last ARM cycle, and the flag is set without any ref_clk edge. M = 65535 needs no wider counter because the counter stops at t_a_hi. An asynchronous reset cannot load a variable code, which is why an up-counter compared with M replaces the down-counter loaded with M of the tripsense architecture (section Conversion).
+
+The four lowest bits of each ring counter count every edge of their own clock, and the upper bits are clocked through a clock gate only on the carry out of the lower four, so they see one edge in sixteen. The reference counter's and the gauge's lower bits are gated as well, by t_a_hi and gauge_full.
 
 A separate gauge counter counts ref_clk rising edges up to K and sets gauge_full at the K-th. It does not stop at M, so C is the same for every set point, including codes below K.
 
@@ -111,68 +113,90 @@ which is 2·N·numerator/denominator rounded to the nearest half count, with an 
 
 ### Schedule
 
-| step | clk cycles | action |
-|---|---|---|
-| accepted start | | c0, a and b of the deciding pair registered, the correction turned on or off, the first Booth digit of c0 decoded |
-| START, first cycle | 1 | the count, the divide and the request cleared |
-| START, second cycle | 1 | target_half set to 2·N with the correction off or to all ones with it on, N_FAST·b formed |
-| ARM, first cycle | 1 | the multiplicand 4·N·b + a formed, dividend and denominator cleared |
-| ARM, cycles 2 to 12 | 11 | the C0 terms c0·(4·N·b + a) and c0·a by radix-4 Booth Horner steps over c0, N_FAST·a formed in the first and the multiplicand set to each count's step 4·N·a + b in the last |
-| RUN, count | C | each cycle adds 16 times the step to the dividend and 16·b to the denominator |
-| RUN, divide | 8 | restoring division of the dividend by V = 2·denominator, one quotient bit and 3·V in the first cycle, two bits in each of the next seven |
-| RUN, request | 1 | target_request rises one cycle after target_half takes N2 |
+The correction is formed once, after C is final, in a burst of 33 clk cycles that begins on the clk edge after gauge_sync passes the K-th reference edge. With G = 16384·g, the numerator and the denominator above are
 
-The dividend is accumulated as 4·N·numerator + denominator, so the quotient is N2 with no rounding step after the divide. The Booth digits run from -2 to 2, so the Horner steps need no three-times multiple, and the two-bit divide steps compare against V, 2·V and 3·V side by side. Each clk cycle therefore holds one wide add or subtract after an operand selection, and the deepest short path is the constant multiply by N_FAST, two adds of 23 bits. One adder each serves the Horner steps and the count. The divide does not start until C is final, because the count stops on the synchronised K-th edge. Fine mode uses N_FAST's product shifted, so N_FINE must be N_FAST times a power of two, which elaboration checks.
+numerator = 16384·(16·C + c0) - G·(16·C - c0) and denominator = 16384·(16·C + c0) + G·(16·C - c0),
+
+so one product of G with 16·C - c0 serves both.
+
+| burst step | clk cycles | action |
+|---|---|---|
+| 0 | 1 | 16·C - c0 into the dividend register, the product cleared |
+| 1 | 1 | 16·C + c0 into the denominator register |
+| 2 to 9 | 8 | the product G·(16·C - c0) by radix-4 Booth steps over G, most significant digit first, each adding -2 to 2 times 16·C - c0 to four times the product |
+| 10 | 1 | denominator = 16384·(16·C + c0) + product |
+| 11 | 1 | numerator = denominator - 2·product into the product register, the denominator copied to the dividend |
+| 12 to 14 | 3 | 4·N·numerator added to the dividend as one shifted numerator for each set bit of N (208 has three), shifted five places further in fine mode |
+| 15 | 1 | the dividend's upper part compared with V = 2·denominator, which gives the quotient's overflow |
+| 16 to 30 | 15 | restoring division of the dividend by V, one quotient bit a cycle |
+| 31 | 1 | target_half takes N2, or 32767 on an overflow, and at least 1 |
+| 32 | 1 | target_request rises |
+
+The dividend is 4·N·numerator + denominator, so the quotient is N2 with no rounding step after the divide. One 37-bit adder serves steps 0 to 11 and one 52-bit adder steps 12 to 30. The operation of each step, the Booth digit and the shift of a scale term are decoded into flops a step ahead, so each adder's operands are selected straight from flops. Fine mode uses N_FAST's set bits shifted, so N_FINE must be N_FAST times a power of two, which elaboration checks.
 
 ### N' in the sense domain
 
 target_half is a clk register that resets to all ones. It takes 2·N in START when the correction is off and otherwise stays at all ones until the divide writes N2. The sense side compares with target_half when the correction is off or once target_request has passed the two-flop synchroniser target_sync, and with all ones before, so t_d always waits for N'. Both edge flip-flops compare with greater-or-equal, so an N' that arrives after its half count sets t_d on the next edge.
 
-C leads t_d by M* at 1.8 V less K reference periods. The pipeline from the K-th reference edge to N' in the sense domain takes one to two clk cycles of synchroniser, eight divide cycles and the request cycle, then one to two sensing periods of synchroniser, at most 11 clk cycles and two sensing periods. That meets the budget of 16 clk cycles for sensing periods up to 20 ns. Above that it does not, and the design's bound at the logic bench's slowest sensing period of 30 ns is 18.5 clk cycles, because the sense-side synchroniser alone takes up to two sensing periods. The lead at K = 48 is about 18 reference periods for a die 3 sigma low in R, far above either figure.
+C leads t_d by M* at 1.8 V less K reference periods. From the K-th reference edge, N' reaches the sense domain after one to two clk cycles of gauge_sync, the 33 cycles of the burst and one to two sensing periods of target_sync. The burst, from gauge_sync to target_request, is held to a budget of 40 clk cycles, and the model's correction lead takes the pipeline at that budget plus the synchroniser's two cycles (42 clk) and two sensing periods. The logic bench measures both spans in every corrected conversion of the table.
 
-| sensing period | measured in the logic bench | design bound |
+| span | measured in the logic bench | design bound |
 |---|---|---|
-| up to 20 ns | 15.32 clk cycles, worst of 27 corrected conversions | 16 clk cycles |
-| 20 to 30 ns | 16.20 clk cycles at 22.7 ns, worst of 8 corrected conversions | 18.5 clk cycles at 30 ns |
+| gauge_sync to target_request | 33 clk cycles in each of 35 corrected conversions | 40 clk cycles (budget) |
+| K-th reference edge to target_sync | 41.19 clk cycles, worst of 35 | 35 clk cycles and two sensing periods |
 
 ## Registers
+
+Every register group sits behind one of the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1), instantiated by name, so a group is clocked only in the cycles that can write it. Outside a conversion only reset_sync, start_last, the two clk synchronisers and the gates' own latches see clk. Every clk gate is also open while reset_n is low, because a two-state simulator starts reset_n at 0 with no falling edge and would otherwise never clock the reset values in.
+
+| group | gate | clock open | registers |
+|---|---|---|---|
+| synchronisers | none | always | reset_sync, start_last, t_d_sync, gauge_sync |
+| settings | settings_gate | at an accepted start | mode_q, setpoint_q, hyst_q, c0_q, gain_q, correction_on |
+| state | state_gate | at an accepted start, in START, ARM, DONE and STOP, and in RUN once t_d_sync is set | state, step, start_pending, busy, done, flag, ref_count, bias_en, ref_en, ring_hold, ring_live, clear_marks, preset_hi, preset_lo |
+| count | count_gate | in the first START cycle and while C counts | clock_count |
+| burst | burst_gate | in START and the burst | burst_step, phase, digit_one, digit_two, digit_negative, scale_select, divide_over, target_half, target_request |
+| product | product_gate | burst steps 0, 2 to 9 and 11 | product |
+| denominator | denominator_gate | burst steps 1 and 10 | denominator |
+| dividend | dividend_gate | burst steps 0 and 11 to 30 | dividend |
+| sense counters | rise_high_gate, fall_high_gate for the upper bits | every sensing edge, the upper bits on a carry | rise_low, rise_high, fall_low, fall_high, t_d_rise, t_d_fall, target_sync |
+| reference counters | mark_low_gate, mark_high_gate, gauge_low_gate, gauge_high_gate | every reference edge until t_a_hi or gauge_full, the upper bits on a carry | mark_low, mark_high, gauge_low, gauge_high, t_a_hi, t_a_lo, gauge_full |
 
 | register | clock | reset | meaning |
 |---|---|---|---|
 | reset_sync | clk | 0 by rst_n | release synchroniser, its second bit resets everything below |
-| state, step | clk | IDLE, 0 | conversion sequence |
 | start_last | clk | 1 | start one cycle earlier, for edge detection |
-| start_pending | clk | 0 | start edge seen in STOP |
-| mode_q, setpoint_q, hyst_q | clk | 0 | registered request |
-| hi_last, lo_last | clk | 0 | M - 1 and M - H' - 1, written in START |
-| gauge_last | clk | 0 | K - 1, written in START |
-| hi_zero, lo_zero | clk | 0 | M = 0 and M - H' = 0, written in START |
-| ring_hold | clk | 1 | asynchronous reset of both counters |
-| ring_live | clk | 0 | inverse of ring_hold for the set terms |
-| clear_marks | clk | 1 | asynchronous clear of t_d, t_a_lo and t_a_hi, high in START |
-| preset_hi, preset_lo | clk | 0 | asynchronous set of t_a_hi and t_a_lo for zero codes |
 | t_d_sync | clk | 0 | two-flop synchroniser of t_d |
 | gauge_sync | clk | 0 | two-flop synchroniser of gauge_full |
-| correction_on | clk | 0 | deciding c0 not 0 and g inside (-1, 1), written at the accepted start |
-| c0_q | clk | none | c0 of the deciding pair with a zero below, shifted out two bits a Horner step |
-| digit_one, digit_two, digit_negative | clk | none | the next Booth digit of c0 |
-| factor_a, factor_b | clk | none | a = 1 - g and b = 1 + g of the deciding pair, written at the accepted start |
-| scaled, multiplicand | clk | none | N_FAST times a factor, then the Horner multiplicand and each count's step |
-| horner | clk | none | a Horner step in this cycle, a flop of its own as it selects both adders' operands |
-| dividend, denominator | clk | none | 4·N·numerator + denominator and the denominator, then the divide's remainder and quotient |
-| divisor_triple | clk | none | 3·V for the two-bit divide steps |
-| clock_count | clk | 0 | C while it counts |
-| divide_step, divide_over | clk | 0 | divide sequence, quotient above 32767 |
-| target_half | clk | all ones | N2 in half counts |
-| target_request | clk | 0 | N2 written, cleared in START |
-| flag, busy, done, bias_en, ref_en, ref_count | clk | 0 | outputs |
-| rise_count, fall_count | sense_clk, both edges | 0 by ring_hold | sensing rises and falls, held once t_d is set |
+| mode_q, setpoint_q, hyst_q | settings | none | registered request |
+| c0_q, gain_q | settings | none | c0 and G of the deciding pair |
+| correction_on | settings | 0 | deciding c0 not 0 and g inside (-1, 1) |
+| state, step | state | IDLE, 0 | conversion sequence |
+| start_pending | state | 0 | start edge seen in STOP |
+| ring_hold | state | 1 | asynchronous reset of the ring counters |
+| ring_live | state | 0 | inverse of ring_hold for the set terms |
+| clear_marks | state | 1 | asynchronous clear of t_d, t_a_lo and t_a_hi, high in START |
+| preset_hi, preset_lo | state | 0 | asynchronous set of t_a_hi and t_a_lo for zero codes |
+| flag, busy, done, bias_en, ref_en, ref_count | state | 0 | outputs |
+| clock_count | count | 0 | C while it counts |
+| burst_step | burst | 0 | burst sequence |
+| phase, digit_one, digit_two, digit_negative, scale_select | burst | none | the next step's operation, Booth digit and scale shift |
+| divide_over | burst | 0 | quotient above 32767 |
+| target_half | burst | all ones | N2 in half counts |
+| target_request | burst | 0 | N2 written, cleared in START |
+| product | product | none | the product, then the numerator |
+| denominator | denominator | none | 16·C + c0, then the denominator |
+| dividend | dividend | none | 16·C - c0, then 4·N·numerator + denominator, then the divide's remainder and quotient |
+| rise_low, rise_high | sense_clk rising | 1 by ring_hold | sensing rises, held once t_d is set |
+| fall_low, fall_high | sense_clk falling | 0 by ring_hold | sensing falls, held once t_d is set |
 | t_d_rise, t_d_fall | sense_clk, both edges | 0 by clear_marks | end of count at a rise or a fall, t_d is their OR |
 | target_sync | sense_clk | 0 by ring_hold | two-flop synchroniser of target_request |
-| mark_count | ref_clk | 0 by ring_hold | reference edges, stops at M |
+| mark_low, mark_high | ref_clk | 1 by ring_hold | reference edges, stop at t_a_hi |
 | t_a_hi, t_a_lo | ref_clk | 0 by clear_marks, 1 by preset | marks for the comparator |
-| gauge_count | ref_clk | 0 by ring_hold | reference edges, stops at K |
+| gauge_low, gauge_high | ref_clk | 0 by ring_hold | reference edges, stop at K |
 | gauge_full | ref_clk | 0 by clear_marks | K-th reference edge |
+
+The marks M, M - H' and K - 1 and the tests for zero codes are formed from the settings by logic, not registered.
 
 ## Clock domains
 
@@ -181,12 +205,12 @@ clk, sense_clk and ref_clk are asynchronous to one another and each is timed at 
 - t_d into clk goes through t_d_sync, and gauge_full into clk through gauge_sync.
 - target_request into sense_clk goes through target_sync. target_half is written one clk cycle before target_request rises and is held until the next START, so the path from target_half into the sense_clk flops is a false path once target_sync has passed the request.
 - q_lo and q_hi are read into flag without a synchroniser. They settle within the comparator's aperture of the t_d edge, at least two clk cycles before DONE reads them.
-- hi_last, lo_last, gauge_last, correction_on, target_half with the correction off, and ring_live are static in the ring domains. They are written in START or change while the rings are stopped or after t_d, so the paths from them into sense_clk and ref_clk flops are false paths.
+- mode_q, setpoint_q, hyst_q, correction_on, target_half with the correction off, and ring_live are static in the ring domains. They are written at an accepted start or in START, or change while the rings are stopped or after t_d, so the paths from them into sense_clk and ref_clk flops are false paths.
 - ring_hold, clear_marks, preset_hi and preset_lo are flop outputs used only as asynchronous resets and sets, so they carry no glitch.
 
-Inside the sense_clk domain the only path between the two edges is the rising-edge flop target_sync, which selects between two finished compares in front of t_d_fall. It is half a sense period long and passes one gate.
+Inside the sense_clk domain the only path between the two edges is the rising-edge flop target_sync, which selects between two finished compares in front of t_d_fall. It is half a sense period long and passes one gate. The gate of the falling-edge counter's upper bits is clocked by an inverter of sense_clk, so its latch and its counter belong to the falling edge.
 
-The registers marked none in the reset column hold the correction's arithmetic. Each is written before it is used in every conversion, so it has no reset.
+Each gate's enable comes from flops of the clock that it gates, so its latch sees only changes timed to that clock.
 
 ## Cosimulation
 
@@ -231,13 +255,13 @@ acontrol [clk rst_n start mode sp15 ... sp0 h4 ... h0 sense_clk ref_clk q_lo q_h
 + [flag busy done bias_en sense_en ref_en t_d t_a_lo t_a_hi rc15 ... rc0] ctrl
 ```
 
-Verilator is two-state, so an unknown digital input keeps the previous value. The library takes N_FAST and K_FAST from the RTL. The whole-circuit decks build the control into their host's library instead, and that host ties c0_set, c0_release, gain_set and gain_release to 0, so those decks run with the correction off.
+Verilator is two-state, so an unknown digital input keeps the previous value. The library takes N_FAST and K_FAST from the RTL and the clock gate from the kit's own model. The whole-circuit decks build the control into their host's library instead, and that host programs one c0 and one g, taken from the deck, into both pairs.
 
 ## Verification
 
 | command | what it runs | result line |
 |---|---|---|
-| make logic-test | Verilator testbench with ring and comparator models and the correction table, fixed seed | failures = 0 |
+| make logic-test | Verilator testbench with ring and comparator models, the kit's clock gate model and the correction table, fixed seed | failures = 0 |
 | make reset-test | Icarus reset test with every input at x or random during reset | unknown_outputs = 0 |
 | make cosim cosim-test | one corrected fast conversion through d_cosim with digital stand-in rings | flag = 1 and expected 1 |
 | python3 -m unittest tests.test_correction | the model's correction arithmetic on known values and the committed table against its generator | OK, with the power-law bound at 1.358 as a listed miss |
@@ -246,7 +270,7 @@ The testbench models each ring as a gated oscillator that rests high like the dr
 
 The corrected conversions come from tests/cases/correction_table.txt, which tests/cases/correction_table.py writes from the model's arithmetic. Each row gives the mode, the flag before it, the code, the window, both pairs of C0 and g, the two ring periods, and the expected C, N' in half counts and flag. The bench first brings the flag to the row's with a plain conversion when it differs, then runs the row and checks ref_count, the half count of the t_d edge, target_half and the flag. The rows cover the correction off by C0 = 0, C equal to C0, low and high supply at both ends of g, both pairs chosen by the flag, g of -1, 1, -2 and just inside (-1, 1), rounding at and beside a half count, the smallest and largest C of both modes, the widest and saturated N', codes 0, below K and 65535, a window above the code, a lead of 18 reference periods and a lead at the pipeline's budget. Two rows have N' arrive after its half count. There t_d must rise on the first edge after target_sync passes the request, one of them with N' clamped to one half count. A last directed case resets the control in the middle of the divide and checks that the next conversions run with the correction off.
 
-The bench prints the pipeline from the K-th reference edge to target_sync for every corrected conversion, split at a sensing period of 20 ns. It fails a conversion whose pipeline exceeds 11 clk cycles and two sensing periods, and fails the run if the worst pipeline at sensing periods up to 20 ns exceeds 16 clk cycles or if none was measured.
+For every corrected conversion the bench measures the burst from gauge_sync to target_request and fails it above 40 clk cycles, and measures N' from the K-th reference edge to target_sync and fails it above 35 clk cycles and two sensing periods. It prints the worst of each and fails the run if none was measured. It also fails any edge of the settings, state, count or burst clock while busy is low and no start is accepted, and any edge of the state clock in RUN before t_d_sync is set.
 
 ## Logic flow
 
