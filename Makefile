@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := sense_osc ref_osc tc_bias tspc_dff time_comparator
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test flow gate-test typical crossings lock-run starver-share fine-run model mismatch character free-check correction-corners check clean
+.PHONY: all netlists core-views layout wire-loads cosim cosim-test benches test logic-test reset-test equivalence-test flow gate-test typical crossings lock-run starver-share fine-run model mismatch character free-check correction-corners check clean
 
 all: netlists core-views layout cosim benches
 
@@ -96,6 +96,14 @@ reset-test:
 		$(KIT_CELLS_ICARUS) tests/logic/tripsense_ctrl_reset_tb.sv $(CTRL_RTL)
 	vvp -n $(LOGIC_DIR)/tripsense_ctrl_reset.vvp
 
+# the equivalence bench on a copy of the synthesised netlist with one gate changed, which must not prove
+equivalence-test:
+	@mkdir -p $(LOGIC_DIR)
+	$(PYTHON) flow/equivalence.py --netlist-patch tests/cases/equivalence_gate.patch > $(LOGIC_DIR)/equivalence_test.log 2>&1 \
+		|| { tail -20 $(LOGIC_DIR)/equivalence_test.log; exit 1; }
+	@awk '$$1 == "unproven_outputs" { found = 1; print "planted netlist:", $$0; if ($$3 + 0 < 1) exit 1 } END { exit !found }' \
+		$(LOGIC_DIR)/equivalence_test.log || { echo "the planted netlist was proven or gave no count"; exit 1; }
+
 # the kit's ORFS flow on the control, then its routed netlist in Icarus and its energy at tt
 flow:
 	$(PYTHON) flow/run.py
@@ -121,7 +129,7 @@ $(BUILD)/verilator/conversion_host.so: benches/conversion_host.sv rtl/tripsense_
 benches: $(BUILD)/spice/control_parameters.spice $(BUILD)/verilator/conversion_host.so
 
 # project tests
-test: netlists cosim-test
+test: netlists cosim-test equivalence-test
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # one fast conversion at the typical corner

@@ -13,7 +13,10 @@ and the logic flow went to one more reviewer, working by reading and arithmetic,
 to DR27. The model, its bench and the agreement bench were then read again with the sign-off run
 of a clean clone and runs at conditions that CI does not use, and the model's code and the supply
 correction that extends it went to one more reviewer, working by reading and arithmetic, which
-gave DR28 to DR34. Each row gives the failing case, its severity, the fix taken into the design or
+gave DR28 to DR34. The plan's second release (a lean control, an under-temperature window and a
+drawn comparator) went to one more reviewer, working by reading the control, the model's
+arithmetic and the recorded figures and by simulating the kit's clock gate alone, which gave DR35
+to DR39. Each row gives the failing case, its severity, the fix taken into the design or
 decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it now or will.
 The figures quoted are from the sign-off run named in the tripsense datasheet, on the schematic
 unless the row names the extracted core or the model.
@@ -290,10 +293,11 @@ unless the row names the extracted core or the model.
      - medium
      - The sense-side N' register resets to all ones and takes N at START only with C0 = 0,
        K = 48, and the pipeline to N' is held to 16 clk.
-     - logic bench (pipeline length, late N'): at most 11 clk cycles and two sensing periods,
-       which passes 16 clk cycles for sensing periods above 20 ns (design note "Correction
-       pipeline past its budget"); the model's lead for a die 3 sigma low in R at every corner,
-       at its supply and 1.8 V, row correction_lead, at least 19.6 reference periods
+     - logic bench (pipeline length, late N'); since the correction is formed once after the count
+       (DR36) the pipeline is 35 clk cycles and two sensing periods from the K-th reference edge,
+       and the 16-cycle budget gave way to one of 40 clk cycles for the burst (design note
+       "Correction pipeline past its budget"); the model's lead for a die 3 sigma low in R at
+       every corner, at its supply and 1.8 V, row correction_lead
    * - DR27
      - g scaled by the trimmed C0 reads the MIM capacitors' spread as process, which costs about
        2 C of trip at 0 C for a tt die with its capacitors 17 % high.
@@ -362,3 +366,41 @@ unless the row names the extracted core or the model.
        and a corner past 0.5 C makes the host read C at a third trim temperature.
      - model bench, rows count_line_error and count_line_error_samples (0.04 C at tt, at most
        0.34 C at ss, 0.22 C over the samples) and fine_trip_error_corrected (0.61 C at worst)
+   * - DR35
+     - The energy budget of the lean control does not close with clk on 40 flip-flops through the
+       conversion and the ring counters ungated: about 3.0 nJ against 2 nJ, and the flow's
+       activity had rings of 16 and 14 ns instead of the drawn core's tt periods.
+     - high
+     - Only the synchronisers and the gates' latches see clk outside the count and the burst, the
+       ring counters are gated (the mark counter at t_a_hi, the gauge at K, upper bits on a
+       carry), the activity is a corrected fast conversion at the drawn core's tt periods, and
+       the energy is printed by register group.
+     - flow bench, rows logic_energy_budget and logic_energy, with the energy of each group
+   * - DR36
+     - A serial correction with one adder takes about 81 clk cycles against a lead of 67 at ff
+       less two sensing periods, so a die 3 sigma low in R at ff_cold would trip 3 to 5 codes low.
+     - high
+     - Numerator and denominator as 16384·(16·C + c0) ∓ G·(16·C - c0), one radix-4 product and a
+       burst of 33 clk cycles from gauge_sync to the request, held to 40 in the logic bench.
+     - logic bench (burst of every corrected conversion against 40 clk cycles); row
+       correction_lead with the model's pipeline at 42 clk cycles
+   * - DR37
+     - With done after both window conversions, flag's latency from done passes 8 us in window
+       mode.
+     - high
+     - done and flag after the over-temperature conversion, done_cold and flag_cold after the
+       second, busy until done_cold.
+     - planned with the under-temperature window, not built yet
+   * - DR38
+     - A start accepted in STOP between the two conversions of a window would reload the settings
+       before the cold conversion and lose its own conversion.
+     - medium
+     - A start is accepted only with busy low or in the STOP after the last conversion of a
+       sequence.
+     - planned with the under-temperature window, not built yet
+   * - DR39
+     - A count gate closed by the K-th reference edge itself stops C two counts short of the
+       model's, about 0.9 C of trip, and its latch would see an enable not timed to clk.
+     - medium
+     - The count's gate is enabled by the synchronised edge, gauge_sync, as the counting term was.
+     - logic bench against the model's table, C checked bit for bit in every conversion

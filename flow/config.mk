@@ -29,14 +29,17 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Every port of the control meets a kit buffer on the analog side or the
 # host's own flop, so the flow's buffer on each port is left out.
 export DONT_BUFFER_PORTS = 1
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.68
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY = 0.75
 
 # clock trees
 # Eighteen gated clock nets each get a tree, so the trees take the kit's
-# smaller clock buffers.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+# smaller clock buffers. The flow's insertion-delay balancing and dummy loads
+# put four delay buffers and spare loads on the always-running clk root, which
+# took about a fifth of the conversion's energy, so both are left out.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+	-buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
 # repair
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1

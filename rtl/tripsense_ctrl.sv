@@ -67,7 +67,8 @@ module tripsense_ctrl #(
   localparam int PRODUCT_WIDTH = 37;
   localparam int DENOMINATOR_WIDTH = 36;
   localparam int DIVISOR_WIDTH = DENOMINATOR_WIDTH + 1;
-  localparam int DIVIDEND_WIDTH = DIVISOR_WIDTH + HALF_WIDTH;
+  localparam int REMAINDER_WIDTH = DIVISOR_WIDTH + 1;
+  localparam int DIVIDEND_WIDTH = REMAINDER_WIDTH + HALF_WIDTH;
   localparam int LOW_WIDTH = 4;
 
   // burst schedule, in clk cycles after the synchronised K-th reference edge
@@ -146,6 +147,10 @@ module tripsense_ctrl #(
   logic   clk_count;
   logic   clk_burst;
   logic [15:0] clock_count;
+  logic [LOW_WIDTH-1:0] count_low;
+  logic [15-LOW_WIDTH:0] count_high;
+  logic   open_count_high;
+  logic   clk_count_high;
 
   assign start_edge = start & ~start_last;
   assign accept = start_edge && (state == IDLE || state == STOP);
@@ -158,11 +163,14 @@ module tripsense_ctrl #(
   assign open_settings = accept || !reset_n;
   assign open_state = accept || (state != IDLE && state != RUN) || (state == RUN && t_d_sync[1]) || !reset_n;
   assign open_count = (state == START && step == '0) || counting || !reset_n;
+  assign open_count_high = (state == START && step == '0) || (counting && &count_low) || !reset_n;
   assign open_burst = state == START || burst || !reset_n;
 
   sky130_fd_sc_hd__dlclkp_1 settings_gate (.CLK(clk), .GATE(open_settings), .GCLK(clk_settings));
   sky130_fd_sc_hd__dlclkp_1 state_gate (.CLK(clk), .GATE(open_state), .GCLK(clk_state));
   sky130_fd_sc_hd__dlclkp_1 count_gate (.CLK(clk), .GATE(open_count), .GCLK(clk_count));
+  // gates inside a group's own gate, so their latches rest with it
+  sky130_fd_sc_hd__dlclkp_1 count_high_gate (.CLK(clk_count), .GATE(open_count_high), .GCLK(clk_count_high));
   sky130_fd_sc_hd__dlclkp_1 burst_gate (.CLK(clk), .GATE(open_burst), .GCLK(clk_burst));
 
   // settings, taken at an accepted start
@@ -319,11 +327,18 @@ module tripsense_ctrl #(
     end
 
   // the count C, from the clk edge that enters RUN until the K-th reference
-  // edge has passed gauge_sync
+  // edge has passed gauge_sync, its upper bits clocked on a carry
+  assign clock_count = {count_high, count_low};
+
   always_ff @(posedge clk_count or negedge reset_n)
-    if (!reset_n)            clock_count <= '0;
-    else if (state == START) clock_count <= '0;
-    else                     clock_count <= clock_count + 16'd1;
+    if (!reset_n)            count_low <= '0;
+    else if (state == START) count_low <= '0;
+    else                     count_low <= count_low + 1'b1;
+
+  always_ff @(posedge clk_count_high or negedge reset_n)
+    if (!reset_n)            count_high <= '0;
+    else if (state == START) count_high <= '0;
+    else                     count_high <= count_high + 1'b1;
 
   // correction burst
   // With G = 16384·g, the control's numerator and denominator are
@@ -369,12 +384,15 @@ module tripsense_ctrl #(
   logic [PRODUCT_WIDTH-1:0]     product_sum;
   logic [DIVIDEND_WIDTH-1:0]    scale_term;
   logic [DIVISOR_WIDTH-1:0]     divisor;
-  logic [DIVISOR_WIDTH:0]       divide_window;
+  logic [REMAINDER_WIDTH:0]     divide_window;
+  logic                         remainder_negative;
   logic [DIVIDEND_WIDTH-1:0]    dividend_left;
   logic [DIVIDEND_WIDTH-1:0]    dividend_right;
   logic [DIVIDEND_WIDTH-1:0]    dividend_sum;
   logic                         divide_borrow;
-  logic [DIVIDEND_WIDTH-1:0]    divided;
+  logic                         early_write;
+  logic [DIVIDEND_WIDTH-1:0]    early_value;
+  logic [DIVIDEND_WIDTH-1:0]    dividend_next;
   logic [HALF_WIDTH-1:0]        quotient;
 
   // The step's operations, the Booth digit and the shift of a scale term are
@@ -421,9 +439,9 @@ module tripsense_ctrl #(
   assign open_denominator = burst && (loading_sum || denominator_step);
   assign open_dividend = burst && (loading_difference || numerator_step || scaling || dividing);
 
-  sky130_fd_sc_hd__dlclkp_1 product_gate (.CLK(clk), .GATE(open_product), .GCLK(clk_product));
-  sky130_fd_sc_hd__dlclkp_1 denominator_gate (.CLK(clk), .GATE(open_denominator), .GCLK(clk_denominator));
-  sky130_fd_sc_hd__dlclkp_1 dividend_gate (.CLK(clk), .GATE(open_dividend), .GCLK(clk_dividend));
+  sky130_fd_sc_hd__dlclkp_1 product_gate (.CLK(clk_burst), .GATE(open_product), .GCLK(clk_product));
+  sky130_fd_sc_hd__dlclkp_1 denominator_gate (.CLK(clk_burst), .GATE(open_denominator), .GCLK(clk_denominator));
+  sky130_fd_sc_hd__dlclkp_1 dividend_gate (.CLK(clk_burst), .GATE(open_dividend), .GCLK(clk_dividend));
 
   assign count_scaled = {clock_count, 4'd0};
   assign count_difference = dividend[SUM_WIDTH-1:0];
@@ -464,17 +482,29 @@ module tripsense_ctrl #(
   end
 
   // one adder for the shifted adds, the overflow test and the divide
-  // A divide step takes 2·P plus the next dividend bit against V.
+  // The divide is non-restoring: each step takes 2·R plus the next dividend
+  // bit and subtracts V while R is not negative or adds V while it is, and
+  // shifts in 1 for a result that is not negative. Those bits are the
+  // quotient of the restoring divide, so the borrow selects only the next
+  // step's operation and never the register's input. R lies in [-V, V) and
+  // takes one bit more than V.
   assign divisor = {denominator, 1'b0};
   assign divide_window = dividend[DIVIDEND_WIDTH-1:HALF_WIDTH-1];
-  assign dividend_left = scaling ? dividend
-                       : over_step ? DIVIDEND_WIDTH'(dividend[DIVIDEND_WIDTH-1:HALF_WIDTH])
-                       : DIVIDEND_WIDTH'(divide_window);
-  assign dividend_right = scaling ? scale_term : ~{{(DIVIDEND_WIDTH - DIVISOR_WIDTH){1'b0}}, divisor};
-  assign dividend_sum = dividend_left + dividend_right + {{(DIVIDEND_WIDTH - 1){1'b0}}, !scaling};
+  // The overflow test compares the divide's window with 2·V, which is the
+  // dividend's upper part against V, so the left operand has two sources.
+  assign dividend_left = scaling ? dividend : {{(DIVIDEND_WIDTH - REMAINDER_WIDTH - 1){divide_window[REMAINDER_WIDTH]}}, divide_window};
+  assign dividend_right = scaling ? scale_term
+                        : over_step ? ~{{(DIVIDEND_WIDTH - DIVISOR_WIDTH - 1){1'b0}}, divisor, 1'b0}
+                        : remainder_negative ? {{(DIVIDEND_WIDTH - DIVISOR_WIDTH){1'b0}}, divisor}
+                        : ~{{(DIVIDEND_WIDTH - DIVISOR_WIDTH){1'b0}}, divisor};
+  assign dividend_sum = dividend_left + dividend_right + {{(DIVIDEND_WIDTH - 1){1'b0}}, !scaling && !(dividing && remainder_negative)};
   assign divide_borrow = dividend_sum[DIVIDEND_WIDTH-1];
-  assign divided = divide_borrow ? {divide_window[DIVISOR_WIDTH-1:0], dividend[HALF_WIDTH-2:0], 1'b0}
-                                 : {dividend_sum[DIVISOR_WIDTH-1:0], dividend[HALF_WIDTH-2:0], 1'b1};
+
+  assign early_write = loading_difference || numerator_step;
+  assign early_value = loading_difference ? DIVIDEND_WIDTH'(product_sum[SUM_WIDTH-1:0]) : DIVIDEND_WIDTH'(denominator);
+  assign dividend_next = early_write ? early_value
+                       : scaling ? dividend_sum
+                       : {dividend_sum[REMAINDER_WIDTH-1:0], dividend[HALF_WIDTH-2:0], !divide_borrow};
   assign quotient = dividend[HALF_WIDTH-1:0];
 
   always_ff @(posedge clk_burst) begin
@@ -490,15 +520,13 @@ module tripsense_ctrl #(
     denominator <= product_sum[DENOMINATOR_WIDTH-1:0];
 
   always_ff @(posedge clk_dividend)
-    if (loading_difference) dividend <= DIVIDEND_WIDTH'(product_sum[SUM_WIDTH-1:0]);
-    else if (numerator_step) dividend <= DIVIDEND_WIDTH'(denominator);
-    else if (scaling)        dividend <= dividend_sum;
-    else                     dividend <= divided;
+    dividend <= dividend_next;
 
   always_ff @(posedge clk_burst or negedge reset_n)
     if (!reset_n) begin
       burst_step     <= '0;
       divide_over    <= 1'b0;
+      remainder_negative <= 1'b0;
       target_half    <= '1;
       target_request <= 1'b0;
     end else if (state == START) begin
@@ -509,6 +537,7 @@ module tripsense_ctrl #(
     end else begin
       burst_step <= burst_next;
       if (over_step) divide_over <= !divide_borrow;
+      remainder_negative <= dividing && divide_borrow;
       if (burst_step == BURST_WIDTH'(STEP_RESULT))
         target_half <= divide_over ? HALF_ALL : {quotient[HALF_WIDTH-1:1], quotient[0] | (quotient[HALF_WIDTH-1:1] == '0)};
       if (burst_step == BURST_WIDTH'(STEP_REQUEST))
@@ -538,9 +567,9 @@ module tripsense_ctrl #(
   logic [1:0]                      target_sync;
   logic                            target_ready;
   logic                            target_valid;
-  logic                            sense_clk_n;
   logic                            rise_carry;
   logic                            fall_carry;
+  logic                            sense_clk_n;
   logic                            clk_rise_high;
   logic                            clk_fall_high;
 
@@ -551,6 +580,9 @@ module tripsense_ctrl #(
   assign fall_carry = ~t_d_fall & (&fall_low);
 
   sky130_fd_sc_hd__dlclkp_1 rise_high_gate (.CLK(sense_clk), .GATE(rise_carry), .GCLK(clk_rise_high));
+  // The falling-edge counter's gate runs on the inverted sense_clk, whose
+  // latch is open while the ring rests high, so it never holds a carry of
+  // the last conversion into the first fall of the next.
   sky130_fd_sc_hd__dlclkp_1 fall_high_gate (.CLK(sense_clk_n), .GATE(fall_carry), .GCLK(clk_fall_high));
 
   // the synchronised request selects between two finished compares, so its path

@@ -29,3 +29,12 @@ sensing periods, and the row correction_lead holds it above zero. The lead is ab
 periods at ss and 1.62 V, so the pipeline of 2 to 3 reference periods leaves wide margin. The
 logic bench keeps the 16-cycle check for sensing periods up to 20 ns and checks every conversion
 against 11 clk cycles and two sensing periods.
+
+Later change
+------------
+
+The lean control forms the correction once, after the K-th reference edge has passed its
+synchroniser, in a burst of 33 clk cycles, so the pipeline is now up to 35 clk cycles and two
+sensing periods. The budget of 16 cycles gave way to 40 cycles for the burst, which the logic bench
+holds in every corrected conversion, and the model takes the pipeline as 42 clk cycles and two
+sensing periods in the row correction_lead.

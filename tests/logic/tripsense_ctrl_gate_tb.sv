@@ -1,21 +1,37 @@
-`timescale 1ps / 1ps
+`timescale 1ps / 10fs
 
 module tripsense_ctrl_gate_tb;
 
   localparam longint CLK_PERIOD = 8000;
   localparam longint HOST_DELAY = 1000;
-  localparam longint RING_DELAY = 1;
-  localparam longint SENSE_PERIOD = 16004;
-  localparam longint REF_PERIOD = 14004;
-  localparam int     CODE = 238;
+  localparam realtime RING_DELAY = 1;
   localparam int     K_FAST = 48;
   localparam int     WAIT_CYCLES = 2000;
+  localparam int     IDLE_SETTLE_CYCLES = 4;
+  localparam int     IDLE_CYCLES = 125;
+
+  // The drawn core's ring periods at tt. Td is the trip deck's (design note
+  // "Trip figures moved by the host's plan sources"), and Tc is (274.5 -
+  // 1.5)·8/48 ns from the C0 of 274.5 counts at tt in the datasheet, section
+  // "Agreement with the transistors". The half period of Td, 10390.46 ps,
+  // needs the 10 fs precision.
+  localparam realtime SENSE_PERIOD = 20780.92;
+  localparam realtime REF_PERIOD = 45500;
+
+  // M·Tc of code 95 lies 0.07 ns after 208·Td, so the uncorrected conversion
+  // clears the flag. The K-th reference edge comes 1 ps after a clk edge in
+  // the RTL and 1 ns after it in the netlist, so C is 275 in both. A C0 half
+  // a count below the mean count, with g of -0.35, then gives N' = 417 half
+  // periods, which moves t_d 10.4 ns later and sets the flag.
+  localparam int          CODE = 95;
+  localparam logic [19:0] C0_CORRECTED = 20'd4384;
+  localparam logic [15:0] GAIN_CORRECTED = 16'he99a;
 
   // The routed netlist's flops switch 1 ns after their clock, so its ring
   // edges, t_d and the K-th reference edge come 1 to 2 ns after the RTL's.
   // t_d and the K-th edge must come at least 1 ns before the clk edge that
   // takes them in both, or the two could differ by a cycle by chance.
-  localparam longint EDGE_LATEST = 7000;
+  localparam realtime EDGE_LATEST = 7000;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -27,8 +43,8 @@ module tripsense_ctrl_gate_tb;
   logic [19:0] c0_release = '0;
   logic [15:0] gain_set = '0;
   logic [15:0] gain_release = '0;
-  logic        sense_clk = 1'b1;
-  logic        ref_clk = 1'b1;
+  logic        sense_clk = 1'b0;
+  logic        ref_clk = 1'b0;
   logic        q_lo = 1'b0;
   logic        q_hi = 1'b0;
   wire         flag, busy, done, bias_en, sense_en, ref_en, t_d, t_a_lo, t_a_hi;
@@ -75,18 +91,18 @@ module tripsense_ctrl_gate_tb;
   function automatic void check(bit condition, string what);
     if (!condition) begin
       failures++;
-      $display("miss: %s at %0d ps", what, $time);
+      $display("miss: %s at %0.0f ps", what, $realtime);
     end
   endfunction
 
   // placement of a ring-domain event in its clk cycle
-  longint last_clk_edge = 0;
-  int     reference_edges = 0;
+  realtime last_clk_edge = 0;
+  int      reference_edges = 0;
 
-  always @(posedge clk) last_clk_edge = $time;
+  always @(posedge clk) last_clk_edge = $realtime;
 
   function automatic void check_placement(string what);
-    longint offset = $time - last_clk_edge;
+    realtime offset = $realtime - last_clk_edge;
     check(offset <= EDGE_LATEST, {what, " too close to the next clk edge"});
   endfunction
 
@@ -104,11 +120,13 @@ module tripsense_ctrl_gate_tb;
   // one fast conversion, started on the next clk edge and reported when done
   // is seen in the middle of a clk cycle
   string vcd_path;
+  string idle_vcd_path;
   bit    dump = 1'b0;
+  bit    idle_dump = 1'b0;
 
   task automatic convert(string name, logic [19:0] c0, logic [15:0] gain, logic expected, bit record);
-    longint start_edge;
-    int     cycles = 0;
+    realtime start_edge;
+    int      cycles = 0;
     @(posedge clk);
     #(HOST_DELAY);
     start = 1'b1;
@@ -118,7 +136,7 @@ module tripsense_ctrl_gate_tb;
     gain_set = gain;
     gain_release = gain;
     @(posedge clk);
-    start_edge = $time;
+    start_edge = $realtime;
     if (record && dump) begin
       $dumpfile(vcd_path);
       $dumpvars(0, dut);
@@ -136,22 +154,51 @@ module tripsense_ctrl_gate_tb;
     $display("%s: flag = %0d", name, flag);
     $display("%s: done_cycles = %0d", name, cycles);
     $display("%s: ref_count = %0d", name, ref_count);
-    if (record) $display("%s: conversion_ns = %0.3f", name, real'($time - start_edge) / 1000.0);
+    if (record) $display("%s: conversion_ns = %0.3f", name, ($realtime - start_edge) / 1000.0);
+  endtask
+
+  // clk running with no conversion, from a clk edge a few cycles after busy falls
+  task automatic rest();
+    realtime rest_edge;
+    int      cycles = 0;
+    while (busy !== 1'b0 && cycles < WAIT_CYCLES) begin
+      @(posedge clk);
+      cycles++;
+    end
+    check(busy === 1'b0, "idle: busy stays high");
+    repeat (IDLE_SETTLE_CYCLES) @(posedge clk);
+    rest_edge = $realtime;
+    $dumpfile(idle_vcd_path);
+    $dumpvars(0, dut);
+    repeat (IDLE_CYCLES) @(posedge clk);
+    check(busy === 1'b0 && done === 1'b0, "a conversion while idle");
+    $display("idle: idle_ns = %0.3f", ($realtime - rest_edge) / 1000.0);
   endtask
 
   initial begin
     dump = $value$plusargs("vcd=%s", vcd_path);
-    repeat (4) @(posedge clk);
+    idle_dump = $value$plusargs("idle_vcd=%s", idle_vcd_path);
+    check(!(dump && idle_dump), "both dumps asked for in one run");
+
+    // Both rings sit at 0 V at power-up and settle high during reset. A ring
+    // counter's clock gate opens its latch only while its clock is low, so a
+    // ring held high from the start would leave the latch and the gated clock
+    // unknown in the cell models, and the counter's flops would go unknown as
+    // ring_hold releases them.
+    repeat (2) @(posedge clk);
+    #2000;
+    sense_clk = 1'b1;
+    ref_clk = 1'b1;
+    repeat (2) @(posedge clk);
     #3000 rst_n = 1'b1;
     repeat (4) @(posedge clk);
 
-    // M·Tc lies just after N·Td, and C0 of 80 counts with g of -0.3 against a
-    // count near 86 moves t_d past it
     convert("uncorrected", 20'd0, 16'd0, 1'b0, 1'b0);
     repeat (4) @(posedge clk);
-    convert("corrected", 20'd1280, 16'heccd, 1'b1, 1'b1);
+    convert("corrected", C0_CORRECTED, GAIN_CORRECTED, 1'b1, 1'b1);
 
-    // the dump ends here, so its span is the corrected conversion's
+    // the conversion's dump ends here, so its span is the corrected conversion's
+    if (idle_dump) rest();
     $display("failures = %0d", failures);
     running = 1'b0;
     $finish(0);

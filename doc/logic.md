@@ -128,11 +128,11 @@ so one product of G with 16·C - c0 serves both.
 | 11 | 1 | numerator = denominator - 2·product into the product register, the denominator copied to the dividend |
 | 12 to 14 | 3 | 4·N·numerator added to the dividend as one shifted numerator for each set bit of N (208 has three), shifted five places further in fine mode |
 | 15 | 1 | the dividend's upper part compared with V = 2·denominator, which gives the quotient's overflow |
-| 16 to 30 | 15 | restoring division of the dividend by V, one quotient bit a cycle |
+| 16 to 30 | 15 | non-restoring division of the dividend by V, one quotient bit a cycle |
 | 31 | 1 | target_half takes N2, or 32767 on an overflow, and at least 1 |
 | 32 | 1 | target_request rises |
 
-The dividend is 4·N·numerator + denominator, so the quotient is N2 with no rounding step after the divide. One 37-bit adder serves steps 0 to 11 and one 52-bit adder steps 12 to 30. The operation of each step, the Booth digit and the shift of a scale term are decoded into flops a step ahead, so each adder's operands are selected straight from flops. Fine mode uses N_FAST's set bits shifted, so N_FINE must be N_FAST times a power of two, which elaboration checks.
+The dividend is 4·N·numerator + denominator, so the quotient is N2 with no rounding step after the divide. Each divide step subtracts V from twice the remainder plus the next dividend bit while the remainder is not negative, adds V while it is, and shifts in 1 for a result that is not negative, so the bits shifted in are the restoring quotient and no correction step follows. The remainder's sign selects only the next step's operation, which keeps it off the register's input. One 37-bit adder serves steps 0 to 11 and one 52-bit adder steps 12 to 30. The operation of each step, the Booth digit and the shift of a scale term are decoded into flops a step ahead, so each adder's operands are selected straight from flops. Fine mode uses N_FAST's set bits shifted, so N_FINE must be N_FAST times a power of two, which elaboration checks.
 
 ### N' in the sense domain
 
@@ -282,21 +282,27 @@ For every corrected conversion the bench measures the burst from gauge_sync to t
 |---|---|---|
 | reader | Yosys's own Verilog reader | its SystemVerilog reader takes no flop with both an asynchronous clear and preset, such as t_a_hi and t_a_lo |
 | mapping | SYNTH_ARGS = -noabc | the generic synth skips its own abc pass, and the flow maps through its abc_new pass after it, as the tool notes give for sky130hd (Tool notes, section Flow) |
-| adders | wrapped operators mapped as Kogge-Stone, OpenROAD in its hierarchical mode | mapped through the kit's full-adder cells, the Horner and count sums missed 8 ns at the slow corner by 0.7 ns after the clock tree |
+| adders | wrapped operators mapped as Sklansky trees, OpenROAD in its hierarchical mode | as Brent-Kung trees the product's 37-bit sum missed 8 ns at the slow corner by 2.8 ns (design note "Lean control over its cell budget") |
+| port buffers | DONT_BUFFER_PORTS = 1 | every port meets a kit buffer on the analog side or the host's flop |
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 | tripsense architecture, section Corners |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 | tripsense architecture, section Corners |
 | clocks | clk, sense_clk and ref_clk at 8 ns, propagated after the tree | |
 | derate | 0.95 early and 1.05 late on cells and nets | |
 | host ports | input and output delay of 2 ns on clk, inputs driven by buf_2, outputs loaded with 10 fF | a quarter of the period for the host |
 | analog outputs | 5 fF each, no output delay | each drives a kit buffer ahead of the analog pins |
-| floorplan | CORE_UTILIZATION 50 %, PLACE_DENSITY 0.68 | |
-| repair margins | 0.05 ns setup, 0.1 ns hold | |
+| floorplan | CORE_UTILIZATION 65 %, PLACE_DENSITY 0.75 | shorter clk wires, which run through the whole conversion |
+| clock trees | clkbuf_2, clkbuf_4 and clkbuf_8, no insertion-delay balancing, no dummy loads | eighteen gated nets each get a tree, and the balancing put four delay buffers on the always-running clk root |
+| repair margins | 0.2 ns setup, 0.1 ns hold | the burst's adders end within 0.3 ns of the slow corner's period |
 | cores | NUM_CORES = 8 | in the CI run the flow started 10.2 minutes into the spec group, beside the agree bench's four runs and the comparator's, and its placement and routing use all eight threads |
 | energy | sky130_fd_sc_hd__tt_025C_1v80 with the flow's extraction | |
 
 The flow's own seeds are left at their defaults. The CI run and the release check of this revision ran the flow in two clones and gave the same routed netlist, byte for byte, and the same figures. The flow's LVS target fails as installed and is not run.
 
-In synthesis, ABC aborts with an assertion (giaTim.c, in Gia_ManDupCollapse_rec) in 14 of its 18 abc_new runs, the top module's among them, in the CI runs of revisions 37fb95c and fb1813b alike. Four of those runs of the first, the top module's included, rerun by hand from the folders that the aborted runs leave behind, abort in their `&verify` step, after `&write` has written the mapped result, and Yosys reads that result and goes on with a warning. So the mapping stands, but ABC's own check of it does not run. The gate-level benches below, two conversions against the RTL and the reset test, are the check of the mapped and routed netlist, and no formal equivalence check of it is run.
+In synthesis, ABC aborts with an assertion (giaTim.c, in Gia_ManDupCollapse_rec) in most of its abc_new runs, after writing its mapped result, so ABC's own check of the mapping does not run. The equivalence bench below takes its place.
+
+### Equivalence
+
+flow/equivalence.py runs the flow's synthesis alone and proves the synthesised netlist equal to the RTL with eqy. Yosys cannot read the kit's behavioural models, so the gate side takes each cell's function from the typical Liberty, and the integrated clock gate, whose Liberty function is a latch that Yosys does not model, is a black box on both sides. Ports and clock gates are matched by name, and each flop of the netlist with the RTL register bit that its instance is named after; flops on every clock, edge and asynchronous reset are modelled as they are, so a flop moved to another gated clock or edge is caught. Each partition is proven by induction first and by PDR where induction leaves it open, and an undecided partition counts as unproven. The bench prints the unproven outputs, which the row logic_equivalence holds at 0, and the partitions proven. `make equivalence-test` runs it on a copy of the netlist with the second flop of reset_sync reset by start instead of rst_n (tests/cases/equivalence_gate.patch, a deliberate test bug), which must leave outputs unproven.
 
 ### Crossings
 
@@ -307,10 +313,10 @@ No false path covers a pair of clocks as a whole. Each crossing is declared at t
 | t_d_rise, t_d_fall | t_d_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into clk |
 | gauge_full | gauge_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into clk |
 | target_request | target_sync | at most 8 ns without clock latency, no hold check | two-flop synchroniser into sense_clk |
-| hi_last, lo_last, gauge_last, correction_on, target_half, ring_live | sense_clk and ref_clk flops | false path | written in START, or before target_request for target_half, and held while the ring counters run |
 | ring_hold, clear_marks, preset_hi, preset_lo | sense_clk and ref_clk flops | false path | asynchronous clears and presets that change only while the rings are stopped |
 | q_lo, q_hi | flag | false path | settled at the t_d edge, two clk cycles before DONE reads them |
 | rst_n | reset_sync | false path | asserts asynchronously and is released through reset_sync |
+| mode_q, setpoint_q, hyst_q, correction_on, target_half, ring_live | sense_clk and ref_clk flops | false path | written at an accepted start or in START, or before target_request for target_half, and held while the ring counters run |
 
 In the routed design the only timed paths between two clocks are the three synchronisers' first stages. bias_en, sense_en, ref_en, t_d, t_a_lo and t_a_hi have no output delay, as none of them is read by a clock of the host.
 
@@ -318,11 +324,11 @@ In the routed design the only timed paths between two clocks are the three synch
 
 The routed netlist runs on the kit's cell models with FUNCTIONAL and UNIT_DELAY = #1, so each flop switches 1 ns after its clock and every gate in no time.
 
-tests/logic/tripsense_ctrl_gate_tb.sv runs two fast conversions with the rings of the logic bench (Td of 16.004 ns, Tc of 14.004 ns) and a code of 238, first with the correction off, which clears the flag, then with C0 of 80 counts and g of -0.3, which sets it. It runs on the RTL and on the routed netlist, and the script requires the same flag, clk cycles from the start edge to done and ref_count from both. The bench fails a conversion whose t_d or K-th reference edge comes less than 1 ns before the clk edge that takes it, so that the netlist's later edges cannot move a synchroniser by a cycle unseen.
+tests/logic/tripsense_ctrl_gate_tb.sv runs two fast conversions with the drawn core's ring periods at tt (Td of 20.781 ns and Tc of 45.5 ns, from the trip deck at tt on the extracted core) and a code of 95, first with the correction off, which clears the flag, then with C0 of 274.0 counts and g of -0.35, which runs the whole burst and sets it. The rings start low and rise during reset, because a ring gate's latch held high from time 0 stays unknown in the kit's cell models. The bench runs on the RTL and on the routed netlist, and the script requires the same flag, clk cycles from the start edge to done and ref_count from both. It fails a conversion whose t_d or K-th reference edge comes less than 1 ns before the clk edge that takes it, so that the netlist's later edges cannot move a synchroniser by a cycle unseen. A second dump of 1 us with clk running and no conversion gives the idle power.
 
 The reset test runs on the netlist unchanged inside tests/logic/tripsense_ctrl_gate_reset_tb.sv, which clears its count of unknown outputs at 3.5 ns. rst_n reaches t_d, t_a_lo and t_a_hi through three flops of 1 ns each (reset_sync, clear_marks and the marks), so every output is unknown for the first 2 to 3 ns, and the test alone counts all 25 outputs at its 2 ns sample. Any output unknown after 3.5 ns still counts, and none is.
 
-The energy is the power that OpenROAD's report_power gives at the typical Liberty under read_vcd of the corrected conversion, times the span of that dump, from the start edge to 5 ns after done. The script fails if any pin is left without simulated activity. OpenSTA reads a backslash in a VCD scope as an escape, so the script doubles those in the escaped instance names of the wrapped operators before it reads the dump. Gates switch in no time in the cell models, so the dump holds no glitches and their power is not counted.
+The energy is the power that OpenROAD's report_power gives at the typical Liberty under read_vcd of the corrected conversion, times the span of that dump, from the start edge to 5 ns after done. OpenSTA gives every pin of a clock network its SDC clock's rate rather than the dump's, so a gated clock would never rest and the rings would run at 125 MHz through the dump. The script therefore takes the clock tree, every cell whose outputs all carry a clock, while the clocks exist, checks that those cells' power at the clocks' rates equals report_power's Clock group, and then deletes the clocks, so that every pin takes its activity from the dump. It prints the energy of each register group by its flops' names, of the clock tree and of the rest, which must add up to the total, and fails on a group with no flop. It fails if any pin is left without simulated activity, except the pins of the router's antenna diodes, which the written netlist leaves out and whose load is counted in the switching power of their nets. OpenSTA reads a backslash in a VCD scope as an escape, so the script doubles those in the escaped instance names of the wrapped operators before it reads the dump. Gates switch in no time in the cell models, so the dump holds no glitches and their power is not counted. The script also prints how many clock gates sit in each clock's tree in the CTS log and how many sit in none, and fails if the log cannot be read.
 
 ### Results
 
