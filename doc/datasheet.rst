@@ -1299,11 +1299,14 @@ Control logic, routed
 
 tripsense_ctrl goes through the kit's stock OpenROAD flow for sky130hd by ``flow/run.py``, with
 every clock (clk, sense_clk, ref_clk) at 8 ns, a 5 % derate and the clock crossings declared at
-their synchronisers (document Control logic, section Logic flow). The script times the routed
+their synchronisers (document Control logic, section Logic flow). The control forms the supply
+correction once, in a burst of 33 clk cycles after the count, and keeps every register group and
+the ring counters' upper bits behind the kit's integrated clock gate. The script times the routed
 logic at the slow and fast Liberty, runs the routed netlist in Icarus on the kit's cell models
-beside the RTL, and takes the energy of one fast conversion from OpenROAD's power report under
-that simulation's activity at the typical Liberty. The figures are from the sign-off run of this
-revision (routed netlist).
+beside the RTL, and takes the energy of a corrected fast conversion at the drawn core's tt ring
+periods from OpenROAD's power report under that simulation's activity at the typical Liberty.
+``flow/equivalence.py`` proves the synthesised netlist equal to the RTL with eqy. The figures are
+from the sign-off run of this revision (routed and synthesised netlist).
 
 .. list-table::
    :header-rows: 1
@@ -1313,12 +1316,12 @@ revision (routed netlist).
      - fast (ff, 1.95 V, -40 C)
      - limit
    * - setup slack (ns)
-     - 0.282
-     - 3.306
+     - 0.251
+     - 3.324
      - 0 or more
    * - hold slack (ns)
-     - 0.363
-     - 0.158
+     - 0.508
+     - 0.126
      - 0 or more
 
 .. list-table::
@@ -1326,56 +1329,78 @@ revision (routed netlist).
 
    * - figure
      - value
+     - limit
    * - router violations
      - 0
-   * - die area, cell area with taps
-     - 102 429 um2 (320 by 320 um), 62 377 um2
-   * - flip-flops
-     - 435
-   * - power at tt during a fast conversion
-     - 5.62 mW
-   * - energy per fast conversion at tt
-     - 20.0 nJ
+     - 0
+   * - die area
+     - 36 924 um2
+     -
+   * - cell area with taps
+     - 26 972 um2, missed, pending after three attempts
+     - 20 000 um2
+   * - energy per corrected fast conversion at tt
+     - 1.85 nJ
+     - 2 nJ
+   * - of it, clock tree, rest, settings with state
+     - 0.80 nJ, 0.40 nJ, 0.03 nJ
+     -
+   * - of it, synchronisers, count, burst
+     - 0.16 nJ, 0.09 nJ, 0.17 nJ
+     -
+   * - of it, sense and reference counters
+     - 0.15 nJ, 0.06 nJ
+     -
+   * - idle power with clk running
+     - 109 uW
+     -
+   * - clock gates in the clk, sense_clk and ref_clk trees
+     - 8, 2, 4
+     -
+   * - synthesised netlist against RTL, unproven outputs
+     - 0, 70 of 70 partitions proven
+     - 0
    * - reset test on the routed netlist, unknown outputs after 3.5 ns
+     - 0
      - 0
    * - fast conversions, correction off and on, routed netlist against RTL
      - same flag, done cycle and ref_count
+     -
 
 .. figure:: plots/logic_layout.png
 
-   The routed control logic, metals 1 to 5 only, 320 um by 320 um, against the drawn core's 237.5 um
-   by 42.7 um.
+   The routed control logic of revision fb1813b, before the lean control, metals 1 to 5 only,
+   320 um by 320 um, against the drawn core's 237.5 um by 42.7 um.
 
-A fast conversion at tt therefore takes 0.94 nJ in the analog blocks and the comparator and 20.0 nJ
-in the logic, 21 nJ in all. The logic's share comes from its clock: clk runs all 435 flip-flops at
-125 MHz through the whole conversion with no clock gating, and the supply correction's two wide
-sums take a step on every clk cycle until the K-th reference edge. The logic's die is ten times,
-and its cells six times, the 0.01 mm2 that the plan gave the logic, and the drawn core is a tenth
-of the logic's area. Gating the correction's registers and summing the count once at the K-th
-edge would cut both, but the second needs more clk cycles than the correction's pipeline has at
-the sensing periods of the fast corners (design note "Logic energy and area").
+A fast conversion at tt therefore takes 0.94 nJ in the analog blocks and the comparator and 1.85
+nJ in the logic, 2.8 nJ in all. The clk root, which runs through the whole conversion, takes most
+of the clock tree's share, and with clk running and no conversion the logic draws 109 uW, so a
+host that stops clk while busy is low saves that. The cells stay 35 % above their budget, because
+the correction must give the model's integers bit for bit (design note "Lean control over its
+cell budget"). Until that revision the logic took 20.0 nJ, a figure read with its clock pins at
+the SDC clocks' rates, and 62 377 um2 of cells (design note "Logic energy and area").
 
 Design review
 -------------
 
 The plan was reviewed before design work and again after the first cut, the supply correction,
-the drawn core and the model, each time by reviewers who had no part in what they read, working
-by reading and arithmetic on the requirements, the plan and the recorded runs. The document Design
-review lists the 39 findings (11 high, 21 medium, 7 low) with the failing case, the fix and the
-bench or row that covers it. Each has its fix in the design. Two fixes leave a figure that is only
-reported: the rings hold each other at a ratio of 1/2 over about 0.5 C at tt and ff_cold (DR13),
-which the model carries as a band and the pending list keeps open, and the correction's pipeline
-passes its budget of 16 clk cycles for sensing periods above 20 ns (DR26), where the model's lead
-row holds the margin that the budget stood for.
+the drawn core, the model and the plan of the second release, each time by reviewers who had no
+part in what they read, working by reading and arithmetic on the requirements, the plan and the
+recorded runs. The document Design review lists the 44 findings (14 high, 23 medium, 7 low) with
+the failing case, the fix and the bench or row that covers it. Each built part has its fix in the
+design, and DR37 and DR38 are planned with the under-temperature window, which is not built yet.
+One fix leaves a figure that is only reported: the rings hold each other at a ratio of 1/2 over
+about 0.5 C at tt and ff_cold (DR13), which the model carries as a band and the pending list
+keeps open.
 
 Open items
 ----------
 
 The rings hold each other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the
-model carries as a band of the ratio. That band is the one item listed in ``signoff/pending``, and
-the release check (``signoff run signoff/tripsense.toml --release`` on a clean clone of revision
-fb1813b, 2026-12-24) ended SIGNOFF PASS, as the band is no row of the specification. Two budgets
-of the plan are missed and only reported, as no row of the specification sets them: the routed
-logic's area and its energy per fast conversion (design note "Logic energy and area"), and the
-correction's pipeline above sensing periods of 20 ns (design note "Correction pipeline past its
-budget").
+model carries as a band of the ratio, and ``signoff/pending`` lists that band. The release check
+of revision fb1813b (``signoff run signoff/tripsense.toml --release`` on a clean clone, 2026-12-24)
+ended SIGNOFF PASS, as the band is no row of the specification. The pending list also holds the
+lean control's cell budget, missed after three recorded attempts at 26 972 um2 against 20 000 um2
+(design note "Lean control over its cell budget"), the CI time of 33 min 3 s against its aim of 30
+minutes (design note "CI time over its aim"), and the parts of the second release not built yet:
+the under-temperature window, the drawn comparator and the integration views.

@@ -49,3 +49,16 @@ flow runs its steps on all eight cores. ``make check`` in ``.ci/run`` on a clean
 revision 37fb95c on 2026-12-24 then took 25 min 50 s, and on one of this revision 22 min 30 s,
 19.5 minutes of it in the spec group, with the flow bench's 9.3 minutes inside it, and 2.5 in the
 faults, which still caught the fault at 0.110 C against 0.1 C.
+
+Third overrun
+-------------
+
+With the lean control, ``make check`` in ``.ci/run`` on a clean clone of revision e04bfe5 on
+2026-12-24 took 33 min 3 s, 28.9 minutes of it in the spec group. The flow bench took 15.5
+minutes, 9.4 of them in detailed routing, which needed eight passes and 25.6 CPU minutes to clear
+about 2 100 first-pass violations, mostly shorts on met1, on the denser placement at 65 %
+utilisation. Its threads shared the eight cores with the sign-off's simulations, whose benches
+took 155 minutes of run time against 115 in revision fb1813b, the core bench, which simulates no
+logic, 17.1 against 10.5. The row ci_time is listed in ``signoff/pending``. Not tried yet: routing
+at a lower utilisation, which costs clk wire energy against the 2 nJ budget, and a flow with fewer
+threads so that it holds fewer cores while the simulations run.

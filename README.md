@@ -1,6 +1,6 @@
 # tripsense
 
-tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The control also counts the reference period against its own clock in every conversion and scales its sense count by it, so that the trip stays on the die's own line at 1.8 V over a supply of 1.62 to 1.98 V (the host programs each die's count and gain at 1.8 V, as the datasheet's Supply correction section describes). The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The control also counts the reference period against its own clock in every conversion and scales its sense count by it, so that the trip stays on the die's own line at 1.8 V over a supply of 1.62 to 1.98 V (the host programs each die's count and gain at 1.8 V, as the datasheet's Supply correction section describes). It forms that scaling once, in a burst of 33 clk cycles after the count, and keeps each register group behind the kit's integrated clock gate, so the routed control takes 1.85 nJ per fast conversion. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
 
 ```
        bias_en             sense_en          ref_en
@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision fb1813b on 2026-12-24, 07:15 to 07:38 UTC. The revision after it changes only the documents, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision e04bfe5 on 2026-12-24, 20:00 to 20:35 UTC. The revision after it changes only the documents, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
@@ -65,18 +65,22 @@ Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c
 | fine_jitter_estimate, reported | | 0.0009 C rms, an estimate, worst of 8 samples | tt, 1.8 V | model | model |
 | model_agreement | ±1 LSB | 0 at every corner, correction on | all four | agree | model against extracted |
 | setpoint_step_corrected, reported | | 2.62 to 2.68 C | all four | model | extracted |
-| correction_lead | 0 periods | 19.6 periods, least | ss_hot, ss_cold | model | model |
+| correction_lead | 0 periods | 15.5 periods, least, with the pipeline at 42 clk | ff_cold | model | model |
 | count_line_error, reported | | 0.04 C, worst 0.34 C | tt, ss | model | model |
 | fine_trip_error_corrected, reported | | 0.61 C, worst of 8 samples | tt, 1.8 V, sample 4 | model | model |
-| logic_setup_slack | 0 ns | 0.282 ns, worst | slow Liberty, 5 % derate | flow | routed netlist |
-| logic_hold_slack | 0 ns | 0.158 ns, worst | fast Liberty, 5 % derate | flow | routed netlist |
+| logic_setup_slack | 0 ns | 0.251 ns, worst | slow Liberty, 5 % derate | flow | routed netlist |
+| logic_hold_slack | 0 ns | 0.126 ns, worst | fast Liberty, 5 % derate | flow | routed netlist |
 | logic_route, router violations | 0 | 0 | | flow | routed netlist |
-| logic_area, reported | | 102 429 um2 die, 62 377 um2 of cells | | flow | routed netlist |
-| logic_energy, reported | | 20.0 nJ per fast conversion | typical Liberty | flow | routed netlist |
+| logic_area, reported | | 36 924 um2 die | | flow | routed netlist |
+| logic_energy, reported | | 1.85 nJ per corrected fast conversion at the drawn core's tt periods, 0.80 nJ of it in the clock tree | typical Liberty | flow | routed netlist |
+| logic_energy_budget | 2 nJ | 1.85 nJ | typical Liberty | flow | routed netlist |
+| logic_cells_budget | 20 000 um2 | 26 972 um2, missed after three recorded attempts, pending | | flow | routed netlist |
+| logic_equivalence, unproven outputs | 0 | 0, 70 of 70 partitions proven | | equivalence | synthesised netlist |
+| logic idle power, reported | | 109 uW with clk running | typical Liberty | flow | routed netlist |
 | reset test, unknown outputs after 3.5 ns | 0 | 0 | | flow | routed netlist |
 | fast conversions against the RTL, differences | 0 | 0, correction off and on | | flow | routed netlist |
 
-signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran. In that run `signoff run signoff/tripsense.toml` met all 33 rows, caught all three of its planted faults and ended `SIGNOFF PASS`.
+signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran. In that run `signoff run signoff/tripsense.toml` met all 33 rows of the specification and the logic, met the lean control's energy and equivalence rows, missed its cell budget, which is on the pending list with three recorded attempts (design note "Lean control over its cell budget"), caught all three of its planted faults and ended `SIGNOFF OPEN`. The logic bench held the correction's burst, from the synchronised K-th reference edge to the request, to 33 clk cycles in each of its 35 corrected conversions, against a budget of 40. `make equivalence-test` gave 2 unproven outputs on the netlist with its planted gate (tests/cases/equivalence_gate.patch).
 
 `signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
 
@@ -114,31 +118,33 @@ make character  # the characterisation of both rings over temperature and supply
 make free-check # the model's free-running ratio at 20 C against each ring run alone, outside CI
 make flow      # tripsense_ctrl through the kit's OpenROAD flow, its routed netlist simulated and its energy taken
 make gate-test # the routed netlist's simulations and energy again, on the last routed design
+make equivalence-test  # the equivalence bench on a copy of the synthesised netlist with one gate changed, which must not prove
 make correction-corners  # the corrected trip shift on the extracted core at ss and ff with the capacitors at both extremes, outside CI
 ```
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI. The unit tests end with one expected failure, kept as a listed miss: the supply correction's bilinear form lies 0.082 % from the power law it stands for at C/C0 = 1.358 and g = -0.424, against the 0.08 % that the tripsense architecture gives it (section Supply correction).
 
-`.ci/run` on a clean clone of this revision spent 22 min 30 s in `make check` on 8 cores on 2026-12-24, inside the 30 minutes that CI aims at. The sign-off's spec group took 19.5 minutes and its planted faults 2.5 minutes, and the drawn core's own configuration ran beside them. The drawn core's runs take 100 ps steps, the whole-circuit decks keep ngspice's trtol at 7, and the model's fault reruns the model bench at ff_cold alone (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of this revision spent 33 min 3 s in `make check` on 8 cores on 2026-12-24, over the 30 minutes that CI aims at, which `signoff/pending` lists as ci_time. The sign-off's spec group took 28.9 minutes and its planted faults 3.2 minutes, and the drawn core's own configuration ran beside them. The flow bench was the longest run, 15.5 minutes, 9.4 of them in detailed routing, which took 25.6 CPU minutes on its eight threads beside the sign-off's simulations, so every simulation ran slower than in the CI run of revision fb1813b (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 8.43 | 26.5 |
-| model | 12 | 3.79 | 26.2 |
-| agree | 4 | 6.41 | 20.4 |
-| sweep | 4 | 4.02 | 14.2 |
-| core | 11 | 1.12 | 10.5 |
-| flow | 1 | 9.30 | 9.3 |
-| comparator | 12 | 0.41 | 3.9 |
-| supply | 2 | 1.64 | 3.2 |
-| logic | 1 | 0.35 | 0.4 |
-| powerdown | 1 | 0.08 | 0.1 |
+| trip | 4 | 11.25 | 35.4 |
+| model | 12 | 4.68 | 31.6 |
+| agree | 4 | 8.22 | 26.5 |
+| sweep | 4 | 5.18 | 18.2 |
+| core | 11 | 2.06 | 17.1 |
+| flow | 1 | 15.51 | 15.5 |
+| comparator | 12 | 0.60 | 5.2 |
+| supply | 2 | 2.42 | 4.7 |
+| equivalence | 1 | 0.55 | 0.6 |
+| logic | 1 | 0.54 | 0.5 |
+| powerdown | 1 | 0.12 | 0.1 |
 | reset | 1 | 0.01 | 0.0 |
-| all | 53 | 19.50 wall | 114.7 |
+| all | 54 | 28.86 wall | 155.4 |
 
-The flow bench is the longest run, and in it the stock flow spent 3.0 minutes in detailed routing and 2.8 in global placement. The trip deck at ss_hot on the extracted core is the longest of the simulations, and it reaches its last done at 25.6 us of simulated time. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
+The trip deck at ss_hot on the extracted core is the longest of the simulations. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner. The equivalence bench, new in this revision, takes half a minute, synthesis included, and `make equivalence-test` about as long again in the unit tests.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. Both configurations end `SIGNOFF PASS` in the CI run of this revision, and the pending list holds one open item of the design that is no row of the specification, the rings' lock band (design review, DR13).
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with eqy and sby, and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. In the CI run of this revision tripsense ends `SIGNOFF OPEN` on the lean control's cell budget alone and tripsense_core `SIGNOFF PASS`. The pending list also holds the rings' lock band (design review, DR13), the CI time, and the parts of the second release not built yet: the under-temperature window, the drawn comparator and the integration views.
 
 ## Layout of the project
 

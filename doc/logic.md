@@ -332,21 +332,35 @@ The energy is the power that OpenROAD's report_power gives at the typical Libert
 
 ### Results
 
-The figures come from the flow bench of the sign-off run in the clean-clone CI run of this revision on 2026-12-24, which took 9.3 minutes of wall time with its NUM_CORES at 8. The flow's steps took 8.8 minutes, 3.0 of them in detailed routing, 2.8 in global placement and 1.2 in global routing, and global and detailed routing each compute the pins' access points on their own in about 30 s.
+The figures come from the flow and equivalence benches of the sign-off run in the clean-clone CI run of revision e04bfe5 on 2026-12-24. The flow bench took 15.5 minutes of wall time with its NUM_CORES at 8 beside the sign-off's simulations, 9.4 of them in detailed routing, and the equivalence bench 0.6 minutes.
 
 | figure | slow corner | fast corner | worst |
 |---|---|---|---|
-| setup slack | 0.282 ns | 3.306 ns | 0.282 ns |
-| hold slack | 0.363 ns | 0.158 ns | 0.158 ns |
+| setup slack | 0.251 ns | 3.324 ns | 0.251 ns |
+| hold slack | 0.508 ns | 0.126 ns | 0.126 ns |
 
 | figure | value |
 |---|---|
 | router violations | 0 |
-| die area | 102 429 um2, 320.0 by 320.0 um |
-| cell area, with taps and without fill | 62 377 um2 |
-| flip-flops | 435 |
-| fast conversion simulated, start to 5 ns after done | 3557 ns |
-| power at tt during the conversion | 5.62 mW |
-| energy per fast conversion at tt | 20.0 nJ |
+| die area | 36 924 um2 |
+| cell area, with taps and without fill | 26 972 um2, against a budget of 20 000 um2 |
+| clock gates in the clk, sense_clk and ref_clk trees | 8, 2 and 4, none outside a tree |
+| fast conversion simulated, start to 5 ns after done | 4485 ns |
+| power at tt during the conversion | 412 uW |
+| energy per corrected fast conversion at tt | 1847 pJ, against a budget of 2000 pJ |
+| idle power at tt with clk running | 109 uW |
+| synthesised netlist against RTL | 0 unproven outputs, 70 of 70 partitions proven |
 
-The row logic_area reads the die area and logic_energy the energy per fast conversion. The routed logic's die is ten times the 0.01 mm2 that the tripsense architecture gives the logic (section Budgets), and its cells alone six times. Its energy per fast conversion is ten times the specification's 2 nJ for a whole conversion, which the conversion energy row judges on the analog blocks and the comparator alone. The flip-flops and the clock tree take 88 % of it in report_power's groups on this run's routed design (42.9 % and 44.7 %, read from the routed design of the CI run of revision 37fb95c, whose flow gave the same netlist and energy), as clk runs all 435 flip-flops at 125 MHz through the whole conversion with no clock gating. The flow takes about twice the 3 to 5 minutes of the architecture's bench table.
+| group | energy per conversion |
+|---|---|
+| clock tree | 798 pJ |
+| rest (combinational logic) | 403 pJ |
+| burst | 167 pJ |
+| synchronisers | 159 pJ |
+| sense counters | 147 pJ |
+| count | 87 pJ |
+| reference counters | 56 pJ |
+| state | 27 pJ |
+| settings | 2 pJ |
+
+The rows logic_energy_budget and logic_equivalence are met. The row logic_cells_budget is missed and stays in signoff/pending with three recorded attempts (design note "Lean control over its cell budget"). The clk root, which runs through the whole conversion, takes most of the clock tree's share. Before the lean control the routed logic took 62 377 um2 of cells and 20.0 nJ, read with the clock pins at the SDC clocks' rates (design note "Logic energy and area").
