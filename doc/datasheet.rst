@@ -126,8 +126,8 @@ release pair while it is set). The bilinear form stands for N·(C/C0)^(-g) withi
 range of C/C0 in use. The sense counter counts both edges of sense_clk, so N' has half-count
 resolution, rounded to the nearest half count. C0 = 0 turns the correction off (N' = N exactly),
 as does g outside (-1, 1). The document Control logic gives the formats, the count's offset of
-two clk cycles and the pipeline, which takes at most 11 clk cycles and two sensing periods from
-the K-th reference edge to N' in the sense domain.
+two clk cycles and the pipeline, which takes at most 35 clk cycles, 33 of them the burst that
+forms N', and two sensing periods from the K-th reference edge to N' in the sense domain.
 
 Host procedure
 ~~~~~~~~~~~~~~
@@ -230,9 +230,9 @@ with the correction on is that line's step, 2.68 C at tt and ss and 2.62 C at ff
 core (model bench, row setpoint_step_corrected), against 2.39 to 2.81 C at each corner's own
 supply without it. The corrected latency is 7.76 us at ss_hot and 7.33 us at ss_cold (trip deck),
 because N' there is about 7 % above N. The model prints the lead of the count over t_d for a die
-3 sigma low in R (R spread 5.3 % at tt): at least 19.6 reference periods at the corners and
-17.2 over the mismatch samples, of which the pipeline takes two to three, and the row
-correction_lead holds it. The host's C0 line leaves 0.04 C of trip at tt, up to 0.34 C at ss and
+3 sigma low in R (R spread 5.3 % at tt) less the pipeline, taken at 42 clk cycles and two
+sensing periods: at least 15.5 reference periods at the corners and 12.3 over the mismatch
+samples in the CI run of revision e04bfe5, and the row correction_lead holds it above 0. The host's C0 line leaves 0.04 C of trip at tt, up to 0.34 C at ss and
 0.24 C at ff, and up to 0.22 C over the samples (row count_line_error), inside the 0.5 C past
 which the host would read the count at a third trim temperature. With it the fine trip error of
 a part in use, trimmed and with the correction on at 1.8 V, is at most 0.61 C over the eight

@@ -346,7 +346,7 @@ module tripsense_ctrl #(
   // Booth steps over G, most significant digit first, the numerator as the
   // denominator less twice that product, then the dividend
   // 4·N·numerator + denominator by shifted adds over the set bits of N, and a
-  // restoring divide by twice the denominator gives N' in half counts, rounded
+  // divide by twice the denominator gives N' in half counts, rounded
   // half up. 16·C - C0 waits in the dividend register and 16·C + C0 in the
   // denominator register until they are used.
   // The datapath registers are written before use in every conversion and have
