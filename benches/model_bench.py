@@ -214,7 +214,7 @@ def main():
     die, noise, bandwidths = build_die(env, supply, corner)
     nominal = die if supply == NOMINAL_V else build_die(env, NOMINAL_V, corner, jitter=False)[0]
 
-    # resolution: the widest fine step over the range, lock band aside
+    # rings alone, lock band left out
     grid = np.linspace(RANGE_C[0], RANGE_C[1], 101)
     slopes = die.trip_slope(grid, N_FINE)
     if not np.all(slopes > 0):
@@ -226,6 +226,8 @@ def main():
 
     # the host's trim, then every set temperature of the range
     host = Host(seed)
+    # resolution: the widest step between neighbouring fine codes' trips, lock band held
+    code_steps = host.code_steps(die)
     trimmed = host.trim(die)
     targets = set_temperatures()
     errors = host.errors(die, trimmed, targets)
@@ -260,8 +262,8 @@ def main():
     print(f"fine_err_worst_set_c = {targets[worst]:.2f}")
     print(f"fast_trip_code = {trip_code(die.trip_point(float(env['SIGNOFF_TEMP']), N_FAST))}")
     print_figures({
-        "fine_step_c": float(np.max(1.0 / slopes)),
-        "fine_step_min_c": float(np.min(1.0 / slopes)),
+        "fine_step_c": float(np.max(code_steps)),
+        "fine_step_rings_c": float(np.max(1.0 / slopes)),
         "fast_step_c": measure.fast_step(N_FAST, ratio_slope),
         "inl_c": inl,
         "trim_slope_codes_per_c": trimmed.slope,

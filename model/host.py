@@ -80,6 +80,14 @@ class Host:
             raise ValueError(f"a code is not crossed between {SEARCH_C[0]} and {SEARCH_C[1]} C")
         return found
 
+    def code_steps(self, die, span=RANGE_C):
+        """Steps between the trip temperatures of neighbouring codes whose trips lie inside the span."""
+        first = np.ceil(float(die.trip_point(span[0], self.count)))
+        last = np.floor(float(die.trip_point(span[1], self.count)))
+        if last - first < 1:
+            raise ValueError(f"fewer than two codes trip between {span[0]} and {span[1]} C")
+        return np.diff(self.trip_temperatures(die, np.arange(first, last + 1)))
+
     def errors(self, die, line, temperatures):
         # trip temperature for the whole code that the host programs at each set temperature, one draw each
         temperatures = np.asarray(temperatures, dtype=float)

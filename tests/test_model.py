@@ -110,6 +110,23 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(np.max(fine), 0.168, places=3)
         self.assertLess(np.max(np.abs(coarse)), 0.15)
 
+    def test_code_steps_of_a_straight_line(self):
+        steps = Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.5 + 12.0 * t))
+        self.assertEqual(steps.size, 1199)
+        self.assertTrue(np.allclose(steps, 1.0 / 12.0, rtol=0, atol=1e-9))
+
+    def test_code_steps_across_the_band(self):
+        # Held at 3328 over 49.30 to 49.80 C: 3328 trips at the band's foot and 3329 at its top, where
+        # the ratio jumps to 3329.66 between grid points 49.795 and 49.800 C, so 0.005/1.66 before it.
+        die = die_of(lambda t: N_FINE * (0.45045 + 0.001 * t), lock_band_c=0.5)
+        steps = Host(seed=3, jitter=False).code_steps(die)
+        self.assertAlmostEqual(np.max(steps), 49.795 + 0.005 / 1.66 - 49.30, places=4)
+        self.assertAlmostEqual(np.median(steps), 1.0 / (N_FINE * 0.001), places=6)
+
+    def test_code_steps_need_two_codes(self):
+        with self.assertRaises(ValueError):
+            Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.2 + 0.001 * t))
+
     def test_band_of_each_corner(self):
         self.assertEqual(lock_band_c("tt"), 0.5)
         self.assertEqual(lock_band_c("ss_hot"), 0.0)
