@@ -16,7 +16,7 @@ correction that extends it went to one more reviewer, working by reading and ari
 gave DR28 to DR34. The plan's second release (a lean control, an under-temperature window and a
 drawn comparator) went to one more reviewer, working by reading the control, the model's
 arithmetic and the recorded figures and by simulating the kit's clock gate alone, which gave DR35
-to DR39. Each row gives the failing case, its severity, the fix taken into the design or
+to DR39. DR40 is a fault of the model's resolution figure found after the release check. Each row gives the failing case, its severity, the fix taken into the design or
 decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it now or will.
 The figures quoted are from the sign-off run named in the tripsense datasheet, on the schematic
 unless the row names the extracted core or the model.
@@ -175,14 +175,14 @@ unless the row names the extracted core or the model.
        other through shared rails and hold the code over a band of temperature.
      - medium
      - ``make lock-run`` runs the extracted core with 10 ohm in each rail at 0.25 C steps around
-       each fraction inside 0 to 100 C, about three beats a step. On the drawn core only 1/2
-       (tt, ff_cold and ss_hot) and 3/5 (ff_cold) fall inside the range. 3/5 does not lock, nor
-       does 1/2 at ss_hot (83.4 C). 1/2 locks over 0.5 C at tt and ff_cold, after shielding the channel had already removed a lock of at least
-       4 C and a 1.29 C nonlinearity from the first drawn core (design note "Ring nodes beside
-       the bias lines"). The remaining band is open, and it stays with the rails at 1 mohm, so it
-       comes through the core's wiring. The model holds the ratio at 1/2 over the band.
-     - lock run, a make target outside CI, recorded in the datasheet; ``core_lock`` in
-       signoff/pending
+       each fraction inside 0 to 100 C, about three beats a step, and takes the band from the
+       phase pull of the steps. Each ring's tracks run on its own side of the bands, so no wire
+       of one ring crosses the other's (design notes "Ring nodes beside the bias lines" and
+       "Rings locked through crossing wires"). On the redrawn core 3/5 does not lock and 1/2 holds over 0.009 C at
+       tt, 0.021 C at ff_cold and 0.008 C at ss_hot, also with the rails' 10 ohm. The model holds
+       the ratio at 1/2 over the measured band.
+     - lock run, a make target outside CI, recorded in the datasheet; row fine_resolution, whose
+       step crosses the band
    * - DR14
      - Once the core is drawn, the p3_diode_link patch edits a schematic that the core bench no
        longer simulates, and the core bench's threshold probes fail on renumbered devices.
@@ -404,3 +404,9 @@ unless the row names the extracted core or the model.
      - medium
      - The count's gate is enabled by the synchronised edge, gauge_sync, as the counting term was.
      - logic bench against the model's table, C checked bit for bit in every conversion
+   * - DR40
+     - The fine step left the lock band out: 0.085 C, where neighbouring codes tripped 0.50 C apart
+       at tt.
+     - high
+     - Step taken between codes' trips; rings' wiring separated, band 0.021 C at most.
+     - model bench, fine_resolution

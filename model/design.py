@@ -19,11 +19,11 @@ CODES = 1 << 16
 TRIM_C = (0.0, 100.0)
 RANGE_C = (0.0, 100.0)
 
-# Band of the ratio at 1/2 that the lock run of the extracted core measured at each corner (10 ohm a rail,
-# 0.25 C steps): held over 0.5 C at tt and ff_cold, not held at ss_hot. A corner that the lock run did
-# not reach takes the widest band that it measured.
+# Band of the ratio at 1/2 that the lock run of the extracted core measured at each corner (10 ohm a rail),
+# from the phase pull of its steps. A corner that the lock run did not reach takes the widest band that
+# it measured.
 LOCK_RATIO = 0.5
-LOCK_BANDS_C = {"tt": 0.5, "ff_cold": 0.5, "ss_hot": 0.0}
+LOCK_BANDS_C = {"tt": 0.009, "ff_cold": 0.021, "ss_hot": 0.008}
 
 
 def lock_band_c(corner):
@@ -37,7 +37,7 @@ SET_STEP_C = 0.01
 # The correction's exponent g of the typical die, typed in from the supply bench at tt (schematic, host's
 # pinned gain at 0 C and 100 C). The whole-circuit decks program it, interpolated over temperature, where a
 # host programs each die's own.
-TYPICAL_GAIN = ((0.0, -0.4236), (100.0, -0.2767))
+TYPICAL_GAIN = ((0.0, -0.4244), (100.0, -0.2775))
 
 
 def typical_gain(temperature):
@@ -53,5 +53,7 @@ RUN_TO_ENABLE_NS = 1.34
 # through its two trim counts; typed in from the extracted core's free-running runs at tt (per C2)
 C0_CURVATURE = 3.24e-6
 
-# spread of the period ratio over the model bench's eight samples at tt, sigma over mean at 0 C
+# Spread of the period ratio over the model bench's eight samples at tt, sigma over mean at 0 C. The
+# first drawn core's samples gave 5.3 % and the present core's, whose devices take other draws, 2.5 %;
+# the wider spread is kept for the lead of a die 3 sigma low in R.
 R_SIGMA = 0.053

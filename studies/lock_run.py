@@ -39,6 +39,12 @@ MEASURED_BEATS = 3
 # A step sticks when its phase slips by under this share of the beats that the coarse run plans.
 STICK_SHARE = 0.1
 
+# Phase pull: over p reference periods of a p/q crossing the sensing ring advances by q periods plus a
+# slip that depends on the rings' relative phase. Pooled over the steps, each with its own mean taken out,
+# the spread of that advance over the phase is the detuning that a lock can hold (first order), which over
+# the advance's slope against temperature gives the band in C, also where it is far narrower than a step.
+PULL_HARMONICS = 3
+
 # timing
 ENABLE_NS = 144.0
 SETTLE_NS = 300.0
@@ -225,7 +231,49 @@ def step_label(index):
     return f"below_{-index}" if index < 0 else f"above_{index}"
 
 
-def judge(fraction, steps, results, ratio_fit, coarse_c):
+def phase_advances(sense, reference, start, fraction):
+    """Phase of the sensing ring, in its periods, at every p-th reference edge after start, and its
+    advance over the next p reference periods."""
+    reference = reference[(reference >= start) & (reference > sense[0]) & (reference < sense[-1])]
+    marks = reference[::fraction.numerator]
+    if marks.size < 3:
+        raise measure.MeasureError(f"{marks.size} reference marks in the window, need 3")
+    phase = np.interp(marks, sense, np.arange(sense.size, dtype=float))
+    return np.mod(phase[:-1], 1.0), np.diff(phase)
+
+
+def pull_spread(groups, harmonics=PULL_HARMONICS):
+    """Peak-to-peak of the advance against phase and its uncertainty from the fit's residue.
+
+    groups: (phase, advance) of each step. One Fourier series in the phase serves every step, with an
+    offset of each step's own.
+    """
+    columns, offsets = [], []
+    for index, (phase, _) in enumerate(groups):
+        own = np.zeros((phase.size, len(groups)))
+        own[:, index] = 1.0
+        offsets.append(own)
+        columns.append(np.column_stack([f(2 * np.pi * k * phase) for k in range(1, harmonics + 1)
+                                        for f in (np.sin, np.cos)]))
+    design = np.hstack([np.vstack(offsets), np.vstack(columns)])
+    advance = np.concatenate([advance for _, advance in groups])
+    if advance.size <= design.shape[1] + 2:
+        raise measure.MeasureError(f"{advance.size} phase marks for {design.shape[1]} terms")
+    coefficients, _, rank, _ = np.linalg.lstsq(design, advance, rcond=None)
+    if rank < design.shape[1]:
+        raise measure.MeasureError("the steps do not cover the phase")
+    residue = advance - design @ coefficients
+    variance = np.sum(residue ** 2) / (advance.size - design.shape[1])
+    covariance = variance * np.linalg.inv(design.T @ design)
+    series = coefficients[len(groups):]
+    grid = np.linspace(0.0, 1.0, 721, endpoint=False)
+    shape = np.column_stack([f(2 * np.pi * k * grid) for k in range(1, harmonics + 1) for f in (np.sin, np.cos)])
+    curve = shape @ series
+    spread_error = 2 * np.sqrt(np.sum(np.diag(covariance)[len(groups):]))
+    return float(curve.max() - curve.min()), float(spread_error)
+
+
+def judge(fraction, steps, results, ratio_fit, coarse_c, pulls=None):
     # results: index -> (ratio, counted beats)
     target = float(fraction)
     temperatures = np.array([temperature for _, temperature, _, _ in steps])
@@ -264,6 +312,12 @@ def judge(fraction, steps, results, ratio_fit, coarse_c):
     figures["lock_band_c"] = longest * STEP_C
     figures["band_open"] = float(open_band)
     figures["pull_band_c"] = 2 * np.sqrt(max(half_square, 0.0))
+    if pulls is not None:
+        # the advance over p reference periods is p/R, so its slope is -p/R^2 times the ratio's
+        advance_slope = fraction.numerator * slope / target ** 2
+        spread, error = pull_spread([pulls[index] for index, _, _, _ in steps])
+        figures["phase_band_c"] = spread / abs(advance_slope)
+        figures["phase_band_error_c"] = error / abs(advance_slope)
     return figures
 
 
@@ -295,7 +349,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     # ratio and counted beats of each step
     for fraction, (coarse_c, steps) in plans.items():
-        results = {}
+        results, pulls = {}, {}
         for index, _, start_ns, stop_ns in steps:
             tag = f"{fraction_name(fraction)}_{step_label(index)}"
             time, columns = read_run(folder, tag, stop_ns, CLOCKS)
@@ -304,10 +358,11 @@ def main():
             window = (stop_ns - start_ns) * 1e-9
             counted = window * abs(fraction.numerator / sense_period - fraction.denominator / reference_period)
             results[index] = (sense_period / reference_period, counted)
+            pulls[index] = phase_advances(sense, reference, start_ns * 1e-9, fraction)
             # The long steps' waveforms run to hundreds of megabytes; their edges are kept instead.
             np.savez_compressed(folder / f"{tag}_edges.npz", sense=sense, reference=reference)
             (folder / f"{tag}.txt").unlink()
-        for name, value in judge(fraction, steps, results, ratio_fit, coarse_c).items():
+        for name, value in judge(fraction, steps, results, ratio_fit, coarse_c, pulls).items():
             figures[f"{fraction_name(fraction)}_{name}"] = value
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -128,9 +128,10 @@ class Trim(unittest.TestCase):
             Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.2 + 0.001 * t))
 
     def test_band_of_each_corner(self):
-        self.assertEqual(lock_band_c("tt"), 0.5)
-        self.assertEqual(lock_band_c("ss_hot"), 0.0)
-        self.assertEqual(lock_band_c("ss_cold"), 0.5)
+        # a corner that the lock run did not reach takes the widest band, ff_cold's
+        self.assertEqual(lock_band_c("tt"), 0.009)
+        self.assertEqual(lock_band_c("ss_hot"), 0.008)
+        self.assertEqual(lock_band_c("ss_cold"), 0.021)
 
 
 class Jitter(unittest.TestCase):
