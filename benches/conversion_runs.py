@@ -18,7 +18,7 @@ FINE = 2
 REFERENCE_EDGES = 10
 NOMINAL_V = 1.8
 
-# START, ARM, DONE and STOP with the t_d synchroniser, about 22 clk cycles
+# START, ARM, DONE and STOP with the t_d synchroniser, about 26 clk cycles
 OVERHEAD_NS = 250.0
 WARMUP_NS = 200.0
 

@@ -35,7 +35,10 @@ module tripsense_ctrl #(
 
   localparam int START_CYCLES = 2;
   localparam int ARM_CYCLES = 12;
-  localparam int STOP_CYCLES = 2;
+  // The bias stays on for six cycles after ref_en falls, because the starved
+  // reference ring gives its draining edge up to half a period later, 31 ns at
+  // ss_cold, and without bias that edge can land in the next conversion's ARM.
+  localparam int STOP_CYCLES = 6;
 
   // The functions assign their own names, because Yosys's Verilog reader has no
   // return statement and its SystemVerilog reader takes no flop with both an

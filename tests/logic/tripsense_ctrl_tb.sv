@@ -10,6 +10,7 @@ module tripsense_ctrl_tb #(
   localparam longint CLK_PERIOD = 8000;
   localparam longint START_CYCLES = 2;
   localparam longint ARM_CYCLES = 12;
+  localparam int STOP_CYCLES = 6;
   localparam int RANDOM_FAST = 300;
   localparam int RANDOM_FINE = 4;
   localparam int unsigned SEED = 32'h2f6e_1d35;
@@ -25,8 +26,8 @@ module tripsense_ctrl_tb #(
   localparam longint BUDGET_CLK = 40;
   localparam longint PIPELINE_CLK = 35;
 
-  // done rises between 18 and 19 clk cycles plus N periods after START entry
-  localparam longint LATENCY_MIN = (START_CYCLES + ARM_CYCLES + 4) * CLK_PERIOD;
+  // done rises between 22 and 23 clk cycles plus N periods after START entry
+  localparam longint LATENCY_MIN = (START_CYCLES + ARM_CYCLES + longint'(STOP_CYCLES) + 2) * CLK_PERIOD;
   localparam longint LATENCY_MAX = LATENCY_MIN + CLK_PERIOD;
 
   logic        clk = 1'b0;
@@ -283,7 +284,7 @@ module tripsense_ctrl_tb #(
     check(t_a_lo == (conversion_release == 0 || ref_edges >= conversion_release), "t_a_lo differs from the reference count");
     check(sense_en_rise_time == ref_en_rise_time, "sense_en and ref_en rose apart");
     check(sense_en_fall_time == t_d_rise_time, "sense_en did not fall with t_d");
-    check(latency >= LATENCY_MIN && latency <= LATENCY_MAX, "latency outside N periods plus 18 to 19 cycles");
+    check(latency >= LATENCY_MIN && latency <= LATENCY_MAX, "latency outside N periods plus 22 to 23 cycles");
     conversions++;
     if (count_outcomes && outcome != OUTCOME_TIE) outcomes[outcome]++;
     conversion_active = 1'b0;
@@ -326,7 +327,7 @@ module tripsense_ctrl_tb #(
               "ref_en did not fall two to three cycles after t_d");
       end
       if (!bias_en && bias_last)
-        check(edge_time == ref_en_fall_time + 2 * CLK_PERIOD, "bias_en did not fall two cycles after ref_en");
+        check(edge_time == ref_en_fall_time + STOP_CYCLES * CLK_PERIOD, "bias_en did not fall six cycles after ref_en");
       if (flag != flag_last)
         check(edge_time == ref_en_fall_time, "flag changed outside DONE");
       if (ref_count != count_last)
@@ -334,7 +335,7 @@ module tripsense_ctrl_tb #(
 
       if (done && !done_last) begin
         done_rise_time = edge_time;
-        check(edge_time == ref_en_fall_time + 2 * CLK_PERIOD, "done not on the last STOP cycle");
+        check(edge_time == ref_en_fall_time + STOP_CYCLES * CLK_PERIOD, "done not on the last STOP cycle");
         check(busy, "busy low with done");
         end_conversion(edge_time);
       end
@@ -618,7 +619,7 @@ module tripsense_ctrl_tb #(
     previous_running = 1'b0;
   endtask
 
-  // gap places the start cycle against the done cycle: -1 is the first STOP
+  // gap places the start cycle against the done cycle: -5 is the first STOP
   // cycle, 0 the done cycle, 1 to 3 the first three clocks after done
   task automatic convert(int gap, logic fine, int unsigned code, int unsigned window_codes);
     bit ok;
@@ -627,8 +628,8 @@ module tripsense_ctrl_tb #(
       if (!ok) recover();
     end
     if (previous_running) begin
-      repeat (gap + 2) tick();
-      drive_start(fine, code, window_codes, gap < 0 ? 1 : 0);
+      repeat (gap + STOP_CYCLES) tick();
+      drive_start(fine, code, window_codes, gap < 0 ? -gap : 0);
     end else begin
       tick();
       drive_start(fine, code, window_codes, 0);
@@ -803,9 +804,9 @@ module tripsense_ctrl_tb #(
     repeat (30) tick();
 
     // a one-cycle start on each of the first three clocks after done, in the
-    // done cycle itself and in the first STOP cycle
+    // done cycle itself and in each STOP cycle before it
     convert(1, 1'b0, trip_code(1'b0) + 10, 0);
-    for (gap = -1; gap <= 3; gap++)
+    for (gap = 1 - STOP_CYCLES; gap <= 3; gap++)
       convert(gap, 1'b0, trip_code(1'b0) + (gap % 2 == 0 ? 10 : -10), 0);
     settle(5);
 
@@ -863,7 +864,7 @@ module tripsense_ctrl_tb #(
       endcase
       window_codes = uniform(0, 31);
       case (uniform(0, 9))
-        0:       gap = -1;
+        0:       gap = -int'(uniform(1, STOP_CYCLES - 1));
         1:       gap = 0;
         default: gap = int'(uniform(1, 5));
       endcase

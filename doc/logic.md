@@ -53,9 +53,9 @@ t_a_lo and t_a_hi drive the comparator, so each is a flip-flop output with no lo
 | ARM | 12 | bias_en high at entry, counters released at the start of the last cycle |
 | RUN | N'·Td | sense_en and ref_en rise at entry, sense_en falls with t_d |
 | DONE | 3 | two synchroniser cycles on t_d, then one cycle that begins with ref_en falling and the flag updated |
-| STOP | 2 | bias_en falls and done pulses at the start of the second cycle |
+| STOP | 6 | bias_en falls and done pulses at the start of the sixth cycle |
 
-The three DONE cycles begin on the first clk edge after t_d. The state register stays in RUN through the first two, while t_d passes the synchroniser, so the DONE state itself lasts one clk cycle. ref_en falls as the DONE state is entered and bias_en two clk cycles later, so the reference ring stops with its bias still on. done rises N'·Td plus 18 to 19 clk cycles after the edge that accepted start, which for a fast conversion at tt (Td = 16.8 ns) with the correction off is 3.50 us plus about 150 ns.
+The three DONE cycles begin on the first clk edge after t_d. The state register stays in RUN through the first two, while t_d passes the synchroniser, so the DONE state itself lasts one clk cycle. ref_en falls as the DONE state is entered and bias_en six clk cycles later. The starved reference ring gives its draining edge up to half a period after ref_en falls, 31 ns at ss_cold, so it stops with its bias still on and before a back-to-back start. done rises N'·Td plus 22 to 23 clk cycles after the edge that accepted start, which for a fast conversion at tt (Td = 16.8 ns) with the correction off is 3.50 us plus about 180 ns.
 
 At DONE entry the flag is updated as follows.
 
@@ -266,7 +266,7 @@ Verilator is two-state, so an unknown digital input keeps the previous value. Th
 | make cosim cosim-test | one corrected fast conversion through d_cosim with digital stand-in rings | flag = 1 and expected 1 |
 | python3 -m unittest tests.test_correction | the model's correction arithmetic on known values and the committed table against its generator | OK, with the power-law bound at 1.358 as a listed miss |
 
-The testbench models each ring as a gated oscillator that rests high like the drawn rings, starts 1 ps after its enable rises, falls half a period and rises one period after the start, and finishes a low half period when its enable falls. The comparator is two flip-flops clocked by t_d. With this model the flag is set when M·Tc is before the t_d edge, cleared when (M - H')·Tc is after it, and held otherwise. An exact tie accepts either result. Ring periods are multiples of 4 ps, so every ring edge lies on an odd picosecond and none on a clk edge. Every conversion is checked for the flag, the clk cycle of each state change, the edge that sets t_d (the edge of N' in half periods), t_a_lo and t_a_hi, a single t_d edge, bias_en falling two cycles after ref_en, a one-cycle done, the latency, ref_count against the ring periods and target_half against the expected N'. ref_count may change only at DONE and must be 0 during and after reset. The directed cases cover both modes, set, clear and hold in both directions, set-point 0 with no ref_clk edge before t_d, set-point 65535, codes 1 and 2, hysteresis above the code, start while busy, a start held across done, a one-cycle start in the first STOP cycle, in the done cycle and on each of the first three clocks after done, a runt and an extra sense_clk edge after the N-th, edges on both ring inputs in every cycle outside RUN, and reset in RUN and in ARM. Then 300 fast and 4 fine conversions follow with random periods (Td 8.7 to 30 ns, Td/Tc 0.7 to 1.4), codes mostly within 40 of the trip code, random hysteresis and random start timing, all with the correction off and random values on the correction inputs outside the start cycle. At least 30 each of set, clear and hold are required.
+The testbench models each ring as a gated oscillator that rests high like the drawn rings, starts 1 ps after its enable rises, falls half a period and rises one period after the start, and finishes a low half period when its enable falls. The comparator is two flip-flops clocked by t_d. With this model the flag is set when M·Tc is before the t_d edge, cleared when (M - H')·Tc is after it, and held otherwise. An exact tie accepts either result. Ring periods are multiples of 4 ps, so every ring edge lies on an odd picosecond and none on a clk edge. Every conversion is checked for the flag, the clk cycle of each state change, the edge that sets t_d (the edge of N' in half periods), t_a_lo and t_a_hi, a single t_d edge, bias_en falling six cycles after ref_en, a one-cycle done, the latency, ref_count against the ring periods and target_half against the expected N'. ref_count may change only at DONE and must be 0 during and after reset. The directed cases cover both modes, set, clear and hold in both directions, set-point 0 with no ref_clk edge before t_d, set-point 65535, codes 1 and 2, hysteresis above the code, start while busy, a start held across done, a one-cycle start in each of the first five STOP cycles, in the done cycle and on each of the first three clocks after done, a runt and an extra sense_clk edge after the N-th, edges on both ring inputs in every cycle outside RUN, and reset in RUN and in ARM. Then 300 fast and 4 fine conversions follow with random periods (Td 8.7 to 30 ns, Td/Tc 0.7 to 1.4), codes mostly within 40 of the trip code, random hysteresis and random start timing, all with the correction off and random values on the correction inputs outside the start cycle. At least 30 each of set, clear and hold are required.
 
 The corrected conversions come from tests/cases/correction_table.txt, which tests/cases/correction_table.py writes from the model's arithmetic. Each row gives the mode, the flag before it, the code, the window, both pairs of C0 and g, the two ring periods, and the expected C, N' in half counts and flag. The bench first brings the flag to the row's with a plain conversion when it differs, then runs the row and checks ref_count, the half count of the t_d edge, target_half and the flag. The rows cover the correction off by C0 = 0, C equal to C0, low and high supply at both ends of g, both pairs chosen by the flag, g of -1, 1, -2 and just inside (-1, 1), rounding at and beside a half count, the smallest and largest C of both modes, the widest and saturated N', codes 0, below K and 65535, a window above the code, a lead of 18 reference periods and a lead at the pipeline's budget. Two rows have N' arrive after its half count. There t_d must rise on the first edge after target_sync passes the request, one of them with N' clamped to one half count. A last directed case resets the control in the middle of the divide and checks that the next conversions run with the correction off.
 
