@@ -246,6 +246,11 @@ def main():
             print(f"{ring}_edge_estimate_ps_{temperature}c = {1e12 * edge(temperature):.4g}")
     if die.lock_c is not None:
         print(f"lock_c = {die.lock_c:.4g}")
+        # the fine step across the lock band, where the codes beside it trip inside the range
+        try:
+            print(f"fine_step_band_c = {host.step_across(die, die.lock_c):g}")
+        except ValueError as missing:
+            print(f"fine step across the lock band not taken: {missing}")
     print(f"lock_band_c = {die.lock_band_c:g}")
     # the supply correction: the step of the die's own 1.8 V line, the lead of its count and its C0 line
     nominal_ratios = np.array([nominal.ratio_curve(temperature) for temperature in TEMPERATURES])

@@ -30,7 +30,7 @@ def lock_band_c(corner):
     return LOCK_BANDS_C.get(corner, max(LOCK_BANDS_C.values()))
 
 
-# set temperatures of the error rows, fine enough to land inside the lock band
+# set temperatures of the error rows, about a tenth of a fine step
 SET_STEP_C = 0.01
 
 

@@ -80,13 +80,25 @@ class Host:
             raise ValueError(f"a code is not crossed between {SEARCH_C[0]} and {SEARCH_C[1]} C")
         return found
 
-    def code_steps(self, die, span=RANGE_C):
-        """Steps between the trip temperatures of neighbouring codes whose trips lie inside the span."""
+    def code_trips(self, die, span=RANGE_C):
+        """Trip temperatures of the codes whose trips lie inside the span."""
         first = np.ceil(float(die.trip_point(span[0], self.count)))
         last = np.floor(float(die.trip_point(span[1], self.count)))
         if last - first < 1:
             raise ValueError(f"fewer than two codes trip between {span[0]} and {span[1]} C")
-        return np.diff(self.trip_temperatures(die, np.arange(first, last + 1)))
+        return self.trip_temperatures(die, np.arange(first, last + 1))
+
+    def code_steps(self, die, span=RANGE_C):
+        """Steps between the trip temperatures of neighbouring codes whose trips lie inside the span."""
+        return np.diff(self.code_trips(die, span))
+
+    def step_across(self, die, temperature, span=RANGE_C):
+        """Step between the trips of the two neighbouring codes on either side of a temperature."""
+        trips = self.code_trips(die, span)
+        after = int(np.searchsorted(trips, temperature))
+        if after == 0 or after == trips.size:
+            raise ValueError(f"no code trips on both sides of {temperature} C")
+        return float(trips[after] - trips[after - 1])
 
     def errors(self, die, line, temperatures):
         # trip temperature for the whole code that the host programs at each set temperature, one draw each
@@ -169,7 +181,7 @@ def set_temperatures(step=SET_STEP_C):
 # The untrimmed part is set by the typical die's line at 1.8 V, typed in from the model bench's trim
 # at tt without mismatch on the extracted core (trim_code_0c and trim_code_100c), so that run's untrimmed
 # error matches its trimmed one until the design moves.
-TYPICAL_LINE = Line.through((0.0, 2694.5), (100.0, 3865.5))
+TYPICAL_LINE = Line.through((0.0, 2687.5), (100.0, 3855.5))
 
 
 def farthest(values):

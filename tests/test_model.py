@@ -123,6 +123,16 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(np.max(steps), 49.795 + 0.005 / 1.66 - 49.30, places=4)
         self.assertAlmostEqual(np.median(steps), 1.0 / (N_FINE * 0.001), places=6)
 
+    def test_step_across_the_band(self):
+        # the same die, the step whose two trips enclose the band
+        die = die_of(lambda t: N_FINE * (0.45045 + 0.001 * t), lock_band_c=0.5)
+        step = Host(seed=3, jitter=False).step_across(die, 49.55)
+        self.assertAlmostEqual(step, 49.795 + 0.005 / 1.66 - 49.30, places=4)
+
+    def test_step_across_needs_codes_on_both_sides(self):
+        with self.assertRaises(ValueError):
+            Host(seed=3, jitter=False).step_across(die_of(lambda t: 4000.5 + 12.0 * t), -5.0)
+
     def test_code_steps_need_two_codes(self):
         with self.assertRaises(ValueError):
             Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.2 + 0.001 * t))
