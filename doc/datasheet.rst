@@ -18,16 +18,19 @@ M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermos
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
 document Control logic.
 
-Figures below come from the sign-off run in the CI on a clean clone of revision fb1813b on
-2026-12-24, 07:15 to 07:38 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
-another run is named. The revision after it changes only the documents, so "this revision" below
-names both. Rows that the specification
-sets on transistors or on the extracted layout are simulated on the drawn tripsense_core,
-extracted with capacitance only, and so are the core, trip and sweep benches' other figures. The
-ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are simulated
-on the schematic view, with junction areas and the wire loads taken from the drawn core. The
-comparator is schematic. The model's figures are named as such, with their parameters from the
-extracted core.
+Figures below come from the sign-off run in the CI on a clean clone of revision 75b9466 on
+2026-12-25, 12:41 to 13:33 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
+another run is named. The revision after it adds one printed figure to the model bench, types the
+typical die's line into the model again, which moves only the untrimmed error, and changes the
+documents, so "this revision" below names both, and the untrimmed figures come from the model
+bench's run named with them. Rows that the specification sets on transistors or on the extracted
+layout are simulated on the drawn tripsense_core, extracted with capacitance only, and so are the
+core, trip and sweep benches' other figures. The ratio nonlinearity, the supply shift, the
+characterisation and the diode overdrives are simulated on the schematic view, with junction areas
+and the wire loads taken from the drawn core. The comparator is schematic. The model's figures are
+named as such, with their parameters from the extracted core. The studies outside CI that name a run
+of 2026-12-25 ran on the sources of revision 64e75ee, and this revision changes none of the core,
+the model or those studies.
 
 Ports
 -----
@@ -96,10 +99,20 @@ Ports
      - clk cycles over the first 48 (fast) or 1536 (fine) reference periods of the last
        conversion, valid with done
 
+The control (tripsense_ctrl) and the analog side (tripsense_analog, the core, its ring clock buffers
+and the time comparator) are joined by bias_en, sense_en, ref_en, t_d, t_a_lo and t_a_hi from the
+control and sense_clk, ref_clk, q_lo and q_hi back to it (document Control logic, section Ports). No
+top level joins the two yet, so the integrator makes these connections. The control's flow buffers
+none of its ports and times each of these six into 5 fF. Each of bias_en, sense_en, ref_en, t_d,
+t_a_lo and t_a_hi is driven by a kit buf_2 placed at its pin of tripsense_analog, as in the
+whole-circuit deck, with no more route than tripsense_analog carries (8 fF on t_d, t_a_lo and
+t_a_hi). t_d clocks the comparator's two TSPC flip-flops directly, and a slower t_d edge can leave
+q_hi at 0 after a conversion that read 0, so the flag is missed.
+
 Operation
 ---------
 
-A fast conversion lasts N_FAST·Td plus 18 to 19 clk cycles from the accepted start edge to done.
+A fast conversion lasts N_FAST·Td plus 22 to 23 clk cycles from the accepted start edge to done.
 The bias is on only from ARM to STOP, and in idle the bias and both rings draw leakage alone.
 tc_bias in power-down opens P3's diode link with a transmission gate, turns the mirror switch Ns2
 off and pulls vbp to vss and vbn to vdd, so the stopped reference ring holds its rest state on full
@@ -162,24 +175,24 @@ sign-off run of this revision.
      - 100 C
      - limit
    * - trip shift over 1.62 to 1.98 V, corrected (C)
-     - 1.41
-     - 1.84
+     - 1.61
+     - 1.79
      - 3
    * - trip shift over 1.62 to 1.98 V, uncorrected (C)
      - 53.2
-     - 35.0
+     - 35.1
      - 
    * - largest single jump on the 1 mV grid (C)
      - 0.62
      - 0.85
      - 
    * - C at 1.62, 1.8, 1.98 V (fast mode)
-     - 384, 282, 223
-     - 295, 239, 202
+     - 378, 278, 220
+     - 291, 236, 199
      - 
    * - host's g
      - -0.424
-     - -0.277
+     - -0.278
      - 
 
 .. figure:: plots/supply.png
@@ -190,12 +203,12 @@ What is left is the count's own step (one count is 0.3 to 0.45 C of trip), the h
 and the bilinear form's departure from the power law between the pinned 1.8 V point and the two
 ends.
 
-At the process corners the shift is taken the same way on the extracted core, each die with its
-own C0 and the g that the host would measure on it, and with the capacitors at either extreme
-against the devices (``signoff sim studies/correction_corners.toml supply_extracted --corner
+At the process corners the shift is taken the same way on the extracted core, each die with its own
+C0 and the g that the host would measure on it, and with the capacitors at either extreme against
+the devices (``signoff sim studies/correction_corners.toml supply_extracted --corner
 ss_cap_high,ss_cap_low,ff_cap_low,ff_cap_high --at temp=0,100 --samples 0 -j 4 --out
-build/correction_corners`` of this revision, ``make correction-corners``). The model's arithmetic
-is the control's.
+build/correction_corners`` of 2026-12-25, ``make correction-corners``). The model's arithmetic is
+the control's.
 
 .. list-table::
    :header-rows: 1
@@ -205,38 +218,38 @@ is the control's.
      - uncorrected (C)
      - host's g at 0 C and 100 C
    * - ss, high
-     - 1.57, 1.38
-     - 67.5, 43.0
-     - -0.476, -0.319
+     - 1.42, 1.63
+     - 64.0, 42.8
+     - -0.476, -0.318
    * - ss, low
-     - 1.67, 2.06
-     - 68.4, 50.3
-     - -0.498, -0.350
+     - 1.74, 1.83
+     - 71.0, 50.1
+     - -0.497, -0.349
    * - ff, low
-     - 1.39, 1.77
-     - 41.2, 25.7
-     - -0.360, -0.222
+     - 1.49, 1.76
+     - 40.9, 25.5
+     - -0.359, -0.221
    * - ff, high
-     - 1.21, 1.43
-     - 35.1, 19.1
-     - -0.329, -0.179
+     - 1.20, 1.27
+     - 34.8, 18.9
+     - -0.328, -0.178
 
 g moves with process and with the capacitors, which is why the host measures it on each die rather
-than scaling one value by C0. Every case stays inside 3 C, at most 2.06 C at ss with low
+than scaling one value by C0. Every case stays inside 3 C, at most 1.83 C at ss with low
 capacitors and 100 C.
 
 At the process corners the corrected trip follows each die's own line at 1.8 V, so the fast step
-with the correction on is that line's step, 2.68 C at tt and ss and 2.62 C at ff on the extracted
-core (model bench, row setpoint_step_corrected), against 2.39 to 2.81 C at each corner's own
-supply without it. The corrected latency is 7.76 us at ss_hot and 7.33 us at ss_cold (trip deck),
-because N' there is about 7 % above N. The model prints the lead of the count over t_d for a die
-3 sigma low in R (R spread 5.3 % at tt) less the pipeline, taken at 42 clk cycles and two
-sensing periods: at least 15.5 reference periods at the corners and 12.3 over the mismatch
-samples in the CI run of revision e04bfe5, and the row correction_lead holds it above 0. The host's C0 line leaves 0.04 C of trip at tt, up to 0.34 C at ss and
-0.24 C at ff, and up to 0.22 C over the samples (row count_line_error), inside the 0.5 C past
-which the host would read the count at a third trim temperature. With it the fine trip error of
-a part in use, trimmed and with the correction on at 1.8 V, is at most 0.61 C over the eight
-samples (row fine_trip_error_corrected).
+with the correction on is that line's step, 2.74 C at tt, 2.73 C at ss and 2.68 C at ff on the
+extracted core (model bench, row setpoint_step_corrected), against 2.44 to 2.87 C at each corner's
+own supply without it. The corrected latency is 7.67 us at ss_hot and 7.24 us at ss_cold (trip
+deck), because N' there is about 7 % above N. The model prints the lead of the count over t_d for a
+die 3 sigma low in R (R spread 5.3 % at tt) less the pipeline, taken at 42 clk cycles and two
+sensing periods: at least 13.9 reference periods at the corners (ff_cold) and 9.6 over the mismatch
+samples, and the row correction_lead holds it above 0. The host's C0 line leaves 0.02 C of trip at
+tt, up to 0.34 C at ss and 0.24 C at ff, and up to 0.25 C over the samples (row count_line_error),
+inside the 0.5 C past which the host would read the count at a third trim temperature. With it the
+fine trip error of a part in use, trimmed and with the correction on at 1.8 V, is at most 0.51 C
+over the eight samples (row fine_trip_error_corrected).
 
 Electrical characteristics
 --------------------------
@@ -253,82 +266,82 @@ The columns are corners, with the level of each figure in its row.
      - ff_cold
      - limit
    * - start to valid flag, fast mode, correction on (us), extracted
-     - 4.48
-     - 7.76
-     - 7.33
-     - 2.83
+     - 4.43
+     - 7.67
+     - 7.24
+     - 2.82
      - 8, stretch 4
    * - conversion energy, analog and comparator (nJ), extracted
-     - 0.94
      - 0.93
-     - 0.81
-     - 1.02
+     - 0.92
+     - 0.80
+     - 1.00
      - 2 at tt
    * - fast set-point step (C per code), extracted
-     - 2.68
-     - 2.39
-     - 2.39
-     - 2.81
+     - 2.74
+     - 2.44
+     - 2.44
+     - 2.87
      - 1 to 3
-   * - ratio nonlinearity after a linear fit (C), schematic
+   * - ratio nonlinearity after a linear fit, taken at 0, 20, 40, 60, 80 and 100 C (C), schematic
      - 0.07
      - 0.18
      - 
      - 0.26
      - 0.5
-   * - ratio nonlinearity after a linear fit (C), extracted
-     - 0.09
-     - 0.15
+   * - ratio nonlinearity after a linear fit, taken at 0, 20, 40, 60, 80 and 100 C (C), extracted
+     - 0.10
+     - 0.14
      - 
-     - 0.27
+     - 0.29
      - reported
    * - trip shift over 1.62 to 1.98 V, corrected (C), 0 C and 100 C, schematic
-     - 1.41, 1.84
+     - 1.61, 1.79
      - 
      - 
      - 
      - 3
    * - sensing ring frequency, 0 C and 100 C (MHz), extracted
-     - 50.8, 41.9
-     - 33.8, 29.2
+     - 51.8, 42.6
+     - 34.3, 29.7
      - 
-     - 71.3, 56.9
+     - 72.7, 58.0
      - 125
    * - reference ring frequency, 0 C and 100 C (MHz), extracted
-     - 20.9, 24.8
-     - 11.5, 15.6
+     - 20.9, 24.7
+     - 11.5, 15.5
      - 
-     - 33.3, 36.3
+     - 33.1, 36.2
      - 125
    * - first period against the steady one, reference ring (%), extracted
-     - -0.01
-     - 0.07
-     - 2.06
-     - 0.01
+     - -0.04
+     - -0.06
+     - 2.46
+     - -0.07
      - ±10
    * - settled idle current, 0 C and 100 C (nA), extracted
-     - 0.21, 14.9
-     - 0.18, 2.7
+     - 0.21, 14.8
+     - 0.19, 2.7
      - 
-     - 0.61, 78.6
+     - 0.60, 78.6
      - 100
    * - bias settling in ARM, of 96 ns (ns), extracted
-     - 72.6
-     - 84.9
-     - 81.6
-     - 59.0
+     - 73.5
+     - 85.3
+     - 82.1
+     - 59.9
      - 
    * - bias current in operation (uA), extracted
      - 30.9
-     - 21.8
+     - 21.9
      - 15.6
      - 47.5
      - 
    * - largest period ratio over 0 to 100 C, extracted
-     - 0.59
-     - 0.53
+     - 0.58
+     - 0.52
      - 
-     - 0.64
+     - 0.62
      - 0.9
    * - comparator aperture (ps), schematic
      - 17.1
@@ -338,12 +351,12 @@ The columns are corners, with the level of each figure in its row.
      - 100
 
 Rows that sweep temperature (step, nonlinearity, ratio) set their own temperatures, so ss_cold gives
-the same sweep as ss_hot. Their extracted figures take each ring's free-running period, as the
-model does (section Model), and the core bench's rows at 0 C and 100 C put the slow process in the
-ss_hot column. The sensing ring's first period is within 0.04 % of its steady one at every corner.
-At every corner the trip bench resets the control 2 us into a measuring conversion, and neither
-done nor t_d rises after the reset, nor does a ring clock from 100 ns after it until the next RUN.
-In the three conversions that follow, the flag is right each time, exactly one t_d edge rises per
+the same sweep as ss_hot. Their extracted figures take each ring's free-running period, as the model
+does (section Model), and the core bench's rows at 0 C and 100 C put the slow process in the ss_hot
+column. The sensing ring's first period is within 0.005 % of its steady one at every corner. At
+every corner the trip bench resets the control 2 us into a measuring conversion, and neither done
+nor t_d rises after the reset, nor does a ring clock from 100 ns after it until the next RUN. In the
+three conversions that follow, the flag is right each time, exactly one t_d edge rises per
 conversion and no ring edge reaches a counter between start and RUN. Idle current is taken 5.1 to
 5.5 us after the power-down that ends a conversion. Bias settling is the time from bias_en to the
 last moment that vbp or vbn is more than 5 mV from its value at RUN.
@@ -353,8 +366,8 @@ Characterisation
 
 The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and
 1.98 V. It gates nothing and runs outside CI (``make character``), and the figures below are from
-``signoff sim studies/character.toml character --samples 0 --out build/character`` of this
-revision. The process of each column is that of the corner, and ss_cold repeats ss_hot.
+``signoff sim studies/character.toml character --samples 0 -j 2 --out build/character`` of
+2026-12-25. The process of each column is that of the corner, and ss_cold repeats ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -364,43 +377,43 @@ revision. The process of each column is that of the corner, and ss_cold repeats 
      - ss
      - ff
    * - sensing ring at 25 C, 1.8 V (MHz)
-     - 47.9
-     - 38.7
-     - 58.3
+     - 49.2
+     - 39.7
+     - 60.1
    * - reference ring at 25 C, 1.8 V (MHz)
-     - 22.4
-     - 17.5
-     - 28.5
+     - 22.8
+     - 17.8
+     - 28.9
    * - sensing period TC at 50 C (%/C)
-     - 0.188
-     - 0.167
+     - 0.189
+     - 0.168
      - 0.205
    * - reference period TC at 50 C (%/C)
      - -0.166
      - -0.199
-     - -0.143
+     - -0.142
    * - sensing dlnT/dVDD at 0 C and 100 C (1/V)
      - -0.87, -0.77
      - -0.91, -0.79
      - -0.85, -0.75
    * - reference dlnT/dVDD at 0 C and 100 C (1/V)
-     - -1.52, -1.07
+     - -1.52, -1.06
      - -1.74, -1.18
      - -1.35, -0.98
    * - sensing curvature of ln T at 1.62, 1.8, 1.98 V (ppm/C2)
      - -2.85, -2.89, -2.74
      - -2.46, -2.56, -2.43
-     - -3.08, -3.10, -2.96
+     - -3.09, -3.11, -2.96
    * - reference curvature of ln T at 1.62, 1.8, 1.98 V (ppm/C2)
      - 6.36, 3.22, 1.49
-     - 8.86, 4.28, 1.89
+     - 8.85, 4.27, 1.89
      - 4.72, 2.47, 1.17
    * - R at 0 C and 100 C
-     - 0.423, 0.604
-     - 0.408, 0.589
-     - 0.443, 0.627
+     - 0.418, 0.596
+     - 0.403, 0.582
+     - 0.436, 0.618
    * - ratio slope s (%/C)
-     - 0.351
+     - 0.352
      - 0.363
      - 0.345
 
@@ -408,14 +421,14 @@ The ratio is linear when the curvature of ln R equals -s²/2, about -6 ppm/C2. A
 difference of the two rings' curvatures is -6.1 ppm/C2 at tt, so the compensation is centred. It
 moves to -9.2 ppm/C2 at 1.62 V and -4.2 ppm/C2 at 1.98 V, because the stack's overdrive changes with
 the supply. The sweep, run at each process corner with that corner's supply, leaves 0.18 C of
-nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.15 C and 0.27 C on the
-extracted core.
+nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.14 C and 0.29 C on the
+extracted core, taken at 0, 20, 40, 60, 80 and 100 C.
 
 The supply laws do not match. The reference ring's dlnT/dVDD is 0.64 /V steeper than the sensing
 ring's at 0 C and 0.30 /V steeper at 100 C (tt), and that difference, not the curvature, is what
-moves the trip by 53.5 C over the supply range. The design note "Trip shift with supply" records the three
-attempts made against it in the circuit, and the control's supply correction closes it (section Supply
-correction).
+moves the trip by 53.2 C over the supply range at 0 C (supply bench). The design note "Trip shift
+with supply" records the three attempts made against it in the circuit, and the control's supply
+correction closes it (section Supply correction).
 
 Diode overdrives
 ----------------
@@ -463,26 +476,27 @@ of 1.5 to 2.6 C, and R below 0.9 everywhere. The figures are from the extracted 
      - highest R
      - fast step (C per code)
    * - tt, 1.8 V
-     - 0.00179
-     - 0.412
-     - 0.591
-     - 2.68
+     - 0.00176
+     - 0.404
+     - 0.579
+     - 2.74
    * - ss, 1.62 V
-     - 0.00201
-     - 0.333
-     - 0.534
-     - 2.39
+     - 0.00197
+     - 0.326
+     - 0.523
+     - 2.44
    * - ff, 1.98 V
-     - 0.00171
-     - 0.467
-     - 0.638
-     - 2.80
+     - 0.00168
+     - 0.457
+     - 0.624
+     - 2.87
 
 R stays below 0.9 at every corner, but the drawn core's wiring slows the reference ring more than
 the sensing ring, so dR/dT at tt and ff falls under the budget's lower bound and the fast step at
-ff keeps 7 % of margin to the specification's 3 C, against the fifth that the plan allowed. On the
+ff keeps 4 % of margin to the specification's 3 C, against the fifth that the plan allowed. On the
 schematic view with the former 2 fF wire estimates the steps were 2.04 to 2.36 C. Inside the range
-the extracted ratio passes 1/2 at about 49 C at tt and 20 C at ff, and 3/5 at about 78 C at ff.
+the extracted ratio passes 1/2 at about 55 C at tt, 27 C at ff and 88 C at ss, and 3/5 at about
+86 C at ff (lock run).
 
 Lock run
 --------
@@ -496,6 +510,13 @@ window of the lock run"). Around each crossing the run steps the temperature by 
 on each side, and runs each step for about three beat periods of the unlocked rings. A step sticks
 when its phase stops slipping.
 
+A band much narrower than the steps is taken from the rings' phase pull. Over p reference periods
+of a p/q crossing the sensing ring advances by q of its periods plus a slip that depends on the
+rings' relative phase. A Fourier series of three harmonics in that phase, fitted to the advances
+of all eight steps with an offset of each step's own, gives the spread of the slip over the phase,
+which is the detuning that a lock can hold. Over the slope of the advance against temperature it
+is the band in C, and the fit's residue gives its uncertainty.
+
 .. list-table::
    :header-rows: 1
 
@@ -503,45 +524,43 @@ when its phase stops slipping.
      - fraction
      - crossing (C)
      - ratio off the line at -0.5, -0.25, +0.25, +0.5 C (ppm)
-     - band held (C)
+     - steps held
+     - band from the phase pull (C)
    * - tt
      - 1/2
-     - 49.4
-     - 79, 733, -1009, -122
-     - 0.5
+     - 55.3
+     - -0.5, 1.9, -2.9, -1.9
+     - 0
+     - 0.009 ± 0.002
    * - ff_cold
      - 1/2
-     - 19.8
-     - 139, 774, -868, -275
-     - 0.5
+     - 26.6
+     - 9.0, 9.9, -0.3, -1.8
+     - 0
+     - 0.021 ± 0.004
    * - ff_cold
      - 3/5
-     - 78.2
-     - 7, 31, -87, -19
+     - 86.1
+     - 2.0, 0.9, -2.1, -5.1
      - 0
+     - 0.005 ± 0.004
    * - ss_hot
      - 1/2
-     - 83.4
-     - 98, 263, -330, -84
+     - 88.2
+     - -0.6, 0.1, 0.6, 1.2
      - 0
+     - 0.008 ± 0.001
 
-At tt and ff_cold the two steps next to the 1/2 crossing stop slipping, so the code holds still over
-about 0.5 C there, a fifth of a fast step and about six fine codes. A run at ff_cold with 1 mohm in
-each rail (``signoff sim studies/lock_run.toml lock_run --corner ff_cold --at rail_ohm=0.001``)
-holds the same 0.5 C at 19.5 C, so the pull comes through the core's own wiring, the remaining
-couplings of under 0.6 fF between the rings and the bias lines, and not through the rails. At
-ss_hot no step holds. The steps 0.25 C below and above 83.4 C slip 1.8 and 2.3 beats of the three
-planned, which puts the pull-in band at about 0.36 C, narrower than the steps' spacing across the
-crossing. On the extracted core 3/5 passes inside the range only at ff_cold, and 2/3 and 3/4 at no
-corner.
+No step sticks, and every step lies within 10 ppm of the line through the outer steps. The band at
+1/2 is a tenth of a fine step at tt and ss_hot and a quarter of one at ff_cold, and the model holds
+the ratio at 1/2 over it (section Model). On the extracted core 3/5 passes inside the range only at
+ff_cold, and 2/3 and 3/4 at no corner. The band that is left comes from the 0.03 fF that the
+extraction still holds between the two rings (design note "Rings locked through crossing wires").
 
-The tt and ff_cold rows come from a run that took 46 minutes of wall time beside other runs
-(build/lock_run of this revision). Every coarse step of that run held ten edges in 1000 ns, or it
-would have stopped as ss_hot did, so the resized coarse window leaves its coarse runs and fine steps
-as they were, and those corners were not run again. The ss_hot row comes from ``signoff sim
-studies/lock_run.toml lock_run --corner ss_hot -j 1 --samples 0 --out build/lock_run_ss_hot``, which
-took 37 minutes beside other runs and whose coarse window came to 1620 ns at -10 C. The band at 1/2
-is open in ``signoff/pending``.
+Each corner ran as ``signoff sim studies/lock_run.toml lock_run --corner CORNER -j 1 --samples 0
+--out build/lock_run_CORNER`` of 2026-12-25, tt and ff_cold side by side beside other runs (415 us
+and 434 us of simulated time in 60 and 64 minutes) and ss_hot after them (570 us in 56 minutes,
+its coarse window 1620 ns at -10 C).
 
 Fall starvers of the reference ring
 -----------------------------------
@@ -555,7 +574,8 @@ The bench runs the ring as designed and again with a copy of ref_osc in which on
 gate is moved from vbn to vdd. The falling half of the period is the sum of the seven stages' delays
 from input rise to output fall at mid-supply, and the starvers' share is the part of it that the
 lifted gate removes. The peak drain voltage is that of stage 4's starver after settling, against the
-saturation voltage that the model gives it.
+saturation voltage that the model gives it. The figures are from that run of
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -567,38 +587,38 @@ saturation voltage that the model gives it.
      - starvers' share of the fall (%)
      - peak drain voltage against saturation voltage (mV)
    * - tt, 1.8 V
-     - 12.1, 12.0
-     - 34.7, 27.6
-     - 10.0, 10.1
+     - 11.9, 11.9
+     - 34.2, 27.2
+     - 9.84, 9.98
      - 17.5, 16.0
-     - 104 of 139, 112 of 203
+     - 103 of 139, 111 of 203
    * - ss, 1.62 V
-     - 23.2, 20.2
-     - 63.5, 42.5
-     - 19.4, 17.3
-     - 16.6, 14.2
-     - 102 of 105, 101 of 164
+     - 22.9, 19.9
+     - 62.6, 42.0
+     - 19.1, 17.1
+     - 16.5, 14.2
+     - 101 of 105, 100 of 164
    * - ff, 1.98 V
-     - 7.16, 7.67
-     - 22.4, 19.4
-     - 5.74, 6.28
-     - 19.8, 18.2
-     - 112 of 173, 125 of 241
+     - 7.05, 7.57
+     - 22.0, 19.1
+     - 5.66, 6.19
+     - 19.7, 18.2
+     - 110 of 173, 123 of 241
 
 The starvers set 14 to 20 % of the fall, and so about 5 % of the period, because the fall is only a
 quarter to a third of it. Their drain stays below the saturation voltage at every point (within
-3 mV at ss and 0 C), so they work as resistors in triode and not as current sources. The rising
+4 mV at ss and 0 C), so they work as resistors in triode and not as current sources. The rising
 half moves by 0.3 ns or less when they are lifted. The label in ref_osc says so.
 
 The same bench runs a narrowed copy whose starvers have 1.03 times the W/L of N1, as the rise
 starvers have of P3 (W 6.23 um, L 1.78 um, one finger). Measured against the same copy with its gate
-on vdd, those starvers set 48 to 58 % of the fall, and their drain rises to 439 to 563 mV, well into
-saturation. The falling half grows 1.8 to 2.2 times and the reference period by 29 to 33 %. That
+on vdd, those starvers set 48 to 58 % of the fall, and their drain rises to 436 to 558 mV, well into
+saturation. The falling half grows 1.8 to 2.2 times and the reference period by 29 to 32 %. That
 resize is left for a later change. The curvature of the reference period was set at tt, ss 1.62 V
 and ff 1.98 V through the starved share (design review, row DR3), and the supply law follows the
 same share, so both would have to be set again. The longer reference period also lowers R, and with
 it dR/dT, by about a quarter, which by arithmetic from these periods would raise the fast step from
-2.39 to 2.80 C to about 3.0 to 3.8 C against the specification's 3 C, unless N_FAST or the stage
+2.44 to 2.87 C to about 3.0 to 3.9 C against the specification's 3 C, unless N_FAST or the stage
 load changed with it.
 
 Idle current
@@ -637,8 +657,8 @@ Crossings
 
 ``make crossings`` runs the core bench (the extracted core) and the comparator bench (tspc_dff and
 time_comparator, schematic) at the two crossings of the specification's ranges, with the passives
-at the opposite extreme from the transistors. The figures are from that run of this revision on
-2026-12-24.
+at the opposite extreme from the transistors. The figures are from that run of
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -648,16 +668,16 @@ at the opposite extreme from the transistors. The figures are from that run of t
      - ss, 1.62 V, 0 C, R and C low
      - limit
    * - sensing ring (MHz)
-     - 37.2
-     - 39.6
+     - 37.8
+     - 40.3
      - 125
    * - reference ring (MHz)
      - 19.9
      - 14.3
      - 125
    * - first period against the steady one, sensing and reference (%)
-     - -0.03, 0.06
-     - -0.003, 0.003
+     - 0.004, -0.06
+     - 0.002, -0.01
      - ±10
    * - settled idle current (nA)
      - 71.4
@@ -665,11 +685,11 @@ at the opposite extreme from the transistors. The figures are from that run of t
      - 100
    * - bias current (uA)
      - 28.9
-     - 17.4
+     - 17.5
      - 
    * - bias settling in ARM (ns)
-     - 82.0
-     - 79.2
+     - 82.6
+     - 79.9
      - 
    * - comparator aperture (ps)
      - 19.0
@@ -709,89 +729,89 @@ it after the sign-off run.
      - nonlinearity (C)
      - fast step (C)
    * - 1
-     - 0.3941
-     - 0.4297
-     - 0.4654
-     - 0.5013
-     - 0.5372
-     - 0.5733
-     - 0.116
-     - 2.682
+     - 0.4260
+     - 0.4608
+     - 0.4958
+     - 0.5309
+     - 0.5659
+     - 0.6011
+     - 0.058
+     - 2.745
    * - 2
-     - 0.3943
-     - 0.4298
-     - 0.4653
-     - 0.5011
-     - 0.5369
-     - 0.5729
+     - 0.3800
+     - 0.4148
+     - 0.4497
+     - 0.4848
+     - 0.5200
+     - 0.5554
      - 0.134
-     - 2.692
+     - 2.741
    * - 3
-     - 0.4274
-     - 0.4635
-     - 0.4996
-     - 0.5359
-     - 0.5722
-     - 0.6086
-     - 0.075
-     - 2.653
+     - 0.3958
+     - 0.4307
+     - 0.4657
+     - 0.5008
+     - 0.5360
+     - 0.5714
+     - 0.120
+     - 2.738
    * - 4
-     - 0.3868
-     - 0.4227
-     - 0.4589
-     - 0.4951
-     - 0.5315
-     - 0.5681
-     - 0.135
-     - 2.651
+     - 0.3886
+     - 0.4239
+     - 0.4593
+     - 0.4949
+     - 0.5305
+     - 0.5664
+     - 0.123
+     - 2.705
    * - 5
-     - 0.3970
-     - 0.4325
-     - 0.4682
-     - 0.5040
-     - 0.5399
-     - 0.5759
-     - 0.112
-     - 2.687
+     - 0.4203
+     - 0.4552
+     - 0.4902
+     - 0.5252
+     - 0.5604
+     - 0.5956
+     - 0.075
+     - 2.743
    * - 6
-     - 0.4235
-     - 0.4595
-     - 0.4955
-     - 0.5316
-     - 0.5678
-     - 0.6041
-     - 0.087
-     - 2.663
+     - 0.4258
+     - 0.4609
+     - 0.4960
+     - 0.5312
+     - 0.5665
+     - 0.6018
+     - 0.058
+     - 2.732
    * - 7
-     - 0.4145
-     - 0.4499
-     - 0.4855
-     - 0.5212
-     - 0.5569
-     - 0.5927
-     - 0.092
-     - 2.698
+     - 0.3706
+     - 0.4053
+     - 0.4402
+     - 0.4752
+     - 0.5103
+     - 0.5456
+     - 0.138
+     - 2.747
    * - 8
-     - 0.4508
-     - 0.4869
-     - 0.5230
-     - 0.5591
-     - 0.5952
-     - 0.6313
-     - 0.031
-     - 2.663
+     - 0.4021
+     - 0.4373
+     - 0.4727
+     - 0.5080
+     - 0.5435
+     - 0.5791
+     - 0.086
+     - 2.717
    * - sigma
-     - 0.0220
-     - 0.0221
-     - 0.0222
-     - 0.0223
-     - 0.0224
-     - 0.0224
-     - 0.034
-     - 0.018
+     - 0.0213
+     - 0.0213
+     - 0.0213
+     - 0.0213
+     - 0.0213
+     - 0.0212
+     - 0.033
+     - 0.015
 
 Every sample holds the nonlinearity and step rows. The offset of R spreads by 5.3 % of its mean,
-about 12 C of trip before trim, while the step spreads by 0.7 %. One P1, N1 and P3 stack sets the
+about 12 C of trip before trim, while the step spreads by 0.5 %. One P1, N1 and P3 stack sets the
 current of all fourteen starving devices, so its mismatch is common to every stage and does not
 average over the ring. The two-point trim at 0 C and 100 C takes out offset and slope, and what is
 left is the nonlinearity above and the lock band (section Model). The comparator's decision point
@@ -809,18 +829,25 @@ slots with the bias in a wider slot at the centre and a dummy slot at each end:
 ``D A1 B1 B7 A7 A2 B2 B6 X A6 A3 B3 B5 A5 A4 B4 D``
 
 Each ring is folded over its seven places (1, 7, 2, 6, 3, 5, 4), so no ring hop spans more than five
-slots and the loop closes beside its first stage. In every slot the n-channel devices sit on the
-vss rail at the bottom, the p-channel devices hang from the vdd rail in an n-well with its own
-n-tap ring, and the stage's MIM capacitor lies above them in the same order. A p-tap guard ring,
-carrying vss, surrounds the whole row. Between the two device bands runs a channel of metal3 tracks:
-vbn at the bottom by the n-channel gates, the sensing ring's nodes, the reference ring's nodes,
-the bias's own nets and vbp at the top by the p-channel gates, with a vss track between each group
-(design note "Ring nodes beside the bias lines"). The dummies are a pull-down, a pull-up and a
-sensing MIM with every terminal on its rail.
+slots and the loop closes beside its first stage. Every slot holds an n-channel band and, above it
+in an n-well with its own n-tap ring, a p-channel band. The sensing ring's nodes run on metal3
+tracks in a channel below the n-channel band, and the reference ring's, with vbp, vbn and the
+bias's shared nets, in a channel above the p-channel band, each channel with a vss track on the
+side of the bands. A ring reaches the band on the far side of its channel on metal4 inside its own
+slots, so no wire of one ring crosses a wire of the other or the bias lines (design note "Rings
+locked through crossing wires"). The sensing MIM capacitors lie below the low channel, the
+reference ring's above the high channel and the bias resistor above it in the bias slot. The
+n-channel devices face the low channel, with their vss rail between the bands, and the p-channel
+devices face the high channel, with the n-well ring's bottom edge as their vdd rail. The bias's
+n-channel devices face a channel of their own between the bands in its slot, whose nets that the
+p-channel devices share rise to the high channel on metal4. A grounded metal4 line between every
+sensing slot and its reference neighbour spans the bands. A p-tap guard ring, carrying vss,
+surrounds the whole row. The dummies are a pull-down, a pull-up and a sensing MIM with every
+terminal on its rail.
 
 .. figure:: plots/layout.png
 
-   The drawn core, 237.5 um by 42.7 um.
+   The drawn core, 237.5 um by 52.0 um.
 
 .. list-table::
    :header-rows: 1
@@ -828,30 +855,33 @@ sensing MIM with every terminal on its rail.
    * - figure
      - value
    * - size
-     - 237.5 um by 42.7 um, 10195 um2 with the port stubs
+     - 237.5 um by 52.0 um, 12417 um2 with the port stubs
    * - slot pitch, bias slot
      - 12.9 um, 27.1 um
    * - centroids of the two rings
      - 2.0 um apart along the row, because the bias slot is wider than a stage slot
+   * - centroids of the two rings' MIM capacitors
+     - 43.8 um apart across the row, the sensing ring's below, because each ring's capacitors sit
+       beyond its own channel
    * - wiring capacitance, all nets
-     - 682 fF
+     - 680 fF
    * - wiring on a ring node
-     - 17 to 29 fF
+     - 15 to 28 fF
    * - wiring on vbn and vbp
-     - 83 fF and 49 fF
-   * - largest coupling of a ring node to vbp or vbn
-     - 0.56 fF
-   * - largest coupling between the two rings' nodes
-     - 0.40 fF
+     - 112 fF and 60 fF
+   * - coupling of the sensing ring to the reference ring, all pairs
+     - 0.027 fF, at most 0.003 fF a pair
+   * - coupling of the sensing ring to vbn and vbp, all pairs
+     - 0.29 fF and 0.004 fF, at most 0.083 fF a pair
    * - vdd and vss rails
-     - metal1, 2 um wide, about 15 ohm end to end
+     - metal1, 2 um wide between the bands, about 15 ohm end to end
 
-Area and wiring capacitance come from ``signoff run signoff/tripsense_core.toml`` of this
-revision, which also passes the kit's KLayout deck and Magic's rules with no error and matches the
-layout to the schematic in LVS. The per-net figures are read from the extracted netlist of
-``signoff extract`` (capacitance only). The ports sense_en, ref_en, bias_en, sense_out and ref_out
-are metal3 stubs at the left edge, vdd is on the vdd rail and vss on the guard ring, all in metal
-and labelled in the top cell, and vbp, vbn, p1_drain and n1_source carry labels for probing.
+Area and wiring capacitance come from ``signoff run signoff/tripsense_core.toml`` of this revision,
+which also passes the kit's KLayout deck and Magic's rules with no error and matches the layout to
+the schematic in LVS. The per-net figures are read from the extracted netlist of ``signoff extract``
+(capacitance only). The ports sense_en, ref_en, bias_en, sense_out and ref_out are metal3 stubs at
+the left edge, vdd is on the n-well ring's left side and vss on the guard ring, all in metal and
+labelled in the top cell, and vbp, vbn, p1_drain and n1_source carry labels for probing.
 
 The schematic view of tripsense_core takes its wire loads from this extraction through
 ``layout/wire_loads.py`` (``make wire-loads``), with each net's wiring, coupling included, put to
@@ -864,14 +894,13 @@ Choice of N_FAST
 The fast step is 1/(N·dR/dT). N_FAST = 208 was chosen on the schematic with the former 2 fF wire
 estimates, where dR/dT was 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff, which gave 2.04
 to 2.36 C per code and 5.99 us at ss_hot, leaving about a fifth of either limit for the extracted
-core and mismatch. On the extracted core dR/dT is 0.00179, 0.00201 and 0.00171 /C, so the step is
-2.39 to 2.81 C and the latency 7.29 us at ss_hot. Both still hold, with 6 % and 9 % of margin, and
-no N meets both with more, because a 3 C step at ff needs N of at least 195 and 8 us at ss_hot
-allows N up to about 228. With the supply correction on, a slow die at 1.62 V counts about 7 % more
-sensing periods, and the latency at ss_hot is 7.76 us, 3 % inside the limit. At tt the latency is
-4.48 us, outside the 4 us stretch row. The fine mode
-counts 32·N_FAST = 6656 periods, which makes its step 0.075 to 0.088 C per code (sweep step over
-32).
+core and mismatch. On the extracted core dR/dT is 0.00176, 0.00197 and 0.00168 /C, so the step is
+2.44 to 2.87 C, 4 % inside the limit at ff. With the supply correction on, a slow die at 1.62 V
+counts about 7 % more sensing periods, and the latency at ss_hot is 7.67 us, 4 % inside the limit.
+No N meets both with more margin, because a 3 C step at ff needs N of at least 199 and 8 us at
+ss_hot allows N up to about 217. At tt the latency is 4.43 us, outside the 4 us stretch row. The
+fine mode counts 32·N_FAST = 6656 periods, which makes its step 0.076 to 0.090 C per code away from
+the lock band (sweep step over 32).
 
 Model
 -----
@@ -897,23 +926,26 @@ and the trip code, the highest code whose flag is set, is the integer just below
 Td/Tc, the reference period and the offset term are each read through a cubic that passes all six
 simulated points (not-a-knot ends, straight on outside 0 to 100 C), never through a fit that would
 smooth out each die's own bow. Where the ratio passes 1/2 it is held at 1/2 over the band that the
-lock run measured at that corner, 0.5 C at tt and ff_cold and none at ss_hot, and a corner that
-the lock run did not reach (ss_cold) takes the widest measured band. This band is the model's only
-lock effect. The fine step is 1/(N_FINE·dM*/dT) with N_FINE = 6656, taken as the widest step over
-0 to 100 C outside the band. The same runs give each sample's fast step and ratio nonlinearity,
-which the mismatch rows hold.
+lock run measured at that corner from the rings' phase pull (section Lock run), 0.009 C at tt, 0.021
+C at ff_cold and 0.008 C at ss_hot, and a corner that the lock run did not reach (ss_cold) takes the
+widest measured band. This band is the model's only lock effect. The fine step is the largest step
+between the trip temperatures of neighbouring fine codes (N_FINE = 6656) whose trips lie inside 0 to
+100 C, each trip found where M*, with the band held, first reaches its code on a 0.005 C grid, as
+for the error rows. The same runs give each sample's fast step and ratio nonlinearity, which the
+mismatch rows hold.
 
 Time step
 ~~~~~~~~~
 
-The drawn core's runs of the model, the sweep, the agreement bench and the trip deck take a
-largest step of 100 ps, and the whole-circuit decks keep ngspice's trtol of 7, which ngspice would
-otherwise lower to 1 for the XSPICE devices. Against 50 ps the ratio moves by 230 to 310 ppm at tt
-and 330 to 610 ppm at ff_cold, smoothly over temperature, and the model's figures move as below
-(model bench at tt and ff_cold, once with the step at 50 ps in a copy of this revision and once as
-committed). The trip deck's M* at tt moves from 95.034 to 95.059 codes and its latency and energy
-by less than 0.01 %. Both sides of the agreement take the same steps and the same trtol, so they
-share the step's own error.
+The drawn core's runs of the model, the sweep, the agreement bench and the trip deck take a largest
+step of 100 ps, and the whole-circuit decks keep ngspice's trtol of 7, which ngspice would otherwise
+lower to 1 for the XSPICE devices. Against 50 ps the ratio moves by 230 to 310 ppm at tt and 330 to
+610 ppm at ff_cold, smoothly over temperature, and the model's figures move as below (model bench at
+tt and ff_cold on the previous drawn core, before each ring's tracks were moved to its own side of
+the bands, once with the step at 50 ps in a copy and once as committed, not repeated on this core).
+The trip deck's M* at tt moves from 95.034 to 95.059 codes and its latency and energy by less than
+0.01 %. Both sides of the agreement take the same steps and the same trtol, so they share the step's
+own error.
 
 .. list-table::
    :header-rows: 1
@@ -923,7 +955,7 @@ share the step's own error.
      - tt, 100 ps
      - ff_cold, 50 ps
      - ff_cold, 100 ps
-   * - widest fine step (C)
+   * - widest fine step of the rings alone (C)
      - 0.0847
      - 0.0846
      - 0.0894
@@ -970,53 +1002,53 @@ flicker noise between edges are left out.
      - reference edge (ps)
      - largest bend (%)
    * - tt, 1.8 V
-     - 0.44 to 0.57
-     - 0.35 to 0.47
+     - 0.45 to 0.59
+     - 0.34 to 0.47
      - 0.17 to 0.20
-     - 1.72 to 1.76
-     - 0.8
+     - 1.71 to 1.76
+     - 1.1
    * - ss, 1.62 V
-     - 0.32 to 0.40
-     - 0.61 to 0.75
+     - 0.33 to 0.42
+     - 0.60 to 0.74
      - 0.10 to 0.13
-     - 2.64 to 3.03
-     - 0.4
+     - 2.65 to 3.01
+     - 0.5
    * - ff, 1.98 V
-     - 0.57 to 0.76
-     - 0.22 to 0.33
+     - 0.59 to 0.78
+     - 0.22 to 0.32
      - 0.26 to 0.27
      - 1.16 to 1.19
-     - 1.1
+     - 0.6
 
 The band and the edge span 0 to 100 C in the sign-off run of this revision, and the bend is the
 largest distance of an inner temperature's edge from the straight line through its two neighbours,
 so each estimate moves smoothly with temperature at every corner. The jitter of one fine conversion
-is then 0.0007 to 0.0009 C rms, about a hundredth of a fine step.
+is then 0.0008 to 0.0010 C rms, about a hundredth of a fine step.
 
 Trim
 ~~~~
 
 The host trims each part at 0 C and 100 C at 1.8 V. At each point it finds the fine trip code by
-bisection over the 16-bit code, one fine conversion a step, each conversion with its own jitter
-draw from a generator with a fixed seed. The search ends on the highest set code, half a code
-under M* on average, so the trim line passes through each trip code plus one half. For a set
-temperature T the host programs the line's code at T rounded to the nearest whole code. The error
-at T is the temperature at which the die's M* (less one more jitter draw) first reaches that code,
-less T, taken at every 0.01 C from 0 to 100 C so that it lands inside the lock band, and each
-die's figure is the error farthest from zero with its sign (design note "Trim error stepping over
-the lock band"). The error before trim takes the typical die's line instead (tt without mismatch,
-2744.5 + 11.92·T codes, typed into the model from the tt run of the bench) and is taken at 1.8 V
-only.
+bisection over the 16-bit code, one fine conversion a step, each conversion with its own jitter draw
+from a generator with a fixed seed. The search ends on the highest set code, half a code under M* on
+average, so the trim line passes through each trip code plus one half. For a set temperature T the
+host programs the line's code at T rounded to the nearest whole code. The error at T is the
+temperature at which the die's M* (less one more jitter draw) first reaches that code, less T, taken
+at every 0.01 C from 0 to 100 C, about a tenth of a fine step, and each die's figure is the error
+farthest from zero with its sign (design note "Trim error stepping over the lock band"). The error
+before trim takes the typical die's line instead (tt without mismatch, 2687.5 + 11.68·T codes, typed
+into the model from the tt run of the bench) and is taken at 1.8 V only.
 
 Results
 ~~~~~~~
 
 The fine step and the trimmed error are taken at each corner's own supply for the resolution row
 and at 1.8 V for the error rows, where the trim is made. The rows at each corner's own supply and
-the mismatch samples below come from the sign-off run of this revision. The error rows take their
-samples at tt alone, so the ss and ff rows at 1.8 V come from ``signoff sim
-signoff/tripsense.toml model --corner ss_hot,ff_cold --at vdd=1.8 --samples 0 --out
-build/model_work/corners_1v8`` of this revision.
+the mismatch samples below come from the sign-off run of this revision, except the error before
+trim, which comes from ``signoff sim signoff/tripsense.toml model --corner tt --out
+build/model_tt_samples`` of this revision. The error rows take their samples at tt alone, so the ss
+and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml model --corner ss_hot,ff_cold
+--at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -1027,42 +1059,43 @@ build/model_work/corners_1v8`` of this revision.
      - error before trim (C)
      - jitter estimate (C rms)
    * - tt, 1.8 V
-     - 0.085
-     - 0.37
-     - 0.37
+     - 0.088
+     - 0.22
+     - 0.22
      - 0.0009
-   * - ss, 1.62 V, no lock band (ss_hot)
-     - 0.076
-     - -0.31
+   * - ss, 1.62 V, band 0.008 C (ss_hot)
+     - 0.077
+     - -0.28
      - 
-     - 0.0007
-   * - ss, 1.62 V, widest band (ss_cold)
-     - 0.076
-     - -0.47
+     - 0.0008
+   * - ss, 1.62 V, widest band 0.021 C (ss_cold)
+     - 0.085
+     - -0.28
      - 
-     - 0.0007
+     - 0.0008
    * - ff, 1.98 V
-     - 0.089
+     - 0.097
      - 0.57
      - 
-     - 0.0009
+     - 0.0010
    * - ss, 1.8 V
-     - 0.084
-     - -0.10
-     - 9.2
+     - 0.086
+     - -0.08
+     - 8.8
      - 0.0008
    * - ff, 1.8 V
-     - 0.083
-     - 0.56
-     - -12.9
+     - 0.088
+     - 0.44
+     - -12.4
      - 0.0009
 
-The fine step is widest at ff with 1.98 V near 100 C, where the ratio is least steep, and stays
-under the specification's 0.1 C there by 11 %. The trimmed error is the nonlinearity that the
-two-point line leaves, plus the lock band around the ratio of 1/2: at every corner with a band and
-on every sample, the worst set temperature lies within 0.3 C of the band. ss_hot and ss_cold run
-the same die, because the bench sets its own temperatures, and differ only in the band that each
-corner takes.
+The fine step is widest at ff with 1.98 V across the lock band at 26 C, where the band's 0.021 C
+adds to the rings' own step of about 0.076 C, and stays under the specification's 0.1 C there by
+3 %. At tt the step across the band at 55 C, 0.088 C, is also the widest. Away from the band the
+step is widest near 100 C, where the ratio is least steep, 0.091 C at ff with 1.98 V. The trimmed
+error is the nonlinearity that the two-point line leaves, and the band adds at most its own width
+to it. ss_hot and ss_cold run the same die, because the bench sets its own temperatures, and
+differ only in the band that each corner takes.
 
 The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
 
@@ -1076,88 +1109,57 @@ The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
      - error after trim (C)
      - error before trim (C)
    * - 1
-     - 2623
-     - 3816
-     - 0.085
-     - 0.44
-     - 10.5
+     - 2835
+     - 4000
+     - 0.086
+     - 0.15
+     - -12.8
    * - 2
-     - 2624
-     - 3813
-     - 0.085
-     - 0.45
-     - 10.7
-   * - 3
-     - 2844
-     - 4050
-     - 0.083
+     - 2529
+     - 3696
+     - 0.087
      - 0.31
-     - -9.5
+     - 13.9
+   * - 3
+     - 2634
+     - 3803
+     - 0.087
+     - 0.27
+     - 4.8
    * - 4
-     - 2574
-     - 3781
-     - 0.084
-     - 0.45
-     - 14.3
+     - 2586
+     - 3769
+     - 0.087
+     - 0.25
+     - 8.6
    * - 5
-     - 2642
-     - 3833
-     - 0.085
-     - 0.43
-     - 9.0
+     - 2797
+     - 3964
+     - 0.087
+     - 0.19
+     - -9.5
    * - 6
-     - 2819
-     - 4020
-     - 0.084
-     - 0.36
-     - -7.0
+     - 2834
+     - 4005
+     - 0.087
+     - 0.16
+     - -12.8
    * - 7
-     - 2758
-     - 3945
-     - 0.085
-     - 0.35
-     - -1.3
+     - 2466
+     - 3631
+     - 0.087
+     - 0.28
+     - 19.3
    * - 8
-     - 3000
-     - 4202
-     - 0.084
-     - -0.25
-     - -22.1
+     - 2676
+     - 3854
+     - 0.086
+     - 0.20
+     - 1.0
 
 Every sample meets the specification's ±1.5 C after trim and the ±0.8 C stretch row. Before trim
-the offset of the ratio spreads the error over -22 to +14 C, so a part is trimmed before its
-fine mode is used. The trim takes out each die's offset and slope, and what is left is
-at most 0.45 C.
-
-The model's repairs moved these figures. Before them the bench took both periods from one run
-with the rings started together, set the error on a 1 C grid from the line's fractional code,
-applied the band of tt at every corner and took its jitter from the output noise of each stage.
-The figures before are those of the previous revision's sign-off run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - before
-     - now
-   * - widest fine step at tt, ss_hot, ff_cold (C)
-     - 0.085, 0.076, 0.095
-     - 0.085, 0.076, 0.089
-   * - error after trim, worst of 8 samples (C)
-     - 0.49 (sample 2)
-     - 0.45 (sample 2)
-   * - error before trim over 8 samples (C)
-     - -22.1 to 14.2
-     - -22.1 to 14.3
-   * - jitter estimate, worst of 8 samples (C rms)
-     - 0.017
-     - 0.0009
-   * - ratio nonlinearity, extracted, tt, ss_hot, ff_cold (C)
-     - 0.10, 0.11, 0.39
-     - 0.09, 0.15, 0.27
-   * - model's M* at tt, ss_hot, ss_cold, ff_cold
-     - 95.03, 110.98, 69.26, 97.15
-     - 95.06, 111.00, 69.22, 97.21
+the offset of the ratio spreads the error over -13 to +19 C, so a part is trimmed before its fine
+mode is used. The trim takes out each die's offset and slope, and what is left is at most 0.31 C.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1189,44 +1191,44 @@ the sign-off run of this revision.
      - difference (codes)
      - latency (us)
    * - tt
-     - 95.06
-     - 274, 274.5
+     - 93.09
+     - 275, 275.25
      - 416
-     - 95.06
-     - 95
+     - 93.09
+     - 93
      - 1, 0
      - 0
-     - 4.48
+     - 4.43
    * - ss_hot
-     - 111.00
-     - 387, 305.4
+     - 108.90
+     - 388, 306.19
      - 444
-     - 118.47
-     - 118
+     - 116.23
+     - 116
      - 1, 0
      - 0
-     - 7.76
+     - 7.67
    * - ss_cold
-     - 69.22
-     - 536, 373.3
+     - 67.90
+     - 537, 374.25
      - 484
-     - 80.53
-     - 80
+     - 79.00
+     - 78
      - 1, 0
      - 0
-     - 7.33
+     - 7.24
    * - ff_cold
-     - 97.21
-     - 182, 224.6
-     - 381
-     - 89.03
-     - 89
+     - 94.99
+     - 182, 225.25
+     - 380
+     - 86.78
+     - 86
      - 1, 0
      - 0
-     - 2.83
+     - 2.82
 
-The trip deck measures each die's M* at 1.8 V before it steps the supply: 95.06 at tt, 119.70 at
-ss_hot, 82.39 at ss_cold and 89.91 at ff_cold. The corrected codes lie within 1.9 codes of those,
+The trip deck measures each die's M* at 1.8 V before it steps the supply: 93.08 at tt, 117.38 at
+ss_hot, 80.78 at ss_cold and 87.91 at ff_cold. The corrected codes lie within 1.8 codes of those,
 because the typical gain stands in for each die's own.
 
 Curves
@@ -1257,8 +1259,9 @@ Curves
    Fast-mode latency from the start edge to a valid flag at each corner with the supply correction
    on, extracted core.
 
-The plots are made by doc/plots.py from the logs of the sign-off run named above, the core's
-picture from build/layout and the logic's from the flow's routed GDS in build/flow.
+The plots are made by doc/plots.py from the logs of the sign-off run named above, the errors
+before trim from the model bench's run named in section Results of the model, the core's picture
+from build/layout and the logic's from the flow's routed GDS in build/flow of that CI run.
 
 Fine mode on transistors
 ------------------------
@@ -1287,12 +1290,13 @@ and run side by side.
      - clear
      - 138.50
 
-Both flags are right, so the transistors' fine trip code lies between 3038 and 3041. The latency
-is 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE. The figures are from
-``signoff sim studies/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` with
-the model's repairs in place and the control before its supply correction, which with C0 = 0
-counts exactly as it does now. That run took 63.6 minutes of wall time beside other runs, about
-17 of them held while a CI run used the machine.
+Both flags are right, so the transistors' fine trip code lies between 3038 and 3041. The latency is
+6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE. The figures are from ``signoff
+sim studies/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` on the previous
+drawn core, not repeated on this one, with the model's repairs in place and the control before its
+supply correction and before STOP held the bias for six cycles, which with C0 = 0 counts exactly as
+it does now. That run took 63.6 minutes of wall time beside other runs, about 17 of them held while
+a CI run used the machine.
 
 Control logic, routed
 ---------------------
@@ -1316,12 +1320,12 @@ from the sign-off run of this revision (routed and synthesised netlist).
      - fast (ff, 1.95 V, -40 C)
      - limit
    * - setup slack (ns)
-     - 0.251
-     - 3.324
+     - 0.299
+     - 3.302
      - 0 or more
    * - hold slack (ns)
-     - 0.508
-     - 0.126
+     - 0.425
+     - 0.111
      - 0 or more
 
 .. list-table::
@@ -1334,16 +1338,16 @@ from the sign-off run of this revision (routed and synthesised netlist).
      - 0
      - 0
    * - die area
-     - 36 924 um2
+     - 36 920 um2
      -
    * - cell area with taps
-     - 26 972 um2, missed, pending after three attempts
+     - 27 135 um2, missed, pending after three attempts
      - 20 000 um2
    * - energy per corrected fast conversion at tt
-     - 1.85 nJ
+     - 1.83 nJ
      - 2 nJ
    * - of it, clock tree, rest, settings with state
-     - 0.80 nJ, 0.40 nJ, 0.03 nJ
+     - 0.80 nJ, 0.38 nJ, 0.03 nJ
      -
    * - of it, synchronisers, count, burst
      - 0.16 nJ, 0.09 nJ, 0.17 nJ
@@ -1352,7 +1356,7 @@ from the sign-off run of this revision (routed and synthesised netlist).
      - 0.15 nJ, 0.06 nJ
      -
    * - idle power with clk running
-     - 109 uW
+     - 110 uW
      -
    * - clock gates in the clk, sense_clk and ref_clk trees
      - 8, 2, 4
@@ -1369,13 +1373,13 @@ from the sign-off run of this revision (routed and synthesised netlist).
 
 .. figure:: plots/logic_layout.png
 
-   The routed control logic of revision fb1813b, before the lean control, metals 1 to 5 only,
-   320 um by 320 um, against the drawn core's 237.5 um by 42.7 um.
+   The routed control logic of revision 75b9466, metals 1 to 5 only, 192.1 um by 192.1 um,
+   against the drawn core's 237.5 um by 52.0 um.
 
-A fast conversion at tt therefore takes 0.94 nJ in the analog blocks and the comparator and 1.85
+A fast conversion at tt therefore takes 0.93 nJ in the analog blocks and the comparator and 1.83
 nJ in the logic, 2.8 nJ in all. The clk root, which runs through the whole conversion, takes most
-of the clock tree's share, and with clk running and no conversion the logic draws 109 uW, so a
-host that stops clk while busy is low saves that. The cells stay 35 % above their budget, because
+of the clock tree's share, and with clk running and no conversion the logic draws 110 uW, so a
+host that stops clk while busy is low saves that. The cells stay 36 % above their budget, because
 the correction must give the model's integers bit for bit (design note "Lean control over its
 cell budget"). Until that revision the logic took 20.0 nJ, a figure read with its clock pins at
 the SDC clocks' rates, and 62 377 um2 of cells (design note "Logic energy and area").
@@ -1386,21 +1390,18 @@ Design review
 The plan was reviewed before design work and again after the first cut, the supply correction,
 the drawn core, the model and the plan of the second release, each time by reviewers who had no
 part in what they read, working by reading and arithmetic on the requirements, the plan and the
-recorded runs. The document Design review lists the 44 findings (14 high, 23 medium, 7 low) with
-the failing case, the fix and the bench or row that covers it. Each built part has its fix in the
+recorded runs. The document Design review lists the 45 findings (15 high, 23 medium, 7 low) with
+the failing case, the fix and the bench or row that covers it, DR40 among them, a fault of the
+model's resolution figure found after the release check. Each built part has its fix in the
 design, and DR37 and DR38 are planned with the under-temperature window, which is not built yet.
-One fix leaves a figure that is only reported: the rings hold each other at a ratio of 1/2 over
-about 0.5 C at tt and ff_cold (DR13), which the model carries as a band and the pending list
-keeps open.
 
 Open items
 ----------
 
-The rings hold each other over about 0.5 C where the ratio passes 1/2 at tt and ff_cold, which the
-model carries as a band of the ratio, and ``signoff/pending`` lists that band. The release check
-of revision fb1813b (``signoff run signoff/tripsense.toml --release`` on a clean clone, 2026-12-24)
-ended SIGNOFF PASS, as the band is no row of the specification. The pending list also holds the
-lean control's cell budget, missed after three recorded attempts at 26 972 um2 against 20 000 um2
-(design note "Lean control over its cell budget"), the CI time of 33 min 3 s against its aim of 30
-minutes (design note "CI time over its aim"), and the parts of the second release not built yet:
-the under-temperature window, the drawn comparator and the integration views.
+``signoff/pending`` lists the lean control's cell budget, missed after three recorded attempts
+(27 135 um2 against 20 000 um2 in the CI run of revision 75b9466, design note "Lean control over
+its cell budget"), the CI time of 52 min 15 s in that run against its aim of 30 minutes (design
+note "CI time over its aim"), and the parts of the second release not built yet: the
+under-temperature window, the drawn comparator and the integration views. The release check last
+ran on revision fb1813b, before the fine step took the lock band and before the core was redrawn,
+and has not been run on this revision.

@@ -4,22 +4,22 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 requirements, the plan and the kit's model files and Liberty, worked concrete cases through them
 without simulation and found DR1 to DR10. A second reading of the plan, also without simulation,
-added cases R1 to R5. After the first cut the netlists, decks and waveforms were read again and
-the revised plan went to one more reviewer, working by reading and arithmetic, which gave DR11 to
-DR17. The supply correction that DR11 calls for was reviewed the same way as an architecture
-change and gave DR18 to DR22. After the core was drawn, its layout, logs and sign-off run were
-read again, and the revised sections on the model, the agreement search, the supply correction
-and the logic flow went to one more reviewer, working by reading and arithmetic, which gave DR23
-to DR27. The model, its bench and the agreement bench were then read again with the sign-off run
-of a clean clone and runs at conditions that CI does not use, and the model's code and the supply
-correction that extends it went to one more reviewer, working by reading and arithmetic, which
-gave DR28 to DR34. The plan's second release (a lean control, an under-temperature window and a
-drawn comparator) went to one more reviewer, working by reading the control, the model's
-arithmetic and the recorded figures and by simulating the kit's clock gate alone, which gave DR35
-to DR39. DR40 is a fault of the model's resolution figure found after the release check. Each row gives the failing case, its severity, the fix taken into the design or
-decided for it, and the bench or row of ``signoff/tripsense.toml`` that covers it now or will.
-The figures quoted are from the sign-off run named in the tripsense datasheet, on the schematic
-unless the row names the extracted core or the model.
+added cases R1 to R5. After the first cut the netlists, decks and waveforms were read again and the
+revised plan went to one more reviewer, working by reading and arithmetic, which gave DR11 to DR17.
+The supply correction that DR11 calls for was reviewed the same way as an architecture change and
+gave DR18 to DR22. After the core was drawn, its layout, logs and sign-off run were read again, and
+the revised sections on the model, the agreement search, the supply correction and the logic flow
+went to one more reviewer, working by reading and arithmetic, which gave DR23 to DR27. The model,
+its bench and the agreement bench were then read again with the sign-off run of a clean clone and
+runs at conditions that CI does not use, and the model's code and the supply correction that extends
+it went to one more reviewer, working by reading and arithmetic, which gave DR28 to DR34. The plan's
+second release (a lean control, an under-temperature window and a drawn comparator) went to one more
+reviewer, working by reading the control, the model's arithmetic and the recorded figures and by
+simulating the kit's clock gate alone, which gave DR35 to DR39. DR40 is a fault of the model's
+resolution figure found after the release check. Each row gives the failing case, its severity, the
+fix taken into the design or decided for it, and the bench or row of ``signoff/tripsense.toml`` that
+covers it now or will. The figures quoted are from the sign-off run named in the tripsense
+datasheet, on the schematic unless the row names the extracted core or the model.
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +178,9 @@ unless the row names the extracted core or the model.
        each fraction inside 0 to 100 C, about three beats a step, and takes the band from the
        phase pull of the steps. Each ring's tracks run on its own side of the bands, so no wire
        of one ring crosses the other's (design notes "Ring nodes beside the bias lines" and
-       "Rings locked through crossing wires"). On the redrawn core 3/5 does not lock and 1/2 holds over 0.009 C at
-       tt, 0.021 C at ff_cold and 0.008 C at ss_hot, also with the rails' 10 ohm. The model holds
-       the ratio at 1/2 over the measured band.
+       "Rings locked through crossing wires"). On the redrawn core 3/5 does not lock and 1/2
+       holds over 0.009 C at tt, 0.021 C at ff_cold and 0.008 C at ss_hot, also with the rails'
+       10 ohm. The model holds the ratio at 1/2 over the measured band.
      - lock run, a make target outside CI, recorded in the datasheet; row fine_resolution, whose
        step crosses the band
    * - DR14

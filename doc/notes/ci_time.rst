@@ -62,3 +62,18 @@ took 155 minutes of run time against 115 in revision fb1813b, the core bench, wh
 logic, 17.1 against 10.5. The row ci_time is listed in ``signoff/pending``. Not tried yet: routing
 at a lower utilisation, which costs clk wire energy against the 2 nJ budget, and a flow with fewer
 threads so that it holds fewer cores while the simulations run.
+
+Fourth overrun
+--------------
+
+On 2026-12-25 ``make check`` in ``.ci/run`` on a clean clone took 52 min 23 s for revision 64e75ee
+and 65 min 36 s for a658388, and in the second the trip decks at ss_hot and ss_cold did not finish
+inside the trip bench's 30 minutes. Alone, the same decks took 13 and 15 minutes. The core bench's
+four runs at tt took 106 to 123 s each on the redrawn core and 134 to 143 s on the previous one,
+side by side with nothing else running, where none of its runs had taken more than 2.06 minutes
+beside the whole sign-off the day before. The machine, and not the redrawn core, set the time.
+
+The configuration now doubles every time-out (``patience = 2``), and ``make check`` on a clean
+clone of revision 75b9466 took 52 min 15 s, 45.2 minutes of it in the spec group and the trip
+deck at ss_hot 20.6 minutes. The row ci_time stays in ``signoff/pending``. Not tried yet: the two
+remedies named above, and a shorter trip deck at ss.

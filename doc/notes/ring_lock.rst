@@ -43,7 +43,7 @@ one. The bias keeps its own channel between the bands inside its slot, and its n
 reference ring shares rise to the high channel on metal4. A grounded metal4 line between each
 sensing slot and its reference neighbour stops the two rings' metal4 risers from facing each
 other. The extraction holds 0.03 fF between the rings, 0.29 fF from the sensing ring to vbn and
-0.004 fF to vbp. The core grew from 42.7 um to 51.0 um in height, 12 180 um2 against 10 195 um2.
+0.004 fF to vbp. The core grew from 42.7 um to 52.0 um in height, 12 417 um2 against 10 195 um2.
 
 The first redraw without the metal4 lines left 0.35 fF between the rings, most of it in two pairs
 of risers 7 um apart, and 1.2 fF to vbn.
@@ -55,7 +55,8 @@ build/lock_run_CORNER`` at tt, ff_cold and ss_hot, 10 ohm a rail) no step sticks
 within 10 ppm of the line through the outer ones, and the band at 1/2 is 0.009 C at tt (55.3 C),
 0.021 C at ff_cold (26.6 C) and 0.008 C at ss_hot (88.2 C), each within 0.004 C. 3/5 at ff_cold
 (86.1 C) gives 0.005 C. The model holds the ratio at 1/2 over those bands, and the largest step
-between neighbouring fine codes is then 0.097 C at ff_cold (model bench).
+between neighbouring fine codes is then 0.097 C at ff_cold and 0.088 C at tt, each across the band
+(model bench).
 
 The band that is left comes from the 0.03 fF between the rings. On the extracted netlist at tt with
 ideal rails the first harmonic of the pull is 3.4e-5 periods, 1.0e-5 with those couplings moved to

@@ -1,6 +1,6 @@
 # tripsense
 
-tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The control also counts the reference period against its own clock in every conversion and scales its sense count by it, so that the trip stays on the die's own line at 1.8 V over a supply of 1.62 to 1.98 V (the host programs each die's count and gain at 1.8 V, as the datasheet's Supply correction section describes). It forms that scaling once, in a burst of 33 clk cycles after the count, and keeps each register group behind the kit's integrated clock gate, so the routed control takes 1.85 nJ per fast conversion. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
+tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It compares the die temperature with a programmed code in the time domain and raises a flag in about 4.5 us at typical in its fast mode (extracted layout), for clock throttling, with no DAC, amplifier or bipolar device. A sensing ring whose period grows with temperature and a curvature-compensated reference ring start together. The control counts N sensing periods to make t_d and M reference periods to make t_a, and a TSPC time comparator clocked by t_d decides whether the die is above the set point. The reference ring is starved by a diode-stack bias whose curvature matches that of the sensing ring, so the period ratio, and with it the trip code, is linear in temperature. The control also counts the reference period against its own clock in every conversion and scales its sense count by it, so that the trip stays on the die's own line at 1.8 V over a supply of 1.62 to 1.98 V (the host programs each die's count and gain at 1.8 V, as the datasheet's Supply correction section describes). It forms that scaling once, in a burst of 33 clk cycles after the count, and keeps each register group behind the kit's integrated clock gate, so the routed control takes 1.83 nJ per fast conversion. The method follows "A Time-Domain CMOS Oscillator-Based Thermostat with Digital Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3.
 
 ```
        bias_en             sense_en          ref_en
@@ -28,78 +28,81 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision e04bfe5 on 2026-12-24, 20:00 to 20:35 UTC. The revision after it changes only the documents, so "this revision" in the documents names both. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision 75b9466 on 2026-12-25, 12:41 to 13:33 UTC, unless another run is named. The revision after it adds one printed figure to the model bench, types the typical die's line into the model again, which moves only the untrimmed error, and changes the documents, so "this revision" in the documents names both, and the untrimmed figures come from the model bench's run named with them. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
 | trip_typical, wrong flags | 0 | 0 of 3 judged conversions | tt | trip | extracted |
 | trip_corners, wrong flags | 0 | 0 at every corner | all four | trip | extracted |
-| flag_latency | 8 us | 4.48 us, worst 7.76 us with the correction on | tt, ss_hot | trip | extracted |
-| flag_latency_stretch | 4 us | met at ff_cold only (2.83 us), 4.48 us at tt | | trip | extracted |
-| conversion_energy | 2 nJ | 0.94 nJ | tt | trip | extracted |
-| setpoint_step | 1 to 3 C | 2.39 to 2.81 C | all four | sweep | extracted |
-| ratio_nonlinearity | 0.5 C | 0.07 C, worst 0.26 C | tt, ff_cold | sweep | schematic |
-| ratio_nonlinearity, reported | | 0.09 C, worst 0.27 C | tt, ff_cold | sweep | extracted |
-| mismatch_nonlinearity | 0.5 C | 0.13 C, worst of 8 samples | tt | model | extracted |
-| mismatch_step | 1 to 3 C | 2.65 to 2.70 C over 8 samples | tt | model | extracted |
-| supply_trip_shift | 3 C | 1.41 C at 0 C, worst 1.84 C at 100 C, corrected | tt | supply | schematic |
-| supply_trip_shift_uncorrected, reported | | 53.2 C at 0 C, 35.0 C at 100 C | tt | supply | schematic |
-| sense_fmax | 125 MHz | 71.3 MHz | ff_cold, 0 C | core | extracted |
-| ref_fmax | 125 MHz | 36.3 MHz | ff_cold, 100 C | core | extracted |
-| sense_startup | 10 % | -0.04 % | ff_cold | core | extracted |
-| ref_startup | 10 % | 2.06 % | ss_cold | core | extracted |
+| flag_latency | 8 us | 4.43 us, worst 7.67 us with the correction on | tt, ss_hot | trip | extracted |
+| flag_latency_stretch | 4 us | met at ff_cold only (2.82 us), 4.43 us at tt | | trip | extracted |
+| conversion_energy | 2 nJ | 0.93 nJ | tt | trip | extracted |
+| setpoint_step | 1 to 3 C | 2.44 to 2.87 C | all four | sweep | extracted |
+| ratio_nonlinearity | 0.5 C | 0.07 C, worst 0.26 C, taken at 0, 20, 40, 60, 80 and 100 C | tt, ff_cold | sweep | schematic |
+| ratio_nonlinearity, reported | | 0.10 C, worst 0.29 C, taken at 0, 20, 40, 60, 80 and 100 C | tt, ff_cold | sweep | extracted |
+| mismatch_nonlinearity | 0.5 C | 0.14 C, worst of 8 samples | tt | model | extracted |
+| mismatch_step | 1 to 3 C | 2.70 to 2.75 C over 8 samples | tt | model | extracted |
+| supply_trip_shift | 3 C | 1.61 C at 0 C, worst 1.79 C at 100 C, corrected | tt | supply | schematic |
+| supply_trip_shift_uncorrected, reported | | 53.2 C at 0 C, 35.1 C at 100 C | tt | supply | schematic |
+| sense_fmax | 125 MHz | 72.7 MHz | ff_cold, 0 C | core | extracted |
+| ref_fmax | 125 MHz | 36.2 MHz | ff_cold, 100 C | core | extracted |
+| sense_startup | 10 % | -0.005 % | ss_hot | core | extracted |
+| ref_startup | 10 % | 2.46 % | ss_cold | core | extracted |
 | idle_current | 100 nA | 78.6 nA, settled | ff_cold, 100 C | core | extracted |
 | idle_current_fast_hot_low_supply | 100 nA | 71.4 nA, settled | ff, 1.62 V, 100 C | core | extracted |
-| idle_current_schematic | 100 nA | 14.9 nA, settled | tt, 100 C | powerdown | schematic |
-| ratio_below_lock | 0.9 | 0.64 | ff_cold, 100 C | sweep | extracted |
+| idle_current_schematic | 100 nA | 14.8 nA, settled | tt, 100 C | powerdown | schematic |
+| ratio_below_lock | 0.9 | 0.62 | ff_cold, 100 C | sweep | extracted |
 | comparator_aperture | 100 ps | 29.5 ps | ss_cold | comparator | schematic |
 | mismatch_aperture | 100 ps | 19.6 ps, worst of 8 samples | tt | comparator | schematic |
 | reset_survival, stray edges | 0 | 0 at every corner | all four | trip | extracted |
-| core_area, reported | | 10195 um2 | | layout | drawn |
+| arm_ring_edges | 0 | 0 at every corner | all four | trip | extracted |
+| core_area, reported | | 12417 um2 | | layout | drawn |
 | logic_bench, failures | 0 | 0 | | logic | RTL |
 | logic_reset, unknown outputs | 0 | 0 | | reset | RTL |
-| fine_resolution | 0.1 C | 0.089 C, widest step | ff_cold | model | model |
-| fine_trip_error, after trim | ±1.5 C | 0.45 C, worst of 8 samples | tt, 1.8 V, sample 2 | model | model |
+| fine_resolution | 0.1 C | 0.097 C across the lock band at ff_cold and 0.088 C across it at tt, each the widest step between neighbouring fine codes at its corner, band held | all four | model | model |
+| fine_trip_error, after trim | ±1.5 C | 0.31 C, worst of 8 samples | tt, 1.8 V, sample 2 | model | model |
 | fine_trip_error_stretch | ±0.8 C | met | | model | model |
-| fine_trip_error_untrimmed, reported | | -22.1 to 14.3 C over 8 samples | tt, 1.8 V | model | model |
+| fine_trip_error_untrimmed, reported | | -12.8 to 19.3 C over 8 samples, model bench of this revision (`signoff sim signoff/tripsense.toml model --corner tt --out build/model_tt_samples`) | tt, 1.8 V | model | model |
 | fine_jitter_estimate, reported | | 0.0009 C rms, an estimate, worst of 8 samples | tt, 1.8 V | model | model |
 | model_agreement | ±1 LSB | 0 at every corner, correction on | all four | agree | model against extracted |
-| setpoint_step_corrected, reported | | 2.62 to 2.68 C | all four | model | extracted |
-| correction_lead | 0 periods | 15.5 periods, least, with the pipeline at 42 clk | ff_cold | model | model |
-| count_line_error, reported | | 0.04 C, worst 0.34 C | tt, ss | model | model |
-| fine_trip_error_corrected, reported | | 0.61 C, worst of 8 samples | tt, 1.8 V, sample 4 | model | model |
-| logic_setup_slack | 0 ns | 0.251 ns, worst | slow Liberty, 5 % derate | flow | routed netlist |
-| logic_hold_slack | 0 ns | 0.126 ns, worst | fast Liberty, 5 % derate | flow | routed netlist |
+| setpoint_step_corrected, reported | | 2.68 to 2.74 C | all four | model | extracted |
+| correction_lead | 0 periods | 13.9 periods, least, with the pipeline at 42 clk | ff_cold | model | model |
+| count_line_error, reported | | 0.02 C, worst 0.34 C | tt, ss | model | model |
+| fine_trip_error_corrected, reported | | 0.51 C, worst of 8 samples | tt, 1.8 V, sample 7 | model | model |
+| logic_setup_slack | 0 ns | 0.299 ns, worst | slow Liberty, 5 % derate | flow | routed netlist |
+| logic_hold_slack | 0 ns | 0.111 ns, worst | fast Liberty, 5 % derate | flow | routed netlist |
 | logic_route, router violations | 0 | 0 | | flow | routed netlist |
-| logic_area, reported | | 36 924 um2 die | | flow | routed netlist |
-| logic_energy, reported | | 1.85 nJ per corrected fast conversion at the drawn core's tt periods, 0.80 nJ of it in the clock tree | typical Liberty | flow | routed netlist |
-| logic_energy_budget | 2 nJ | 1.85 nJ | typical Liberty | flow | routed netlist |
-| logic_cells_budget | 20 000 um2 | 26 972 um2, missed after three recorded attempts, pending | | flow | routed netlist |
+| logic_area, reported | | 36 920 um2 die | | flow | routed netlist |
+| logic_energy, reported | | 1.83 nJ per corrected fast conversion at the drawn core's tt periods, 0.80 nJ of it in the clock tree | typical Liberty | flow | routed netlist |
+| logic_energy_budget | 2 nJ | 1.83 nJ | typical Liberty | flow | routed netlist |
+| logic_cells_budget | 20 000 um2 | 27 135 um2, missed after three recorded attempts, pending | | flow | routed netlist |
 | logic_equivalence, unproven outputs | 0 | 0, 70 of 70 partitions proven | | equivalence | synthesised netlist |
-| logic idle power, reported | | 109 uW with clk running | typical Liberty | flow | routed netlist |
+| logic idle power, reported | | 110 uW with clk running | typical Liberty | flow | routed netlist |
 | reset test, unknown outputs after 3.5 ns | 0 | 0 | | flow | routed netlist |
 | fast conversions against the RTL, differences | 0 | 0, correction off and on | | flow | routed netlist |
 
-signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran. In that run `signoff run signoff/tripsense.toml` met all 33 rows of the specification and the logic, met the lean control's energy and equivalence rows, missed its cell budget, which is on the pending list with three recorded attempts (design note "Lean control over its cell budget"), caught all three of its planted faults and ended `SIGNOFF OPEN`. The logic bench held the correction's burst, from the synchronised K-th reference edge to the request, to 33 clk cycles in each of its 35 corrected conversions, against a budget of 40. `make equivalence-test` gave 2 unproven outputs on the netlist with its planted gate (tests/cases/equivalence_gate.patch).
+signoff words every row of this kind of configuration as met or missed "on the schematic", also where the bench ran the extracted core. The level column above gives the view that each bench ran. In that run `signoff run signoff/tripsense.toml` met all 33 rows of the specification and the logic, met the lean control's energy and equivalence rows, missed its cell budget, which is on the pending list with three recorded attempts (design note "Lean control over its cell budget"), caught all three of its planted faults and ended `SIGNOFF OPEN`. The logic bench held the correction's burst, from the synchronised K-th reference edge to the request, to 33 clk cycles in each of its 35 corrected conversions, against a budget of 40.
 
-`signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 682 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
+fine_resolution is the largest step between the trip temperatures of neighbouring fine codes over 0 to 100 C, with the ratio held at 1/2 over the band that the lock run measured (datasheet, sections Lock run and Model). Where the ratio passes 1/2 the rings of the drawn core still pull each other, over 0.009 C at tt and 0.021 C at ff_cold, and at both corners the step across that band is the widest (model bench of this revision, `signoff sim signoff/tripsense.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model_band`, which prints it as fine_step_band_c). The row is met at every corner, at ff_cold by 3 %.
 
-The release check, `signoff run signoff/tripsense.toml --release`, ran on its own clean clone of revision fb1813b after the CI run on 2026-12-24, 07:42 to 08:03 UTC, in 20 min 10 s of sign-off after the build. It met all 33 rows, caught all three planted faults and ended `SIGNOFF PASS` with its release bars on. The rings' lock band stays open in `signoff/pending` all the same: it is an item of the design review (DR13) and not a row of the specification, so the release check does not read it.
+`signoff run signoff/tripsense_core.toml` signs off the drawn core alone. It passes the kit's KLayout deck and Magic's rules with no error, matches the layout to the schematic in LVS, extracts 680 fF of wiring, and holds the reference ring's first period on the drawn core within 10 % at tt, ss_hot and ff_cold. That configuration ends `SIGNOFF PASS`.
 
-The extracted figures of the sweep and every figure of the model take each ring's free-running period from runs in which the reference ring runs alone and then the sensing ring, so that neither pulls the other (`make free-check` compares that ratio at 20 C with each ring run alone: 0.8 ppm apart at ff_cold and 3.4 ppm at tt, where both rings started together read 834 ppm and 29 ppm low).
+The release check, `signoff run signoff/tripsense.toml --release`, last ran on a clean clone of revision fb1813b on 2026-12-24 and ended `SIGNOFF PASS`. That revision took the fine step of the rings alone, with the lock band left out, and had the previous drawn core, so its check does not stand for this revision, and the release check has not been run on this one.
 
-The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, which are the fractions inside 0 to 100 C at tt, ff_cold and ss_hot, at 0.25 C steps over about three beats each. At 3/5 (ff_cold, 78.2 C) the rings do not lock, nor at 1/2 at ss_hot (83.4 C, build/lock_run_ss_hot), where the steps beside the crossing still slip. At 1/2 they lock over 0.5 C at 49.4 C at tt and at 19.8 C at ff_cold, and still do with the rails at 1 mohm, so the pull comes through the core's own wiring. The model holds the ratio at 1/2 over that band. That band stays open in `signoff/pending`.
+The extracted figures of the sweep and every figure of the model take each ring's free-running period from runs in which the reference ring runs alone and then the sensing ring, so that neither pulls the other (`make free-check` compares that ratio at 20 C with each ring run alone: 4.4 ppm apart at ff_cold and 0.6 ppm at tt, where both rings started together read 78 ppm and 30 ppm low; run of 2026-12-25 on the redrawn core).
+
+The lock run (`make lock-run`, outside CI) simulated the extracted core with 10 ohm in each supply rail where the period ratio passes 1/2 and 3/5, the fractions inside 0 to 100 C at tt, ff_cold and ss_hot, at 0.25 C steps over about three beats each, and took the band that the rings hold from their phase pull (datasheet, section Lock run). No step locks. The band at 1/2 is 0.009 C at tt (55.3 C), 0.021 C at ff_cold (26.6 C) and 0.008 C at ss_hot (88.2 C), and at 3/5 (ff_cold, 86.1 C) 0.005 C. The model holds the ratio at 1/2 over that band.
 
 The planted faults are patches that the sign-off applies to a copy of the project, and each must turn a passing row into a failing one. In the sign-off run of this revision every one was caught.
 
 | fault | slip | row that catches it | figure with the fault |
 |---|---|---|---|
 | p3_diode_link | P3 drawn as a plain diode, so its power-down link never opens | idle_current_schematic | 170 uA against 100 nA |
-| ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution_widest (fine_resolution at ff_cold) | 0.110 C at ff_cold against 0.1 C (model) |
-| start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 65 failures against 0 |
+| ref_switch_length | the length of the reference ring's second fall switch typed 2.6 for 0.26, redrawn and extracted | fine_resolution_widest (fine_resolution at ff_cold) | 0.118 C at ff_cold against 0.1 C (model) |
+| start_in_stop | a start edge kept from the first STOP cycle is dropped | logic_bench | 57 failures against 0 |
 | resistor_via | via2 left out of the bias resistor's head stacks | lvs of tripsense_core | layout and schematic do not match |
 
-The open rows, each with its figure or reason, are listed in `signoff/pending`. The tripsense datasheet gives the characterisation at all four corners and the curves.
+`make equivalence-test` gave 2 unproven outputs on the netlist with its planted gate (tests/cases/equivalence_gate.patch). The open rows, each with its figure or reason, are listed in `signoff/pending`. The tripsense datasheet gives the characterisation at all four corners and the curves.
 
 ## Use
 
@@ -124,27 +127,27 @@ make correction-corners  # the corrected trip shift on the extracted core at ss 
 
 `make typical` builds the xschem netlists and the Verilator library of the control and runs the trip bench at tt. `make check` builds everything, runs the unit tests of the measurement code and the cosimulation smoke test, then runs `signoff run` on every configuration in signoff/, the drawn core's beside the main one on two cores, prints the period ratios of the mismatch samples and each bench's minutes, and ends with `signoff/pending`. The crossings and the characterisation are recorded in the datasheet and are not part of CI. The unit tests end with one expected failure, kept as a listed miss: the supply correction's bilinear form lies 0.082 % from the power law it stands for at C/C0 = 1.358 and g = -0.424, against the 0.08 % that the tripsense architecture gives it (section Supply correction).
 
-`.ci/run` on a clean clone of this revision spent 33 min 3 s in `make check` on 8 cores on 2026-12-24, over the 30 minutes that CI aims at, which `signoff/pending` lists as ci_time. The sign-off's spec group took 28.9 minutes and its planted faults 3.2 minutes, and the drawn core's own configuration ran beside them. The flow bench was the longest run, 15.5 minutes, 9.4 of them in detailed routing, which took 25.6 CPU minutes on its eight threads beside the sign-off's simulations, so every simulation ran slower than in the CI run of revision fb1813b (design note "CI time over its aim"). `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
+`.ci/run` on a clean clone of revision 75b9466 spent 52 min 15 s in `make check` on 8 cores on 2026-12-25, over the 30 minutes that CI aims at, which `signoff/pending` lists as ci_time. The sign-off's spec group took 45.2 minutes and its planted faults 5.4 minutes, and the drawn core's own configuration ran beside them. The trip deck at ss_hot was the longest run, 20.6 minutes, where alone it took 13 minutes that day. The machine ran slower that day than in the CI run of revision e04bfe5, and the redrawn core is not the cause: the core bench's four runs at tt, side by side with nothing else running, took 134 to 143 s each on the previous core and 106 to 123 s on the redrawn one, where in that CI run none of its eleven runs took more than 2.06 minutes beside the whole sign-off (design note "CI time over its aim"). The sign-off doubles every bench's time-out (`patience = 2`), as the trip decks at ss did not finish inside 30 minutes beside the other runs in an earlier CI run that day. `make check` prints each bench's minutes after the sign-off, taken from the file times of its run folders. In that run they were these.
 
 | bench | runs | longest run (min) | run time (min) |
 |---|---|---|---|
-| trip | 4 | 11.25 | 35.4 |
-| model | 12 | 4.68 | 31.6 |
-| agree | 4 | 8.22 | 26.5 |
-| sweep | 4 | 5.18 | 18.2 |
-| core | 11 | 2.06 | 17.1 |
-| flow | 1 | 15.51 | 15.5 |
-| comparator | 12 | 0.60 | 5.2 |
-| supply | 2 | 2.42 | 4.7 |
-| equivalence | 1 | 0.55 | 0.6 |
-| logic | 1 | 0.54 | 0.5 |
-| powerdown | 1 | 0.12 | 0.1 |
-| reset | 1 | 0.01 | 0.0 |
-| all | 54 | 28.86 wall | 155.4 |
+| trip | 4 | 20.56 | 64.4 |
+| model | 12 | 8.34 | 54.9 |
+| agree | 4 | 15.21 | 49.6 |
+| sweep | 4 | 9.46 | 33.6 |
+| core | 11 | 3.50 | 24.3 |
+| flow | 1 | 22.15 | 22.2 |
+| comparator | 12 | 1.00 | 8.1 |
+| supply | 2 | 3.56 | 6.7 |
+| equivalence | 1 | 0.91 | 0.9 |
+| logic | 1 | 0.93 | 0.9 |
+| powerdown | 1 | 0.18 | 0.2 |
+| reset | 1 | 0.02 | 0.0 |
+| all | 54 | 45.15 wall | 265.7 |
 
-The trip deck at ss_hot on the extracted core is the longest of the simulations. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner. The equivalence bench, new in this revision, takes half a minute, synthesis included, and `make equivalence-test` about as long again in the unit tests.
+The trip deck at ss_hot on the extracted core is the longest of the simulations. The model bench runs each mismatch sample once, and the mismatch rows of the nonlinearity and the step take its runs. The sweep runs the schematic view and the extracted core at each corner.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with eqy and sby, and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. In the CI run of this revision tripsense ends `SIGNOFF OPEN` on the lean control's cell budget alone and tripsense_core `SIGNOFF PASS`. The pending list also holds the rings' lock band (design review, DR13), the CI time, and the parts of the second release not built yet: the under-temperature window, the drawn comparator and the integration views.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice with its Verilator support, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with eqy and sby, and the sky130A kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the pending list. In the CI run of this revision tripsense ends `SIGNOFF OPEN` on the lean control's cell budget alone and tripsense_core `SIGNOFF PASS`. The pending list also holds the CI time and the parts of the second release not built yet: the under-temperature window, the drawn comparator and the integration views.
 
 ## Layout of the project
 

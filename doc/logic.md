@@ -332,35 +332,35 @@ The energy is the power that OpenROAD's report_power gives at the typical Libert
 
 ### Results
 
-The figures come from the flow and equivalence benches of the sign-off run in the clean-clone CI run of revision e04bfe5 on 2026-12-24. The flow bench took 15.5 minutes of wall time with its NUM_CORES at 8 beside the sign-off's simulations, 9.4 of them in detailed routing, and the equivalence bench 0.6 minutes.
+The figures come from the flow and equivalence benches of the sign-off run in the clean-clone CI run of revision 75b9466 on 2026-12-25. The flow bench took 22.2 minutes of wall time with its NUM_CORES at 8 beside the sign-off's simulations, and the equivalence bench 0.9 minutes.
 
 | figure | slow corner | fast corner | worst |
 |---|---|---|---|
-| setup slack | 0.251 ns | 3.324 ns | 0.251 ns |
-| hold slack | 0.508 ns | 0.126 ns | 0.126 ns |
+| setup slack | 0.299 ns | 3.302 ns | 0.299 ns |
+| hold slack | 0.425 ns | 0.111 ns | 0.111 ns |
 
 | figure | value |
 |---|---|
 | router violations | 0 |
-| die area | 36 924 um2 |
-| cell area, with taps and without fill | 26 972 um2, against a budget of 20 000 um2 |
+| die area | 36 920 um2 |
+| cell area, with taps and without fill | 27 135 um2, against a budget of 20 000 um2 |
 | clock gates in the clk, sense_clk and ref_clk trees | 8, 2 and 4, none outside a tree |
-| fast conversion simulated, start to 5 ns after done | 4485 ns |
-| power at tt during the conversion | 412 uW |
-| energy per corrected fast conversion at tt | 1847 pJ, against a budget of 2000 pJ |
-| idle power at tt with clk running | 109 uW |
+| fast conversion simulated, start to 5 ns after done | 4517 ns |
+| power at tt during the conversion | 406 uW |
+| energy per corrected fast conversion at tt | 1834 pJ, against a budget of 2000 pJ |
+| idle power at tt with clk running | 110 uW |
 | synthesised netlist against RTL | 0 unproven outputs, 70 of 70 partitions proven |
 
 | group | energy per conversion |
 |---|---|
-| clock tree | 798 pJ |
-| rest (combinational logic) | 403 pJ |
-| burst | 167 pJ |
-| synchronisers | 159 pJ |
+| clock tree | 800 pJ |
+| rest (combinational logic) | 383 pJ |
+| burst | 165 pJ |
+| synchronisers | 160 pJ |
 | sense counters | 147 pJ |
 | count | 87 pJ |
 | reference counters | 56 pJ |
-| state | 27 pJ |
+| state | 33 pJ |
 | settings | 2 pJ |
 
 The rows logic_energy_budget and logic_equivalence are met. The row logic_cells_budget is missed and stays in signoff/pending with three recorded attempts (design note "Lean control over its cell budget"). The clk root, which runs through the whole conversion, takes most of the clock tree's share. Before the lean control the routed logic took 62 377 um2 of cells and 20.0 nJ, read with the clock pins at the SDC clocks' rates (design note "Logic energy and area").
