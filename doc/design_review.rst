@@ -408,5 +408,5 @@ datasheet, on the schematic unless the row names the extracted core or the model
      - The fine step left the lock band out: 0.085 C, where neighbouring codes tripped 0.50 C apart
        at tt.
      - high
-     - Step taken between codes' trips; rings' wiring separated, band 0.021 C at most.
+     - Step taken between codes' trips. Rings' wiring separated, band 0.021 C at most.
      - model bench, fine_resolution
