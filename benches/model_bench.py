@@ -10,7 +10,7 @@ from core_runs import LOADS, environment, print_figures, run_session, sense_fall
 from model.correction import CLK_PS, K_FAST, PIPELINE_CLK, PIPELINE_SENSE_PERIODS  # noqa: E402
 from model.design import N_FAST, N_FINE, R_SIGMA, RANGE_C, TRIM_C, lock_band_c, typical_gain  # noqa: E402
 from model.die import Die, ring_line, trip_code  # noqa: E402
-from model.host import TYPICAL_LINE, CountLine, Host, c0_errors, farthest, fine_count, set_temperatures  # noqa: E402
+from model.host import TYPICAL_LINE, CountLine, Host, c0_errors, farthest, fine_count, set_temperatures, step_across  # noqa: E402
 from model.jitter import band_noise, edge_error  # noqa: E402
 
 TEMPERATURES = [0, 20, 40, 60, 80, 100]
@@ -227,7 +227,7 @@ def main():
     # the host's trim, then every set temperature of the range
     host = Host(seed)
     # resolution: the widest step between neighbouring fine codes' trips, lock band held
-    code_steps = host.code_steps(die)
+    code_trips = host.code_trips(die)
     trimmed = host.trim(die)
     targets = set_temperatures()
     errors = host.errors(die, trimmed, targets)
@@ -248,7 +248,7 @@ def main():
         print(f"lock_c = {die.lock_c:.4g}")
         # the fine step across the lock band, where the codes beside it trip inside the range
         try:
-            print(f"fine_step_band_c = {host.step_across(die, die.lock_c):g}")
+            print(f"fine_step_band_c = {step_across(code_trips, die.lock_c):g}")
         except ValueError as missing:
             print(f"fine step across the lock band not taken: {missing}")
     print(f"lock_band_c = {die.lock_band_c:g}")
@@ -267,7 +267,7 @@ def main():
     print(f"fine_err_worst_set_c = {targets[worst]:.2f}")
     print(f"fast_trip_code = {trip_code(die.trip_point(float(env['SIGNOFF_TEMP']), N_FAST))}")
     print_figures({
-        "fine_step_c": float(np.max(code_steps)),
+        "fine_step_c": float(np.max(np.diff(code_trips))),
         "fine_step_rings_c": float(np.max(1.0 / slopes)),
         "fast_step_c": measure.fast_step(N_FAST, ratio_slope),
         "inl_c": inl,

@@ -88,17 +88,6 @@ class Host:
             raise ValueError(f"fewer than two codes trip between {span[0]} and {span[1]} C")
         return self.trip_temperatures(die, np.arange(first, last + 1))
 
-    def code_steps(self, die, span=RANGE_C):
-        """Steps between the trip temperatures of neighbouring codes whose trips lie inside the span."""
-        return np.diff(self.code_trips(die, span))
-
-    def step_across(self, die, temperature, span=RANGE_C):
-        """Step between the trips of the two neighbouring codes on either side of a temperature."""
-        trips = self.code_trips(die, span)
-        after = int(np.searchsorted(trips, temperature))
-        if after == 0 or after == trips.size:
-            raise ValueError(f"no code trips on both sides of {temperature} C")
-        return float(trips[after] - trips[after - 1])
 
     def errors(self, die, line, temperatures):
         # trip temperature for the whole code that the host programs at each set temperature, one draw each
@@ -182,6 +171,14 @@ def set_temperatures(step=SET_STEP_C):
 # at tt without mismatch on the extracted core (trim_code_0c and trim_code_100c), so that run's untrimmed
 # error matches its trimmed one until the design moves.
 TYPICAL_LINE = Line.through((0.0, 2687.5), (100.0, 3855.5))
+
+
+def step_across(trips, temperature):
+    """Step between the trips of the two neighbouring codes on either side of a temperature."""
+    after = int(np.searchsorted(trips, temperature))
+    if after == 0 or after == len(trips):
+        raise ValueError(f"no code trips on both sides of {temperature} C")
+    return float(trips[after] - trips[after - 1])
 
 
 def farthest(values):

@@ -15,7 +15,7 @@ from model.curves import Spline, first_rise, first_rises  # noqa: E402
 from model.design import N_FINE  # noqa: E402
 from model.die import Die, ring_line, trip_code  # noqa: E402
 from model.design import lock_band_c  # noqa: E402
-from model.host import Host, Line, farthest, set_temperatures, whole_code  # noqa: E402
+from model.host import Host, Line, farthest, set_temperatures, step_across, whole_code  # noqa: E402
 from model.jitter import band_noise, count_error, edge_error, trip_jitter_codes  # noqa: E402
 
 TEMPERATURES = np.arange(0.0, 101.0, 20.0)
@@ -111,7 +111,7 @@ class Trim(unittest.TestCase):
         self.assertLess(np.max(np.abs(coarse)), 0.15)
 
     def test_code_steps_of_a_straight_line(self):
-        steps = Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.5 + 12.0 * t))
+        steps = np.diff(Host(seed=3, jitter=False).code_trips(die_of(lambda t: 4000.5 + 12.0 * t)))
         self.assertEqual(steps.size, 1199)
         self.assertTrue(np.allclose(steps, 1.0 / 12.0, rtol=0, atol=1e-9))
 
@@ -119,23 +119,23 @@ class Trim(unittest.TestCase):
         # Held at 3328 over 49.30 to 49.80 C: 3328 trips at the band's foot and 3329 at its top, where
         # the ratio jumps to 3329.66 between grid points 49.795 and 49.800 C, so 0.005/1.66 before it.
         die = die_of(lambda t: N_FINE * (0.45045 + 0.001 * t), lock_band_c=0.5)
-        steps = Host(seed=3, jitter=False).code_steps(die)
+        steps = np.diff(Host(seed=3, jitter=False).code_trips(die))
         self.assertAlmostEqual(np.max(steps), 49.795 + 0.005 / 1.66 - 49.30, places=4)
         self.assertAlmostEqual(np.median(steps), 1.0 / (N_FINE * 0.001), places=6)
 
     def test_step_across_the_band(self):
         # the same die, the step whose two trips enclose the band
         die = die_of(lambda t: N_FINE * (0.45045 + 0.001 * t), lock_band_c=0.5)
-        step = Host(seed=3, jitter=False).step_across(die, 49.55)
+        step = step_across(Host(seed=3, jitter=False).code_trips(die), 49.55)
         self.assertAlmostEqual(step, 49.795 + 0.005 / 1.66 - 49.30, places=4)
 
     def test_step_across_needs_codes_on_both_sides(self):
         with self.assertRaises(ValueError):
-            Host(seed=3, jitter=False).step_across(die_of(lambda t: 4000.5 + 12.0 * t), -5.0)
+            step_across(Host(seed=3, jitter=False).code_trips(die_of(lambda t: 4000.5 + 12.0 * t)), -5.0)
 
-    def test_code_steps_need_two_codes(self):
+    def test_code_trips_need_two_codes(self):
         with self.assertRaises(ValueError):
-            Host(seed=3, jitter=False).code_steps(die_of(lambda t: 4000.2 + 0.001 * t))
+            Host(seed=3, jitter=False).code_trips(die_of(lambda t: 4000.2 + 0.001 * t))
 
     def test_band_of_each_corner(self):
         # a corner that the lock run did not reach takes the widest band, ff_cold's
