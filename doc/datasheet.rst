@@ -20,17 +20,18 @@ document Control logic.
 
 Figures below come from the sign-off run in the CI on a clean clone of revision 75b9466 on
 2026-12-25, 12:41 to 13:33 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
-another run is named. The revision after it adds one printed figure to the model bench, types the
-typical die's line into the model again, which moves only the untrimmed error, and changes the
-documents, so "this revision" below names both, and the untrimmed figures come from the model
-bench's run named with them. Rows that the specification sets on transistors or on the extracted
-layout are simulated on the drawn tripsense_core, extracted with capacitance only, and so are the
-core, trip and sweep benches' other figures. The ratio nonlinearity, the supply shift, the
-characterisation and the diode overdrives are simulated on the schematic view, with junction areas
-and the wire loads taken from the drawn core. The comparator is schematic. The model's figures are
-named as such, with their parameters from the extracted core. The studies outside CI that name a run
-of 2026-12-25 ran on the sources of revision 64e75ee, and this revision changes none of the core,
-the model or those studies.
+another run is named. The revisions after it add one printed figure to the model bench, type the
+typical die's line into the model again, which moves only the untrimmed error, take the fine codes'
+trips once in the model bench, and change the documents, so "this revision" below names them all,
+and the untrimmed figures come from the model bench's run named with them. Rows that the
+specification sets on transistors or on the extracted layout are simulated on the drawn
+tripsense_core, extracted with capacitance only, and so are the core, trip and sweep benches' other
+figures. The ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are
+simulated on the schematic view, with junction areas and the wire loads taken from the drawn core.
+The comparator is schematic. The model's figures are named as such, with their parameters from the
+extracted core. The studies outside CI that name a run of 2026-12-25 ran on the sources of revision
+64e75ee, and this revision changes neither the core nor those studies, and in the model only the
+typical line of the untrimmed error and how the fine steps are taken, with the same figures.
 
 Ports
 -----

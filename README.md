@@ -28,7 +28,7 @@ tripsense is an over-temperature thermostat IP for a SKY130 microcontroller. It 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision 75b9466 on 2026-12-25, 12:41 to 13:33 UTC, unless another run is named. The revision after it adds one printed figure to the model bench, types the typical die's line into the model again, which moves only the untrimmed error, and changes the documents, so "this revision" in the documents names both, and the untrimmed figures come from the model bench's run named with them. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
+Every figure below comes from `signoff run signoff/tripsense.toml` (signoff 1.6c) in the CI run on a clean clone of revision 75b9466 on 2026-12-25, 12:41 to 13:33 UTC, unless another run is named. The revisions after it add one printed figure to the model bench, type the typical die's line into the model again, which moves only the untrimmed error, take the fine codes' trips once in the model bench, and change the documents, so "this revision" in the documents names them all, and the untrimmed figures come from the model bench's run named with them. The level column says which view made it. "extracted" is the drawn tripsense_core, extracted with capacitance only by `signoff`, and "schematic" is its schematic view with junction areas and the wire loads taken from that extraction. The comparator stays schematic. "model" is the Python model, with its parameters from the model bench's own runs of the extracted core. The corners are tt (1.8 V, 25 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C).
 
 | row | limit | result | where | bench | level |
 |---|---|---|---|---|---|
