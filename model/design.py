@@ -23,7 +23,7 @@ RANGE_C = (0.0, 100.0)
 # from the phase pull of its steps. A corner that the lock run did not reach takes the widest band that
 # it measured.
 LOCK_RATIO = 0.5
-LOCK_BANDS_C = {"tt": 0.009, "ff_cold": 0.021, "ss_hot": 0.008}
+LOCK_BANDS_C = {"tt": 0.009, "ff_cold": 0.024, "ss_hot": 0.008}
 
 
 def lock_band_c(corner):
@@ -37,7 +37,7 @@ SET_STEP_C = 0.01
 # The correction's exponent g of the typical die, typed in from the supply bench at tt (schematic, host's
 # pinned gain at 0 C and 100 C). The whole-circuit decks program it, interpolated over temperature, where a
 # host programs each die's own.
-TYPICAL_GAIN = ((0.0, -0.4244), (100.0, -0.2775))
+TYPICAL_GAIN = ((0.0, -0.4238), (100.0, -0.2770))
 
 
 def typical_gain(temperature):
@@ -51,7 +51,7 @@ RUN_TO_ENABLE_NS = 1.34
 
 # curvature of ln Tc over temperature of the typical die at 1.8 V, which the host adds to the line
 # through its two trim counts; typed in from the extracted core's free-running runs at tt (per C2)
-C0_CURVATURE = 3.24e-6
+C0_CURVATURE = 3.23e-6
 
 # Spread of the period ratio over the model bench's eight samples at tt, sigma over mean at 0 C. The
 # first drawn core's samples gave 5.3 % and the present core's, whose devices take other draws, 2.5 %;

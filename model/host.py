@@ -170,7 +170,7 @@ def set_temperatures(step=SET_STEP_C):
 # The untrimmed part is set by the typical die's line at 1.8 V, typed in from the model bench's trim
 # at tt without mismatch on the extracted core (trim_code_0c and trim_code_100c), so that run's untrimmed
 # error matches its trimmed one until the design moves.
-TYPICAL_LINE = Line.through((0.0, 2687.5), (100.0, 3855.5))
+TYPICAL_LINE = Line.through((0.0, 2851.5), (100.0, 4084.5))
 
 
 def step_across(trips, temperature):

@@ -3,7 +3,7 @@
 * capacitance, coupling included, is put to vss
 cwire_bias_en bias_en vss 30.9f
 cwire_ref_en ref_en vss 10.3f
-cwire_ref_out ref_out vss 20.2f
+cwire_ref_out ref_out vss 20.1f
 cwire_sense_en sense_en vss 7.2f
 cwire_sense_out sense_out vss 21.6f
 cwire_vbn vbn vss 112.2f
@@ -11,15 +11,15 @@ cwire_vbp vbp vss 60.0f
 cwire_xbias_en_n xbias.en_n vss 16.4f
 cwire_xbias_n1_source xbias.n1_source vss 2.8f
 cwire_xbias_n2_source xbias.n2_source vss 2.8f
-cwire_xbias_p1_drain xbias.p1_drain vss 9.0f
+cwire_xbias_p1_drain xbias.p1_drain vss 8.9f
 cwire_xbias_p3_drain xbias.p3_drain vss 16.1f
 cwire_xref_gate_stack xref.gate_stack vss 0.8f
-cwire_xref_n1 xref.n1 vss 22.3f
-cwire_xref_n2 xref.n2 vss 28.0f
-cwire_xref_n3 xref.n3 vss 18.8f
-cwire_xref_n4 xref.n4 vss 17.2f
-cwire_xref_n5 xref.n5 vss 24.8f
-cwire_xref_n6 xref.n6 vss 19.9f
+cwire_xref_n1 xref.n1 vss 22.1f
+cwire_xref_n2 xref.n2 vss 27.8f
+cwire_xref_n3 xref.n3 vss 18.6f
+cwire_xref_n4 xref.n4 vss 17.1f
+cwire_xref_n5 xref.n5 vss 24.6f
+cwire_xref_n6 xref.n6 vss 19.7f
 cwire_xref_pulldown_1 xref.pulldown_1 vss 3.6f
 cwire_xref_pulldown_2 xref.pulldown_2 vss 3.5f
 cwire_xref_pulldown_3 xref.pulldown_3 vss 3.5f

@@ -141,7 +141,7 @@ class Trim(unittest.TestCase):
         # a corner that the lock run did not reach takes the widest band, ff_cold's
         self.assertEqual(lock_band_c("tt"), 0.009)
         self.assertEqual(lock_band_c("ss_hot"), 0.008)
-        self.assertEqual(lock_band_c("ss_cold"), 0.021)
+        self.assertEqual(lock_band_c("ss_cold"), 0.024)
 
 
 class Jitter(unittest.TestCase):

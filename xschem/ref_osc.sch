@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l24 lab=vss}
 T {copies N1 but stays in triode, sets a small share of the fall} 70 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 260 0 0 {name=C1 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 260 0 0 {name=C1 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 20 290 2 0 {name=l26 lab=vss}
-T {stage load} 70 250 0 0 0.2 0.2 {}
+T {stage load, sets the fast step at 1.98 V} 70 250 0 0 0.2 0.2 {}
 T {stage 2} 480 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -420 0 0 {name=M7 W=7.13 L=1.58 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -450 2 0 {name=l27 lab=vdd}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 520 70 2 0 {name=l39 lab=pulldown_2}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l40 lab=vbn}
 C {devices/lab_pin.sym} 520 130 2 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 520 100 2 0 {name=l42 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 260 0 0 {name=C2 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 260 0 0 {name=C2 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 230 2 0 {name=l43 lab=n2}
 C {devices/lab_pin.sym} 520 290 2 0 {name=l44 lab=vss}
 T {stage 3} 980 -520 0 0 0.3 0.3 {}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1020 70 2 0 {name=l57 lab=pulldown_3}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l58 lab=vbn}
 C {devices/lab_pin.sym} 1020 130 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1020 100 2 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 260 0 0 {name=C3 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 260 0 0 {name=C3 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 2 0 {name=l61 lab=n3}
 C {devices/lab_pin.sym} 1020 290 2 0 {name=l62 lab=vss}
 T {stage 4} 1480 -520 0 0 0.3 0.3 {}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1520 70 2 0 {name=l75 lab=pulldown_4}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l76 lab=vbn}
 C {devices/lab_pin.sym} 1520 130 2 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1520 100 2 0 {name=l78 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=C4 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=C4 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 2 0 {name=l79 lab=n4}
 C {devices/lab_pin.sym} 1520 290 2 0 {name=l80 lab=vss}
 T {stage 5} 1980 -520 0 0 0.3 0.3 {}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 2020 70 2 0 {name=l93 lab=pulldown_5}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l94 lab=vbn}
 C {devices/lab_pin.sym} 2020 130 2 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2020 100 2 0 {name=l96 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 260 0 0 {name=C5 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 260 0 0 {name=C5 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 2 0 {name=l97 lab=n5}
 C {devices/lab_pin.sym} 2020 290 2 0 {name=l98 lab=vss}
 T {stage 6} 2480 -520 0 0 0.3 0.3 {}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 2520 70 2 0 {name=l111 lab=pulldown_6}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l112 lab=vbn}
 C {devices/lab_pin.sym} 2520 130 2 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 2520 100 2 0 {name=l114 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 260 0 0 {name=C6 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 260 0 0 {name=C6 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 230 2 0 {name=l115 lab=n6}
 C {devices/lab_pin.sym} 2520 290 2 0 {name=l116 lab=vss}
 T {stage 7} 2980 -520 0 0 0.3 0.3 {}
@@ -195,6 +195,6 @@ C {devices/lab_pin.sym} 3020 70 2 0 {name=l129 lab=pulldown_7}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l130 lab=vbn}
 C {devices/lab_pin.sym} 3020 130 2 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 3020 100 2 0 {name=l132 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 260 0 0 {name=C7 model=cap_mim_m3_1 W=3.34 L=3.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 260 0 0 {name=C7 model=cap_mim_m3_1 W=3.09 L=3.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 230 2 0 {name=l133 lab=out}
 C {devices/lab_pin.sym} 3020 290 2 0 {name=l134 lab=vss}
