@@ -18,20 +18,17 @@ M* = N·R(T). The method is that of "A Time-Domain CMOS Oscillator-Based Thermos
 Set-Point Programming" (Sensors, 2013), sections 2.1 to 2.3. The control logic is described in the
 document Control logic.
 
-Figures below come from the sign-off run in the CI on a clean clone of revision 75b9466 on
-2026-12-25, 12:41 to 13:33 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
-another run is named. The revisions after it add one printed figure to the model bench, type the
-typical die's line into the model again, which moves only the untrimmed error, take the fine codes'
-trips once in the model bench, and change the documents, so "this revision" below names them all,
-and the untrimmed figures come from the model bench's run named with them. Rows that the
-specification sets on transistors or on the extracted layout are simulated on the drawn
-tripsense_core, extracted with capacitance only, and so are the core, trip and sweep benches' other
-figures. The ratio nonlinearity, the supply shift, the characterisation and the diode overdrives are
-simulated on the schematic view, with junction areas and the wire loads taken from the drawn core.
-The comparator is schematic. The model's figures are named as such, with their parameters from the
-extracted core. The studies outside CI that name a run of 2026-12-25 ran on the sources of revision
-64e75ee, and this revision changes neither the core nor those studies, and in the model only the
-typical line of the untrimmed error and how the fine steps are taken, with the same figures.
+Figures below come from the sign-off run in the CI on a clean clone of revision f9ab33f on
+2026-12-25, 20:38 to 21:40 UTC (``signoff run signoff/tripsense.toml``, signoff 1.6c), unless
+another run is named. The revisions after it change only the documents and one row's written
+reason, so "this revision" below names them all. Rows that the specification sets on transistors or
+on the extracted layout are simulated on the drawn tripsense_core, extracted with capacitance only,
+and so are the core, trip and sweep benches' other figures. The ratio nonlinearity, the supply
+shift, the characterisation and the diode overdrives are simulated on the schematic view, with
+junction areas and the wire loads taken from the drawn core. The comparator is schematic. The
+model's figures are named as such, with their parameters from the extracted core. The studies
+outside CI that name a run of 2026-12-25 ran on this revision's core, except where a section says
+otherwise.
 
 Ports
 -----
@@ -127,7 +124,7 @@ Supply correction
 
 The two rings follow the supply differently: at tt the reference period's dlnT/dVDD is about
 0.6 /V steeper than the sensing period's at 0 C and 0.3 /V at 100 C, which alone would move the
-trip by 53.2 C at 0 C and 35.0 C at 100 C over 1.62 to 1.98 V. The reference period is nearly a
+trip by 53.3 C at 0 C and 35.1 C at 100 C over 1.62 to 1.98 V. The reference period is nearly a
 pure gauge of the supply at a given temperature, so the control measures it in every conversion
 and scales its sense count. It counts clk cycles over the first K reference periods of RUN
 (K = 48 in fast mode, 1536 in fine mode) into C, given on ref_count with done, and sets t_d at
@@ -152,7 +149,7 @@ Host procedure
    there. g is the slope of ln(trip code + 1/2) against ln C through the 1.8 V point, fitted to
    the two other supplies.
 3. For a mark at temperature T the host programs the trim line's whole code, C0(T) from ln C
-   interpolated between the two trim counts with the design's quadratic term of 3.24e-6 /C2
+   interpolated between the two trim counts with the design's quadratic term of 3.23e-6 /C2
    (mode in use, with four fraction bits), and g interpolated linearly between the two trim
    temperatures. Set and release marks each get their own pair.
 4. An untrimmed part runs with C0 = 0. A C0 that is not the die's own, the design's typical count
@@ -176,31 +173,31 @@ sign-off run of this revision.
      - 100 C
      - limit
    * - trip shift over 1.62 to 1.98 V, corrected (C)
-     - 1.61
-     - 1.79
+     - 1.33
+     - 1.68
      - 3
    * - trip shift over 1.62 to 1.98 V, uncorrected (C)
-     - 53.2
+     - 53.3
      - 35.1
      - 
    * - largest single jump on the 1 mV grid (C)
      - 0.62
-     - 0.85
+     - 0.86
      - 
    * - C at 1.62, 1.8, 1.98 V (fast mode)
-     - 378, 278, 220
-     - 291, 236, 199
+     - 356, 262, 207
+     - 274, 222, 188
      - 
    * - host's g
      - -0.424
-     - -0.278
+     - -0.277
      - 
 
 .. figure:: plots/supply.png
 
    Trip offset against the 1.8 V trip over the supply, corrected and uncorrected, tt, schematic.
 
-What is left is the count's own step (one count is 0.3 to 0.45 C of trip), the half count of N'
+What is left is the count's own step (one count is about 0.3 to 0.5 C of trip), the half count of N'
 and the bilinear form's departure from the power law between the pinned 1.8 V point and the two
 ends.
 
@@ -219,38 +216,39 @@ the control's.
      - uncorrected (C)
      - host's g at 0 C and 100 C
    * - ss, high
-     - 1.42, 1.63
+     - 1.44, 1.59
      - 64.0, 42.8
-     - -0.476, -0.318
+     - -0.475, -0.317
    * - ss, low
-     - 1.74, 1.83
-     - 71.0, 50.1
-     - -0.497, -0.349
+     - 1.88, 1.85
+     - 71.1, 50.2
+     - -0.496, -0.348
    * - ff, low
-     - 1.49, 1.76
-     - 40.9, 25.5
+     - 1.62, 1.79
+     - 41.0, 25.5
      - -0.359, -0.221
    * - ff, high
-     - 1.20, 1.27
+     - 1.27, 1.51
      - 34.8, 18.9
-     - -0.328, -0.178
+     - -0.326, -0.177
 
 g moves with process and with the capacitors, which is why the host measures it on each die rather
-than scaling one value by C0. Every case stays inside 3 C, at most 1.83 C at ss with low
-capacitors and 100 C.
+than scaling one value by C0. Every case stays inside 3 C, at most 1.88 C at ss with low
+capacitors and 0 C.
 
 At the process corners the corrected trip follows each die's own line at 1.8 V, so the fast step
-with the correction on is that line's step, 2.74 C at tt, 2.73 C at ss and 2.68 C at ff on the
-extracted core (model bench, row setpoint_step_corrected), against 2.44 to 2.87 C at each corner's
-own supply without it. The corrected latency is 7.67 us at ss_hot and 7.24 us at ss_cold (trip
-deck), because N' there is about 7 % above N. The model prints the lead of the count over t_d for a
-die 3 sigma low in R (R spread 5.3 % at tt) less the pipeline, taken at 42 clk cycles and two
-sensing periods: at least 13.9 reference periods at the corners (ff_cold) and 9.6 over the mismatch
-samples, and the row correction_lead holds it above 0. The host's C0 line leaves 0.02 C of trip at
-tt, up to 0.34 C at ss and 0.24 C at ff, and up to 0.25 C over the samples (row count_line_error),
-inside the 0.5 C past which the host would read the count at a third trim temperature. With it the
-fine trip error of a part in use, trimmed and with the correction on at 1.8 V, is at most 0.51 C
-over the eight samples (row fine_trip_error_corrected).
+with the correction on is that line's step, 2.60 C at tt, 2.58 C at ss and 2.55 C at ff on the
+extracted core (model bench, row setpoint_step_corrected), against 2.30 to 2.73 C at each corner's
+own supply and up to 2.86 C at 1.98 V without it. The corrected latency is 7.67 us at ss_hot and
+7.24 us at ss_cold (trip deck), because N' there is about 7 % above N. The model prints the lead of
+the count over t_d for a die 3 sigma low in R (R spread taken as 5.3 %, the widest that a drawn
+core's samples gave) less the pipeline, taken at 42 clk cycles and two sensing periods: at least
+17.3 reference periods at the corners (ff_cold) and 14.6 over the mismatch samples, and the row
+correction_lead holds it above 0. The host's C0 line leaves 0.02 C of trip at tt, up to 0.34 C at ss
+and 0.24 C at ff, and up to 0.16 C over the samples (row count_line_error), inside the 0.5 C past
+which the host would read the count at a third trim temperature. With it the fine trip error of a
+part in use, trimmed and with the correction on at 1.8 V, is at most 0.40 C over the eight samples
+(row fine_trip_error_corrected).
 
 Electrical characteristics
 --------------------------
@@ -279,25 +277,31 @@ The columns are corners, with the level of each figure in its row.
      - 1.00
      - 2 at tt
    * - fast set-point step (C per code), extracted
-     - 2.74
-     - 2.44
-     - 2.44
-     - 2.87
+     - 2.60
+     - 2.30
+     - 2.30
+     - 2.73
+     - 1 to 3
+   * - fast set-point step at 1.98 V (C per code), extracted
+     - 2.82
+     - 2.86
+     - 
+     - 
      - 1 to 3
    * - ratio nonlinearity after a linear fit, taken at 0, 20, 40, 60, 80 and 100 C (C), schematic
-     - 0.07
-     - 0.18
+     - 0.05
+     - 0.20
      - 
-     - 0.26
+     - 0.25
      - 0.5
    * - ratio nonlinearity after a linear fit, taken at 0, 20, 40, 60, 80 and 100 C (C), extracted
-     - 0.10
-     - 0.14
+     - 0.08
+     - 0.16
      - 
-     - 0.29
+     - 0.28
      - reported
    * - trip shift over 1.62 to 1.98 V, corrected (C), 0 C and 100 C, schematic
-     - 1.61, 1.79
+     - 1.33, 1.68
      - 
      - 
      - 
@@ -309,22 +313,22 @@ The columns are corners, with the level of each figure in its row.
      - 72.7, 58.0
      - 125
    * - reference ring frequency, 0 C and 100 C (MHz), extracted
-     - 20.9, 24.7
-     - 11.5, 15.5
+     - 22.2, 26.2
+     - 12.0, 16.5
      - 
-     - 33.1, 36.2
+     - 35.0, 38.2
      - 125
    * - first period against the steady one, reference ring (%), extracted
-     - -0.04
-     - -0.06
-     - 2.46
-     - -0.07
+     - -0.05
+     - -0.08
+     - -0.02
+     - -0.08
      - ±10
    * - settled idle current, 0 C and 100 C (nA), extracted
-     - 0.21, 14.8
-     - 0.19, 2.7
+     - 0.21, 14.9
+     - 0.18, 2.7
      - 
-     - 0.60, 78.6
+     - 0.61, 78.6
      - 100
    * - bias settling in ARM, of 96 ns (ns), extracted
      - 73.5
@@ -339,10 +343,10 @@ The columns are corners, with the level of each figure in its row.
      - 47.5
      - 
    * - largest period ratio over 0 to 100 C, extracted
-     - 0.58
-     - 0.52
+     - 0.61
+     - 0.56
      - 
-     - 0.62
+     - 0.66
      - 0.9
    * - comparator aperture (ps), schematic
      - 17.1
@@ -352,15 +356,16 @@ The columns are corners, with the level of each figure in its row.
      - 100
 
 Rows that sweep temperature (step, nonlinearity, ratio) set their own temperatures, so ss_cold gives
-the same sweep as ss_hot. Their extracted figures take each ring's free-running period, as the model
-does (section Model), and the core bench's rows at 0 C and 100 C put the slow process in the ss_hot
-column. The sensing ring's first period is within 0.005 % of its steady one at every corner. At
-every corner the trip bench resets the control 2 us into a measuring conversion, and neither done
-nor t_d rises after the reset, nor does a ring clock from 100 ns after it until the next RUN. In the
-three conversions that follow, the flag is right each time, exactly one t_d edge rises per
-conversion and no ring edge reaches a counter between start and RUN. Idle current is taken 5.1 to
-5.5 us after the power-down that ends a conversion. Bias settling is the time from bias_en to the
-last moment that vbp or vbn is more than 5 mV from its value at RUN.
+the same sweep as ss_hot, and the step at 1.98 V is the sweep at tt and ss with 1.98 V and each
+corner's passives (row setpoint_step_high_supply). Their extracted figures take each ring's
+free-running period, as the model does (section Model), and the core bench's rows at 0 C and 100 C
+put the slow process in the ss_hot column. The sensing ring's first period is within 0.005 % of its
+steady one at every corner. At every corner the trip bench resets the control 2 us into a measuring
+conversion, and neither done nor t_d rises after the reset, nor does a ring clock from 100 ns after
+it until the next RUN. In the three conversions that follow, the flag is right each time, exactly
+one t_d edge rises per conversion and no ring edge reaches a counter between start and RUN. Idle
+current is taken 5.1 to 5.5 us after the power-down that ends a conversion. Bias settling is the
+time from bias_en to the last moment that vbp or vbn is more than 5 mV from its value at RUN.
 
 Characterisation
 ----------------
@@ -368,7 +373,10 @@ Characterisation
 The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C and at 1.62, 1.8 and
 1.98 V. It gates nothing and runs outside CI (``make character``), and the figures below are from
 ``signoff sim studies/character.toml character --samples 0 -j 2 --out build/character`` of
-2026-12-25. The process of each column is that of the corner, and ss_cold repeats ss_hot.
+2026-12-25 on the core before the reference stage load was cut to a 3.09 um MIM, not repeated on
+this one. On this core the reference ring runs about 6 % faster at every point, and the host's g
+from the supply bench moved by less than 0.001, so its laws over temperature and supply are close
+to those below. The process of each column is that of the corner, and ss_cold repeats ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -421,13 +429,13 @@ The character bench runs the core's schematic view at 0, 25, 50, 75 and 100 C an
 The ratio is linear when the curvature of ln R equals -s²/2, about -6 ppm/C2. At 1.8 V the
 difference of the two rings' curvatures is -6.1 ppm/C2 at tt, so the compensation is centred. It
 moves to -9.2 ppm/C2 at 1.62 V and -4.2 ppm/C2 at 1.98 V, because the stack's overdrive changes with
-the supply. The sweep, run at each process corner with that corner's supply, leaves 0.18 C of
-nonlinearity at ss_hot and 0.26 C at ff_cold on the schematic view, and 0.14 C and 0.29 C on the
-extracted core, taken at 0, 20, 40, 60, 80 and 100 C.
+the supply. The sweep of this revision, run at each process corner with that corner's supply, leaves
+0.20 C of nonlinearity at ss_hot and 0.25 C at ff_cold on the schematic view, and 0.16 C and 0.28 C
+on the extracted core, taken at 0, 20, 40, 60, 80 and 100 C.
 
 The supply laws do not match. The reference ring's dlnT/dVDD is 0.64 /V steeper than the sensing
 ring's at 0 C and 0.30 /V steeper at 100 C (tt), and that difference, not the curvature, is what
-moves the trip by 53.2 C over the supply range at 0 C (supply bench). The design note "Trip shift
+moves the trip by 53.3 C over the supply range at 0 C (supply bench). The design note "Trip shift
 with supply" records the three attempts made against it in the circuit, and the control's supply
 correction closes it (section Supply correction).
 
@@ -461,12 +469,13 @@ schematic device name, so these figures stay on the schematic once the core is d
 The lowest value of each is at 0 C. Every diode stays in strong inversion at ss and 0 C with
 1.62 V, which is the headroom case of the low-threshold stack.
 
-Budgets at each corner's own supply
------------------------------------
+Budgets over the supply
+-----------------------
 
-The sweep runs 0 to 100 C at each process corner with that corner's own supply. The plan budgets
-dR/dT between 1/(2.6·N) = 0.00185 /C and 1/(1.5·N) = 0.00321 /C at N = 208, which is a fast step
-of 1.5 to 2.6 C, and R below 0.9 everywhere. The figures are from the extracted core.
+The sweep runs 0 to 100 C at each process corner with that corner's own supply, and at tt and ss
+also with 1.98 V, where dR/dT is least. The plan budgets dR/dT between 1/(2.6·N) = 0.00185 /C and
+1/(1.5·N) = 0.00321 /C at N = 208, which is a fast step of 1.5 to 2.6 C, and R below 0.9
+everywhere. The figures are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -477,27 +486,37 @@ of 1.5 to 2.6 C, and R below 0.9 everywhere. The figures are from the extracted 
      - highest R
      - fast step (C per code)
    * - tt, 1.8 V
-     - 0.00176
-     - 0.404
-     - 0.579
-     - 2.74
+     - 0.00185
+     - 0.428
+     - 0.614
+     - 2.60
+   * - tt, 1.98 V
+     - 0.00170
+     - 0.473
+     - 0.643
+     - 2.82
    * - ss, 1.62 V
-     - 0.00197
-     - 0.326
-     - 0.523
-     - 2.44
-   * - ff, 1.98 V
+     - 0.00209
+     - 0.348
+     - 0.557
+     - 2.30
+   * - ss, 1.98 V
      - 0.00168
-     - 0.457
-     - 0.624
-     - 2.87
+     - 0.470
+     - 0.638
+     - 2.86
+   * - ff, 1.98 V
+     - 0.00176
+     - 0.482
+     - 0.658
+     - 2.73
 
-R stays below 0.9 at every corner, but the drawn core's wiring slows the reference ring more than
-the sensing ring, so dR/dT at tt and ff falls under the budget's lower bound and the fast step at
-ff keeps 4 % of margin to the specification's 3 C, against the fifth that the plan allowed. On the
-schematic view with the former 2 fF wire estimates the steps were 2.04 to 2.36 C. Inside the range
-the extracted ratio passes 1/2 at about 55 C at tt, 27 C at ff and 88 C at ss, and 3/5 at about
-86 C at ff (lock run).
+R stays below 0.9 at every corner. dR/dT falls as the supply rises, so the fast step is widest at
+1.98 V, and at ss with 1.98 V it keeps 4.8 % of margin to the specification's 3 C, against the fifth
+that the plan allowed. At 1.98 V dR/dT lies under the budget's lower bound at every process. On the
+schematic view with the former 2 fF wire estimates the steps were 2.04 to 2.36 C at each corner's
+own supply. Inside the range the extracted ratio passes 1/2 at about 39 C at tt, 11 C at ff and 73 C
+at ss, and 3/5 at about 93 C at tt and 68 C at ff (lock run).
 
 Lock run
 --------
@@ -529,39 +548,45 @@ is the band in C, and the fit's residue gives its uncertainty.
      - band from the phase pull (C)
    * - tt
      - 1/2
-     - 55.3
-     - -0.5, 1.9, -2.9, -1.9
+     - 39.1
+     - 1.0, 1.4, -3.0, -1.3
      - 0
      - 0.009 ± 0.002
+   * - tt
+     - 3/5
+     - 92.9
+     - -2.6, -1.8, -1.4, -1.6
+     - 0
+     - 0.003 ± 0.002
    * - ff_cold
      - 1/2
-     - 26.6
-     - 9.0, 9.9, -0.3, -1.8
+     - 10.7
+     - 5.8, 8.0, -5.4, -6.7
      - 0
-     - 0.021 ± 0.004
+     - 0.024 ± 0.004
    * - ff_cold
      - 3/5
-     - 86.1
-     - 2.0, 0.9, -2.1, -5.1
+     - 67.7
+     - 3.3, 1.7, 2.3, 0.5
      - 0
-     - 0.005 ± 0.004
+     - 0.003 ± 0.004
    * - ss_hot
      - 1/2
-     - 88.2
-     - -0.6, 0.1, 0.6, 1.2
+     - 72.6
+     - -0.6, -0.1, -0.2, 0.9
      - 0
      - 0.008 ± 0.001
 
 No step sticks, and every step lies within 10 ppm of the line through the outer steps. The band at
-1/2 is a tenth of a fine step at tt and ss_hot and a quarter of one at ff_cold, and the model holds
-the ratio at 1/2 over it (section Model). On the extracted core 3/5 passes inside the range only at
-ff_cold, and 2/3 and 3/4 at no corner. The band that is left comes from the 0.03 fF that the
+1/2 is a tenth of a fine step at tt and ss_hot and about a third of one at ff_cold, and the model
+holds the ratio at 1/2 over it (section Model). On the extracted core 3/5 passes inside the range at
+tt and ff_cold, and 2/3 and 3/4 at no corner. The band that is left comes from the 0.03 fF that the
 extraction still holds between the two rings (design note "Rings locked through crossing wires").
 
 Each corner ran as ``signoff sim studies/lock_run.toml lock_run --corner CORNER -j 1 --samples 0
---out build/lock_run_CORNER`` of 2026-12-25, tt and ff_cold side by side beside other runs (415 us
-and 434 us of simulated time in 60 and 64 minutes) and ss_hot after them (570 us in 56 minutes,
-its coarse window 1620 ns at -10 C).
+--out build/lock_run_CORNER`` of 2026-12-25 on this revision's core, the three corners side by side
+beside other runs (552 us of simulated time in 102 minutes at tt, 401 us in 80 minutes at ff_cold
+and 526 us in 97 minutes at ss_hot, its coarse window 1550 ns at -10 C).
 
 Fall starvers of the reference ring
 -----------------------------------
@@ -576,7 +601,7 @@ gate is moved from vbn to vdd. The falling half of the period is the sum of the 
 from input rise to output fall at mid-supply, and the starvers' share is the part of it that the
 lifted gate removes. The peak drain voltage is that of stage 4's starver after settling, against the
 saturation voltage that the model gives it. The figures are from that run of
-2026-12-25.
+2026-12-25 on this revision's core.
 
 .. list-table::
    :header-rows: 1
@@ -588,38 +613,38 @@ saturation voltage that the model gives it. The figures are from that run of
      - starvers' share of the fall (%)
      - peak drain voltage against saturation voltage (mV)
    * - tt, 1.8 V
-     - 11.9, 11.9
-     - 34.2, 27.2
-     - 9.84, 9.98
-     - 17.5, 16.0
-     - 103 of 139, 111 of 203
+     - 11.2, 11.2
+     - 32.1, 25.5
+     - 9.30, 9.46
+     - 17.3, 15.8
+     - 101 of 139, 109 of 203
    * - ss, 1.62 V
-     - 22.9, 19.9
-     - 62.6, 42.0
-     - 19.1, 17.1
-     - 16.5, 14.2
-     - 101 of 105, 100 of 164
+     - 21.4, 18.8
+     - 58.5, 39.2
+     - 17.9, 16.1
+     - 16.3, 14.0
+     - 99 of 105, 98 of 164
    * - ff, 1.98 V
-     - 7.05, 7.57
-     - 22.0, 19.1
-     - 5.66, 6.19
-     - 19.7, 18.2
-     - 110 of 173, 123 of 241
+     - 6.69, 7.19
+     - 20.8, 18.0
+     - 5.37, 5.89
+     - 19.7, 18.1
+     - 109 of 173, 122 of 241
 
 The starvers set 14 to 20 % of the fall, and so about 5 % of the period, because the fall is only a
 quarter to a third of it. Their drain stays below the saturation voltage at every point (within
-4 mV at ss and 0 C), so they work as resistors in triode and not as current sources. The rising
+7 mV at ss and 0 C), so they work as resistors in triode and not as current sources. The rising
 half moves by 0.3 ns or less when they are lifted. The label in ref_osc says so.
 
 The same bench runs a narrowed copy whose starvers have 1.03 times the W/L of N1, as the rise
 starvers have of P3 (W 6.23 um, L 1.78 um, one finger). Measured against the same copy with its gate
-on vdd, those starvers set 48 to 58 % of the fall, and their drain rises to 436 to 558 mV, well into
-saturation. The falling half grows 1.8 to 2.2 times and the reference period by 29 to 32 %. That
+on vdd, those starvers set 47 to 58 % of the fall, and their drain rises to 430 to 553 mV, well into
+saturation. The falling half grows 1.8 to 2.2 times and the reference period by 28 to 33 %. That
 resize is left for a later change. The curvature of the reference period was set at tt, ss 1.62 V
 and ff 1.98 V through the starved share (design review, row DR3), and the supply law follows the
 same share, so both would have to be set again. The longer reference period also lowers R, and with
 it dR/dT, by about a quarter, which by arithmetic from these periods would raise the fast step from
-2.44 to 2.87 C to about 3.0 to 3.9 C against the specification's 3 C, unless N_FAST or the stage
+2.30 to 2.86 C to about 3.0 to 3.7 C against the specification's 3 C, unless N_FAST or the stage
 load changed with it.
 
 Idle current
@@ -673,12 +698,12 @@ at the opposite extreme from the transistors. The figures are from that run of
      - 40.3
      - 125
    * - reference ring (MHz)
-     - 19.9
-     - 14.3
+     - 21.1
+     - 15.1
      - 125
    * - first period against the steady one, sensing and reference (%)
-     - 0.004, -0.06
-     - 0.002, -0.01
+     - 0.001, -0.10
+     - 0.001, -0.004
      - ±10
    * - settled idle current (nA)
      - 71.4
@@ -730,89 +755,89 @@ it after the sign-off run.
      - nonlinearity (C)
      - fast step (C)
    * - 1
-     - 0.4260
-     - 0.4608
-     - 0.4958
-     - 0.5309
-     - 0.5659
-     - 0.6011
-     - 0.058
-     - 2.745
+     - 0.4180
+     - 0.4549
+     - 0.4919
+     - 0.5290
+     - 0.5662
+     - 0.6034
+     - 0.090
+     - 2.593
    * - 2
-     - 0.3800
-     - 0.4148
-     - 0.4497
-     - 0.4848
-     - 0.5200
-     - 0.5554
-     - 0.134
-     - 2.741
+     - 0.4246
+     - 0.4615
+     - 0.4986
+     - 0.5357
+     - 0.5729
+     - 0.6102
+     - 0.083
+     - 2.591
    * - 3
-     - 0.3958
-     - 0.4307
-     - 0.4657
-     - 0.5008
-     - 0.5360
-     - 0.5714
-     - 0.120
-     - 2.738
+     - 0.4283
+     - 0.4648
+     - 0.5014
+     - 0.5381
+     - 0.5749
+     - 0.6118
+     - 0.084
+     - 2.621
    * - 4
-     - 0.3886
-     - 0.4239
-     - 0.4593
-     - 0.4949
-     - 0.5305
-     - 0.5664
-     - 0.123
-     - 2.705
+     - 0.4362
+     - 0.4735
+     - 0.5109
+     - 0.5483
+     - 0.5858
+     - 0.6233
+     - 0.064
+     - 2.569
    * - 5
-     - 0.4203
-     - 0.4552
-     - 0.4902
-     - 0.5252
-     - 0.5604
-     - 0.5956
-     - 0.075
-     - 2.743
+     - 0.4388
+     - 0.4756
+     - 0.5125
+     - 0.5494
+     - 0.5865
+     - 0.6235
+     - 0.068
+     - 2.603
    * - 6
-     - 0.4258
-     - 0.4609
-     - 0.4960
-     - 0.5312
-     - 0.5665
-     - 0.6018
-     - 0.058
-     - 2.732
+     - 0.4368
+     - 0.4736
+     - 0.5106
+     - 0.5476
+     - 0.5847
+     - 0.6219
+     - 0.077
+     - 2.597
    * - 7
-     - 0.3706
-     - 0.4053
-     - 0.4402
-     - 0.4752
-     - 0.5103
-     - 0.5456
-     - 0.138
-     - 2.747
+     - 0.4279
+     - 0.4645
+     - 0.5012
+     - 0.5380
+     - 0.5749
+     - 0.6118
+     - 0.079
+     - 2.614
    * - 8
-     - 0.4021
-     - 0.4373
-     - 0.4727
-     - 0.5080
-     - 0.5435
-     - 0.5791
-     - 0.086
-     - 2.717
+     - 0.4022
+     - 0.4387
+     - 0.4754
+     - 0.5122
+     - 0.5492
+     - 0.5863
+     - 0.120
+     - 2.612
    * - sigma
-     - 0.0213
-     - 0.0213
-     - 0.0213
-     - 0.0213
-     - 0.0213
-     - 0.0212
-     - 0.033
-     - 0.015
+     - 0.0121
+     - 0.0122
+     - 0.0123
+     - 0.0124
+     - 0.0125
+     - 0.0125
+     - 0.017
+     - 0.016
 
-Every sample holds the nonlinearity and step rows. The offset of R spreads by 5.3 % of its mean,
-about 12 C of trip before trim, while the step spreads by 0.5 %. One P1, N1 and P3 stack sets the
+Every sample holds the nonlinearity and step rows. The offset of R spreads by 2.8 % of its mean,
+about 7 C of trip before trim, while the step spreads by 0.6 %. One P1, N1 and P3 stack sets the
 current of all fourteen starving devices, so its mismatch is common to every stage and does not
 average over the ring. The two-point trim at 0 C and 100 C takes out offset and slope, and what is
 left is the nonlinearity above and the lock band (section Model). The comparator's decision point
@@ -848,7 +873,7 @@ terminal on its rail.
 
 .. figure:: plots/layout.png
 
-   The drawn core, 237.5 um by 52.0 um.
+   The drawn core, 237.5 um by 51.8 um.
 
 .. list-table::
    :header-rows: 1
@@ -856,16 +881,16 @@ terminal on its rail.
    * - figure
      - value
    * - size
-     - 237.5 um by 52.0 um, 12417 um2 with the port stubs
+     - 237.5 um by 51.8 um, 12358 um2 with the port stubs
    * - slot pitch, bias slot
      - 12.9 um, 27.1 um
    * - centroids of the two rings
      - 2.0 um apart along the row, because the bias slot is wider than a stage slot
    * - centroids of the two rings' MIM capacitors
-     - 43.8 um apart across the row, the sensing ring's below, because each ring's capacitors sit
+     - 43.7 um apart across the row, the sensing ring's below, because each ring's capacitors sit
        beyond its own channel
    * - wiring capacitance, all nets
-     - 680 fF
+     - 679 fF
    * - wiring on a ring node
      - 15 to 28 fF
    * - wiring on vbn and vbp
@@ -892,16 +917,19 @@ drawn wiring (design note "Wire loads of the drawn core").
 Choice of N_FAST
 ----------------
 
-The fast step is 1/(N·dR/dT). N_FAST = 208 was chosen on the schematic with the former 2 fF wire
-estimates, where dR/dT was 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff, which gave 2.04
-to 2.36 C per code and 5.99 us at ss_hot, leaving about a fifth of either limit for the extracted
-core and mismatch. On the extracted core dR/dT is 0.00176, 0.00197 and 0.00168 /C, so the step is
-2.44 to 2.87 C, 4 % inside the limit at ff. With the supply correction on, a slow die at 1.62 V
-counts about 7 % more sensing periods, and the latency at ss_hot is 7.67 us, 4 % inside the limit.
-No N meets both with more margin, because a 3 C step at ff needs N of at least 199 and 8 us at
-ss_hot allows N up to about 217. At tt the latency is 4.43 us, outside the 4 us stretch row. The
-fine mode counts 32·N_FAST = 6656 periods, which makes its step 0.076 to 0.090 C per code away from
-the lock band (sweep step over 32).
+The fast step is 1/(N·dR/dT), and dR/dT falls as the supply rises, so the step is widest at 1.98 V.
+N_FAST = 208 was chosen on the schematic with the former 2 fF wire estimates, where dR/dT at each
+corner's own supply was 0.00211 /C at tt, 0.00235 /C at ss and 0.00204 /C at ff, which gave 2.04 to
+2.36 C per code and 5.99 us at ss_hot. On the extracted core dR/dT at 1.98 V is 0.00170 /C at tt,
+0.00168 /C at ss and 0.00176 /C at ff, so the step is at most 2.86 C, 4.8 % inside the limit (row
+setpoint_step_high_supply). With the supply correction on, a slow die at 1.62 V counts about 7 %
+more sensing periods, and the latency at ss_hot is 7.67 us, 4 % inside the limit. A 3 C step at ss
+with 1.98 V needs N of at least 199, and 8 us at ss_hot allows N up to about 217. The reference
+stage load sets the step without moving t_d: the 3.09 um MIM runs the reference ring faster, which
+raises R and dR/dT by the same factor, where a larger N would have added to the latency (design note
+"Fast step over 3 C at ss with 1.98 V"). At tt the latency is 4.43 us, outside the 4 us stretch row.
+The fine mode counts 32·N_FAST = 6656 periods, which makes its step 0.072 to 0.085 C per code away
+from the lock band at each corner's own supply and 0.089 C at ss with 1.98 V (sweep step over 32).
 
 Model
 -----
@@ -927,7 +955,7 @@ and the trip code, the highest code whose flag is set, is the integer just below
 Td/Tc, the reference period and the offset term are each read through a cubic that passes all six
 simulated points (not-a-knot ends, straight on outside 0 to 100 C), never through a fit that would
 smooth out each die's own bow. Where the ratio passes 1/2 it is held at 1/2 over the band that the
-lock run measured at that corner from the rings' phase pull (section Lock run), 0.009 C at tt, 0.021
+lock run measured at that corner from the rings' phase pull (section Lock run), 0.009 C at tt, 0.024
 C at ff_cold and 0.008 C at ss_hot, and a corner that the lock run did not reach (ss_cold) takes the
 widest measured band. This band is the model's only lock effect. The fine step is the largest step
 between the trip temperatures of neighbouring fine codes (N_FINE = 6656) whose trips lie inside 0 to
@@ -1005,26 +1033,26 @@ flicker noise between edges are left out.
    * - tt, 1.8 V
      - 0.45 to 0.59
      - 0.34 to 0.47
-     - 0.17 to 0.20
-     - 1.71 to 1.76
-     - 1.1
+     - 0.18 to 0.21
+     - 1.66 to 1.71
+     - 1.6
    * - ss, 1.62 V
      - 0.33 to 0.42
      - 0.60 to 0.74
-     - 0.10 to 0.13
-     - 2.65 to 3.01
-     - 0.5
+     - 0.11 to 0.14
+     - 2.52 to 2.88
+     - 0.4
    * - ff, 1.98 V
      - 0.59 to 0.78
      - 0.22 to 0.32
-     - 0.26 to 0.27
-     - 1.16 to 1.19
+     - 0.27 to 0.28
+     - 1.13 to 1.15
      - 0.6
 
 The band and the edge span 0 to 100 C in the sign-off run of this revision, and the bend is the
 largest distance of an inner temperature's edge from the straight line through its two neighbours,
 so each estimate moves smoothly with temperature at every corner. The jitter of one fine conversion
-is then 0.0008 to 0.0010 C rms, about a hundredth of a fine step.
+is then 0.0007 to 0.0010 C rms, about a hundredth of a fine step.
 
 Trim
 ~~~~
@@ -1037,19 +1065,18 @@ host programs the line's code at T rounded to the nearest whole code. The error 
 temperature at which the die's M* (less one more jitter draw) first reaches that code, less T, taken
 at every 0.01 C from 0 to 100 C, about a tenth of a fine step, and each die's figure is the error
 farthest from zero with its sign (design note "Trim error stepping over the lock band"). The error
-before trim takes the typical die's line instead (tt without mismatch, 2687.5 + 11.68·T codes, typed
+before trim takes the typical die's line instead (tt without mismatch, 2851.5 + 12.33·T codes, typed
 into the model from the tt run of the bench) and is taken at 1.8 V only.
 
 Results
 ~~~~~~~
 
-The fine step and the trimmed error are taken at each corner's own supply for the resolution row
-and at 1.8 V for the error rows, where the trim is made. The rows at each corner's own supply and
-the mismatch samples below come from the sign-off run of this revision, except the error before
-trim, which comes from ``signoff sim signoff/tripsense.toml model --corner tt --out
-build/model_tt_samples`` of this revision. The error rows take their samples at tt alone, so the ss
-and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml model --corner ss_hot,ff_cold
---at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of this revision.
+The fine step and the trimmed error are taken at each corner's own supply for the resolution row and
+at 1.8 V for the error rows, where the trim is made. The rows at each corner's own supply and the
+mismatch samples below come from the sign-off run of this revision. The error rows take their
+samples at tt alone, so the ss and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml
+model --corner ss_hot,ff_cold --at vdd=1.8 --samples 0 --out build/model_work/corners_1v8`` of this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -1060,43 +1087,44 @@ and ff rows at 1.8 V come from ``signoff sim signoff/tripsense.toml model --corn
      - error before trim (C)
      - jitter estimate (C rms)
    * - tt, 1.8 V
-     - 0.088
-     - 0.22
-     - 0.22
+     - 0.083
+     - 0.16
+     - 0.16
      - 0.0009
    * - ss, 1.62 V, band 0.008 C (ss_hot)
-     - 0.077
-     - -0.28
+     - 0.073
+     - -0.32
      - 
-     - 0.0008
-   * - ss, 1.62 V, widest band 0.021 C (ss_cold)
-     - 0.085
-     - -0.28
+     - 0.0007
+   * - ss, 1.62 V, widest band 0.024 C (ss_cold)
+     - 0.080
+     - -0.32
      - 
-     - 0.0008
+     - 0.0007
    * - ff, 1.98 V
-     - 0.097
-     - 0.57
+     - 0.096
+     - 0.54
      - 
      - 0.0010
    * - ss, 1.8 V
-     - 0.086
-     - -0.08
-     - 8.8
+     - 0.082
+     - -0.09
+     - 7.8
      - 0.0008
    * - ff, 1.8 V
      - 0.088
-     - 0.44
-     - -12.4
+     - 0.42
+     - -10.9
      - 0.0009
 
-The fine step is widest at ff with 1.98 V across the lock band at 26 C, where the band's 0.021 C
-adds to the rings' own step of about 0.076 C, and stays under the specification's 0.1 C there by
-3 %. At tt the step across the band at 55 C, 0.088 C, is also the widest. Away from the band the
-step is widest near 100 C, where the ratio is least steep, 0.091 C at ff with 1.98 V. The trimmed
+The fine step is widest at ff with 1.98 V across the lock band at 10 C, where the band's 0.024 C
+adds to the rings' own step of about 0.072 C, and stays under the specification's 0.1 C there by
+4 %. At tt the step across the band at 39 C, 0.083 C, is also the widest. Away from the band the
+step is widest near 100 C, where the ratio is least steep, 0.087 C at ff with 1.98 V. The trimmed
 error is the nonlinearity that the two-point line leaves, and the band adds at most its own width
 to it. ss_hot and ss_cold run the same die, because the bench sets its own temperatures, and
-differ only in the band that each corner takes.
+differ only in the band that each corner takes. The model bench was not run at tt or ss with
+1.98 V, where the sweep's step over 32 gives the rings' own fine step as 0.088 C and 0.089 C.
 
 The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
 
@@ -1110,57 +1138,57 @@ The eight mismatch samples at tt and 1.8 V give these trim codes and errors.
      - error after trim (C)
      - error before trim (C)
    * - 1
-     - 2835
-     - 4000
-     - 0.086
-     - 0.15
-     - -12.8
+     - 2782
+     - 4016
+     - 0.082
+     - 0.21
+     - 5.8
    * - 2
-     - 2529
-     - 3696
-     - 0.087
-     - 0.31
-     - 13.9
-   * - 3
-     - 2634
-     - 3803
-     - 0.087
-     - 0.27
-     - 4.8
-   * - 4
-     - 2586
-     - 3769
-     - 0.087
-     - 0.25
-     - 8.6
-   * - 5
-     - 2797
-     - 3964
-     - 0.087
+     - 2826
+     - 4061
+     - 0.082
      - 0.19
-     - -9.5
-   * - 6
-     - 2834
-     - 4005
-     - 0.087
+     - 2.2
+   * - 3
+     - 2850
+     - 4071
+     - 0.082
      - 0.16
-     - -12.8
+     - 1.1
+   * - 4
+     - 2903
+     - 4148
+     - 0.082
+     - 0.14
+     - -5.2
+   * - 5
+     - 2920
+     - 4150
+     - 0.083
+     - 0.15
+     - -5.7
+   * - 6
+     - 2907
+     - 4139
+     - 0.083
+     - 0.18
+     - -4.6
    * - 7
-     - 2466
-     - 3631
-     - 0.087
-     - 0.28
-     - 19.3
-   * - 8
-     - 2676
-     - 3854
-     - 0.086
+     - 2848
+     - 4072
+     - 0.083
      - 0.20
      - 1.0
+   * - 8
+     - 2676
+     - 3902
+     - 0.082
+     - 0.25
+     - 14.8
 
 Every sample meets the specification's ±1.5 C after trim and the ±0.8 C stretch row. Before trim
-the offset of the ratio spreads the error over -13 to +19 C, so a part is trimmed before its fine
-mode is used. The trim takes out each die's offset and slope, and what is left is at most 0.31 C.
+the offset of the ratio spreads the error over -6 to +15 C, so a part is trimmed before its fine
+mode is used. The trim takes out each die's offset and slope, and what is left is at most 0.25 C.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1192,44 +1220,44 @@ the sign-off run of this revision.
      - difference (codes)
      - latency (us)
    * - tt
-     - 93.09
-     - 275, 275.25
+     - 98.74
+     - 260, 259.63
      - 416
-     - 93.09
-     - 93
+     - 98.74
+     - 98
      - 1, 0
      - 0
      - 4.43
    * - ss_hot
-     - 108.90
-     - 388, 306.19
+     - 115.94
+     - 364, 287.75
      - 444
-     - 116.23
-     - 116
+     - 123.74
+     - 123
      - 1, 0
      - 0
      - 7.67
    * - ss_cold
-     - 67.90
-     - 537, 374.25
+     - 72.44
+     - 503, 351.13
      - 484
-     - 79.00
-     - 78
+     - 84.27
+     - 84
      - 1, 0
      - 0
      - 7.24
    * - ff_cold
-     - 94.99
-     - 182, 225.25
-     - 380
-     - 86.78
-     - 86
+     - 100.28
+     - 173, 213.44
+     - 381
+     - 91.85
+     - 91
      - 1, 0
      - 0
      - 2.82
 
-The trip deck measures each die's M* at 1.8 V before it steps the supply: 93.08 at tt, 117.38 at
-ss_hot, 80.78 at ss_cold and 87.91 at ff_cold. The corrected codes lie within 1.8 codes of those,
+The trip deck measures each die's M* at 1.8 V before it steps the supply: 98.72 at tt, 124.93 at
+ss_hot, 86.12 at ss_cold and 92.81 at ff_cold. The corrected codes lie within 1.9 codes of those,
 because the typical gain stands in for each die's own.
 
 Curves
@@ -1260,8 +1288,7 @@ Curves
    Fast-mode latency from the start edge to a valid flag at each corner with the supply correction
    on, extracted core.
 
-The plots are made by doc/plots.py from the logs of the sign-off run named above, the errors
-before trim from the model bench's run named in section Results of the model, the core's picture
+The plots are made by doc/plots.py from the logs of the sign-off run named above, the core's picture
 from build/layout and the logic's from the flow's routed GDS in build/flow of that CI run.
 
 Fine mode on transistors
@@ -1293,11 +1320,12 @@ and run side by side.
 
 Both flags are right, so the transistors' fine trip code lies between 3038 and 3041. The latency is
 6656 sensing periods of 20.78 ns plus 0.15 us of START, ARM and DONE. The figures are from ``signoff
-sim studies/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` on the previous
-drawn core, not repeated on this one, with the model's repairs in place and the control before its
-supply correction and before STOP held the bias for six cycles, which with C0 = 0 counts exactly as
-it does now. That run took 63.6 minutes of wall time beside other runs, about 17 of them held while
-a CI run used the machine.
+sim studies/fine_run.toml fine_run --corner tt --samples 0 --out build/fine_run`` on the drawn core
+before the redraw that separated the rings' tracks and before the reference stage load was cut, not
+repeated since, with the model's repairs in place and the control before its supply correction and
+before STOP held the bias for six cycles, which with C0 = 0 counts exactly as it does now. That run
+took 63.6 minutes of wall time beside other runs, about 17 of them held while a CI run used the
+machine.
 
 Control logic, routed
 ---------------------
@@ -1305,11 +1333,12 @@ Control logic, routed
 tripsense_ctrl goes through the kit's stock OpenROAD flow for sky130hd by ``flow/run.py``, with
 every clock (clk, sense_clk, ref_clk) at 8 ns, a 5 % derate and the clock crossings declared at
 their synchronisers (document Control logic, section Logic flow). The control forms the supply
-correction once, in a burst of 33 clk cycles after the count, and keeps every register group and
-the ring counters' upper bits behind the kit's integrated clock gate. The script times the routed
-logic at the slow and fast Liberty, runs the routed netlist in Icarus on the kit's cell models
-beside the RTL, and takes the energy of a corrected fast conversion at the drawn core's tt ring
-periods from OpenROAD's power report under that simulation's activity at the typical Liberty.
+correction once, in a burst of 33 clk cycles after the count, and keeps every register group and the
+ring counters' upper bits behind the kit's integrated clock gate. The script times the routed logic
+at the slow and fast Liberty, runs the routed netlist in Icarus on the kit's cell models beside the
+RTL, and takes the energy of a corrected fast conversion at tt ring periods typed into its bench,
+20.78 ns and 45.5 ns, those of an earlier drawn core (this core's are 20.41 ns and 43.02 ns at tt),
+from OpenROAD's power report under that simulation's activity at the typical Liberty.
 ``flow/equivalence.py`` proves the synthesised netlist equal to the RTL with eqy. The figures are
 from the sign-off run of this revision (routed and synthesised netlist).
 
@@ -1374,8 +1403,8 @@ from the sign-off run of this revision (routed and synthesised netlist).
 
 .. figure:: plots/logic_layout.png
 
-   The routed control logic of revision 75b9466, metals 1 to 5 only, 192.1 um by 192.1 um,
-   against the drawn core's 237.5 um by 52.0 um.
+   The routed control logic of revision f9ab33f, metals 1 to 5 only, 192.1 um by 192.1 um,
+   against the drawn core's 237.5 um by 51.8 um.
 
 A fast conversion at tt therefore takes 0.93 nJ in the analog blocks and the comparator and 1.83
 nJ in the logic, 2.8 nJ in all. The clk root, which runs through the whole conversion, takes most
@@ -1388,21 +1417,22 @@ the SDC clocks' rates, and 62 377 um2 of cells (design note "Logic energy and ar
 Design review
 -------------
 
-The plan was reviewed before design work and again after the first cut, the supply correction,
-the drawn core, the model and the plan of the second release, each time by reviewers who had no
-part in what they read, working by reading and arithmetic on the requirements, the plan and the
-recorded runs. The document Design review lists the 45 findings (15 high, 23 medium, 7 low) with
-the failing case, the fix and the bench or row that covers it, DR40 among them, a fault of the
-model's resolution figure found after the release check. Each built part has its fix in the
-design, and DR37 and DR38 are planned with the under-temperature window, which is not built yet.
+The plan was reviewed before design work and again after the first cut, the supply correction, the
+drawn core, the model and the plan of the second release, each time by reviewers who had no part in
+what they read, working by reading and arithmetic on the requirements, the plan and the recorded
+runs. The document Design review lists the 46 findings (15 high, 24 medium, 7 low) with the failing
+case, the fix and the bench or row that covers it, among them DR40, a fault of the model's
+resolution figure found after the release check, and DR41, the fast step at ss with 1.98 V found
+after the redraw. Each built part has its fix in the design, and DR37 and DR38 are planned with the
+under-temperature window, which is not built yet.
 
 Open items
 ----------
 
 ``signoff/pending`` lists the lean control's cell budget, missed after three recorded attempts
-(27 135 um2 against 20 000 um2 in the CI run of revision 75b9466, design note "Lean control over
-its cell budget"), the CI time of 52 min 15 s in that run against its aim of 30 minutes (design
-note "CI time over its aim"), and the parts of the second release not built yet: the
-under-temperature window, the drawn comparator and the integration views. The release check last
-ran on revision fb1813b, before the fine step took the lock band and before the core was redrawn,
-and has not been run on this revision.
+(27 135 um2 against 20 000 um2 in the CI run of revision f9ab33f, design note "Lean control over its
+cell budget"), the CI time of 55 min 4 s in a clean-clone CI run of that revision against its aim of
+30 minutes (design note "CI time over its aim"), and the parts of the second release not built yet:
+the under-temperature window, the drawn comparator and the integration views. The release check last
+ran on revision fb1813b, before the fine step took the lock band, before the core was redrawn and
+before its reference stage load was cut, and has not been run on this revision.

@@ -16,10 +16,11 @@ it went to one more reviewer, working by reading and arithmetic, which gave DR28
 second release (a lean control, an under-temperature window and a drawn comparator) went to one more
 reviewer, working by reading the control, the model's arithmetic and the recorded figures and by
 simulating the kit's clock gate alone, which gave DR35 to DR39. DR40 is a fault of the model's
-resolution figure found after the release check. Each row gives the failing case, its severity, the
-fix taken into the design or decided for it, and the bench or row of ``signoff/tripsense.toml`` that
-covers it now or will. The figures quoted are from the sign-off run named in the tripsense
-datasheet, on the schematic unless the row names the extracted core or the model.
+resolution figure found after the release check, and DR41 a fault of the fast step found after the
+redraw. Each row gives the failing case, its severity, the fix taken into the design or decided for
+it, and the bench or row of ``signoff/tripsense.toml`` that covers it now or will. A row's figures
+are from the runs made when it was closed, on the schematic unless the row names the extracted core
+or the model, and the tripsense datasheet gives the present ones.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +179,8 @@ datasheet, on the schematic unless the row names the extracted core or the model
        each fraction inside 0 to 100 C, about three beats a step, and takes the band from the
        phase pull of the steps. Each ring's tracks run on its own side of the bands, so no wire
        of one ring crosses the other's (design notes "Ring nodes beside the bias lines" and
-       "Rings locked through crossing wires"). On the redrawn core 3/5 does not lock and 1/2
-       holds over 0.009 C at tt, 0.021 C at ff_cold and 0.008 C at ss_hot, also with the rails'
+       "Rings locked through crossing wires"). On the present core 3/5 does not lock and 1/2
+       holds over 0.009 C at tt, 0.024 C at ff_cold and 0.008 C at ss_hot, also with the rails'
        10 ohm. The model holds the ratio at 1/2 over the measured band.
      - lock run, a make target outside CI, recorded in the datasheet; row fine_resolution, whose
        step crosses the band
@@ -408,5 +409,10 @@ datasheet, on the schematic unless the row names the extracted core or the model
      - The fine step left the lock band out: 0.085 C, where neighbouring codes tripped 0.50 C apart
        at tt.
      - high
-     - Step taken between codes' trips. Rings' wiring separated, band 0.021 C at most.
+     - Step taken between codes' trips. Rings' wiring separated, band 0.024 C at most.
      - model bench, fine_resolution
+   * - DR41
+     - Fast step at ss with 1.98 V 3.03 C, extracted, because the corners run ss only at 1.62 V.
+     - medium
+     - Reference stage MIM cut from 3.34 to 3.09 um, 2.86 C.
+     - sweep, setpoint_step_high_supply at tt and ss with 1.98 V

@@ -54,6 +54,6 @@ RUN_TO_ENABLE_NS = 1.34
 C0_CURVATURE = 3.23e-6
 
 # Spread of the period ratio over the model bench's eight samples at tt, sigma over mean at 0 C. The
-# first drawn core's samples gave 5.3 % and the present core's, whose devices take other draws, 2.5 %;
+# first drawn core's samples gave 5.3 % and the present core's, whose devices take other draws, 2.8 %;
 # the wider spread is kept for the lead of a die 3 sigma low in R.
 R_SIGMA = 0.053

@@ -24,16 +24,18 @@ Fix
 ---
 
 The reference stage load was cut from a 3.34 um to a 3.09 um MIM square, 24.9 fF to 21.4 fF by the
-kit's area and perimeter terms. The MIM is the largest part of the stage's load and holds no
-temperature or supply law of its own, so the reference period falls by about 5.6 % at every corner,
+kit's area and perimeter terms. The MIM is about a third of the stage's load and holds no
+temperature or supply law of its own, so the reference period falls by 5 to 6 % at every corner,
 temperature and supply with its shape kept, and R and dR/dT rise by the same factor. The sweep then
 gives 2.86 C at ss and 2.82 C at tt with 1.98 V, and 2.60 C at tt with 1.8 V (first attempt, same
-commands, extracted core). The host's typical gain moved by less than 0.001 (-0.4238 and -0.2770
-at 0 C and 100 C, supply bench at tt), and the curvature of ln Tc from 3.24e-6 to 3.23e-6 /C2
-(sweep at tt), both typed into the model again, as was the typical die's line of the untrimmed error.
+commands, extracted core). The host's typical gain moved by less than 0.001 (-0.4238 and -0.2770 at
+0 C and 100 C, supply bench at tt), and the curvature of ln Tc from 3.24e-6 to 3.23e-6 /C2 (sweep at
+tt), both typed into the model again, as was the typical die's line of the untrimmed error.
 
 A larger N_FAST would have met the step as well, but 212 puts the corrected latency at ss_hot at
 about 7.82 us, 2 % inside 8 us before a slow sensing ring from mismatch, while the faster reference
-ring leaves t_d where it was. The ratio passes 1/2 about 14 C lower at each corner, and 3/5 now
+ring leaves t_d where it was. The ratio passes 1/2 about 16 C lower at each corner, and 3/5 now
 passes inside the range at tt too, so the lock run was repeated on this core (datasheet, section
-Lock run).
+Lock run). In the sign-off run of revision f9ab33f the step is 2.30 to 2.73 C at each corner's own
+supply and at most 2.86 C at 1.98 V, the corrected latency at ss_hot stays 7.67 us and the fine step
+is at most 0.096 C (model, ff_cold, across a band of 0.024 C).

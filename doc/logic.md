@@ -332,7 +332,7 @@ The energy is the power that OpenROAD's report_power gives at the typical Libert
 
 ### Results
 
-The figures come from the flow and equivalence benches of the sign-off run in the clean-clone CI run of revision 75b9466 on 2026-12-25. The flow bench took 22.2 minutes of wall time with its NUM_CORES at 8 beside the sign-off's simulations, and the equivalence bench 0.9 minutes.
+The figures come from the flow and equivalence benches of the sign-off run in the clean-clone CI run of revision f9ab33f on 2026-12-25, 20:38 UTC. In the CI run of the same revision at 21:42 UTC the flow bench took 24.9 minutes of wall time with its NUM_CORES at 8 beside the sign-off's simulations, and the equivalence bench 0.7 minutes.
 
 | figure | slow corner | fast corner | worst |
 |---|---|---|---|
